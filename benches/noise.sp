@@ -1,0 +1,39 @@
+capo-null noise bench: input-referred noise at the pins, 10 kHz, with the network
+
+.param vdd=1.8 vcm=0.4 vref=0.2
+.include spice/channel.spice
+.option sparse
+
+vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 100
+
+* pins from 1 kOhm sources; the source resistance is kept noiseless because the row excludes the source
+vinp sp 0 dc {vcm+0.02} ac 1
+vinn sn 0 {vcm-0.02}
+rsp sp inp 1k noisy=0
+rsn sn inn 1k noisy=0
+vref ref_s 0 {vref}
+rref ref_s ref 10 noisy=0
+
+* normal mode, trim at mid-scale
+vlow lo_s 0 0
+rlow lo_s lo 100
+vhigh hi_s 0 {vdd}
+rhigh hi_s hi 100
+xch vdd 0 en inp inn ref out cmp hi lo lo lo lo lo lo lo lo lo channel
+cl out 0 2p
+
+.control
+set num_threads=1
+save out inp inn
+ac lin 1 10k 10k
+let gain_pins = abs(v(out) / (v(inp) - v(inn)))
+let gain_pins_v = gain_pins[0]
+set gain_pins_text = "$&gain_pins_v"
+noise v(out) vinp lin 1 10k 10k
+setplot noise1
+let en_v = onoise_spectrum[0] / $gain_pins_text * 1e9
+echo "en_nv = $&en_v"
+.endc
+.end

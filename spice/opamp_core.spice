@@ -1,0 +1,18 @@
+* capo-null op-amp core: input pair, mirror loads, miller compensation
+
+.subckt opamp_core VSS TAIL INP INN X Y OUT
+
+* input pair, n-well on the common source
+* wl 100 um2 keeps the untrimmed offset sigma near 1.1 mV (10.9 mV um)
+xpa X INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ gm/ID near 12 at 20 uA
+xpb Y INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ matched to xpa
+
+* mirror loads
+xna X X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=26 l=4 nf=1 ad=7.54 as=7.54 pd=52.6 ps=52.6 $ long for flicker and mismatch, gate near 0.5 V
+xnb Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=26 l=4 nf=1 ad=7.54 as=7.54 pd=52.6 ps=52.6 $ matched to xna
+
+* miller compensation with a left-half-plane zero
+xrz Y ZC VSS sky130_fd_pr__res_high_po w=1 l=4 $ near 2/gm2
+xcc OUT ZC sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ near 0.27 pF, gbw about 120 MHz
+
+.ends opamp_core

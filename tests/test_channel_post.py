@@ -1,0 +1,97 @@
+"""Known-answer tests of the channel bench's figures."""
+
+import math
+import pathlib
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import channel_post  # noqa: E402
+
+VDD = 1.8
+HEADER = " ".join(channel_post.COLUMNS)
+
+
+def synthetic(offset=0.3e-3, tau=0.2e-6, done_at=5e-6, gain_error=5e-3, supply=180e-6, points=2001, end=8e-6):
+    """EN at 1 us, OUT settling exponentially from 0.2 V after DONE towards REF + 16 * 40 mV + gain_error."""
+    rows = [HEADER]
+    final = 0.2 + 16 * 0.04 + gain_error
+    for index in range(points):
+        time = end * index / (points - 1)
+        en = VDD if time >= 1e-6 else 0.0
+        done = VDD if time >= done_at else 0.0
+        out = 0.2 if time < done_at else final - (final - 0.2) * math.exp(-(time - done_at) / tau)
+        rows.append(" ".join(f"{value:.12g}" for value in
+                             (time, en, done, out, 0.2, 0.42, 0.38, 0.4 + offset, 0.4, -supply)))
+    return "\n".join(rows) + "\n"
+
+
+def run(text):
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "channel.txt"
+        path.write_text(text)
+        return channel_post.figures(channel_post.read_table(path), VDD)
+
+
+class KnownAnswers(unittest.TestCase):
+    def test_figures(self):
+        result = run(synthetic())
+        self.assertAlmostEqual(result["offset_mv"], 0.3, places=6)
+        self.assertAlmostEqual(result["vout_error_mv"], 5.0, delta=0.01)
+        self.assertAlmostEqual(result["active_ua"], 180.0, places=6)
+        self.assertAlmostEqual(result["done_us"], 4.0, delta=0.005)
+        # band 0.2 % of 0.845 V, from a 0.645 V step: t = tau ln(0.645 / 0.00169)
+        expected = 4.0 + 0.2 * math.log(0.645 / (0.002 * 0.845))
+        self.assertAlmostEqual(result["wakeup_us"], expected, delta=0.01)
+
+    def test_sign_and_scale(self):
+        negative = run(synthetic(offset=-0.3e-3, gain_error=-5e-3))
+        self.assertAlmostEqual(negative["offset_mv"], -0.3, places=6)
+        self.assertAlmostEqual(negative["vout_error_mv"], -5.0, delta=0.01)
+        slow = run(synthetic(tau=0.2e-6))
+        fast = run(synthetic(tau=0.1e-6))
+        self.assertAlmostEqual(slow["wakeup_us"] - 4.0, 2 * (fast["wakeup_us"] - 4.0), delta=0.02)
+
+    def test_settles_before_done_counts_from_done(self):
+        result = run(synthetic(tau=1e-9))
+        self.assertAlmostEqual(result["wakeup_us"], 4.0, delta=0.02)
+
+
+class BadInput(unittest.TestCase):
+    def test_missing_file(self):
+        with self.assertRaises(channel_post.BenchError):
+            channel_post.read_table("/nonexistent/channel.txt")
+
+    def test_missing_column(self):
+        text = synthetic().replace("v(done)", "v(other)", 1)
+        with self.assertRaises(channel_post.BenchError):
+            run(text)
+
+    def test_garbled_line(self):
+        lines = synthetic().split("\n")
+        lines[50] = lines[50].replace("e", "x", 1) + " junk"
+        with self.assertRaises(channel_post.BenchError):
+            run("\n".join(lines))
+
+    def test_nan(self):
+        lines = synthetic().split("\n")
+        fields = lines[60].split()
+        fields[3] = "nan"
+        lines[60] = " ".join(fields)
+        with self.assertRaises(channel_post.BenchError):
+            run("\n".join(lines))
+
+    def test_search_never_ends(self):
+        with self.assertRaises(channel_post.BenchError):
+            run(synthetic(done_at=9e-6))
+
+    def test_main_fails_on_garbage(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "channel.txt"
+            path.write_text("time v(en)\n1 2\n")
+            self.assertEqual(channel_post.main([str(path), "1.8"]), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
