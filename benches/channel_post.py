@@ -8,6 +8,7 @@ import sys
 COLUMNS = ("time", "v(en)", "v(done)", "v(out)", "v(ref)", "v(inp)", "v(inn)", "v(xdut.xch.m)", "v(xdut.xch.p)", "i(vdd)")
 SETTLE_BAND = 0.002
 FINAL_WINDOW = 0.5e-6
+MIN_SEARCH = 3.6e-6
 
 
 class BenchError(Exception):
@@ -43,42 +44,57 @@ def read_table(path):
     return table
 
 
-def first_rise(times, values, threshold):
+def crossings(times, values, threshold, rising=True):
+    found = []
     for index in range(1, len(times)):
-        if values[index - 1] < threshold <= values[index]:
-            fraction = (threshold - values[index - 1]) / (values[index] - values[index - 1])
-            return times[index - 1] + fraction * (times[index] - times[index - 1])
-    return None
+        before, after = values[index - 1], values[index]
+        if (before < threshold <= after) if rising else (before >= threshold > after):
+            fraction = (threshold - before) / (after - before)
+            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return found
 
 
-def window_mean(times, values, start):
-    """Time-weighted mean of values from start to the end."""
+def window_mean(times, values, start, stop):
+    """Time-weighted mean of values between start and stop."""
     area = span = 0.0
     for index in range(1, len(times)):
-        left, right = max(times[index - 1], start), times[index]
+        left, right = max(times[index - 1], start), min(times[index], stop)
         if right > left:
             area += 0.5 * (values[index - 1] + values[index]) * (right - left)
             span += right - left
     if span <= 0:
-        raise BenchError("the final window holds no points")
+        raise BenchError("a measurement window holds no points")
     return area / span
 
 
 def figures(table, vdd):
+    """Offset after the first enable; wake-up, output error and current after the second."""
     times = table["time"]
     half = vdd / 2
-    enable = first_rise(times, table["v(en)"], half)
-    if enable is None:
-        raise BenchError("EN never rises")
-    done = first_rise(times, table["v(done)"], half)
-    if done is None:
-        raise BenchError("DONE never rises, so the search did not end")
-    start = times[-1] - FINAL_WINDOW
-    if done >= start:
-        raise BenchError("DONE rises too late to leave a final window")
+    enables = crossings(times, table["v(en)"], half)
+    sleeps = crossings(times, table["v(en)"], half, rising=False)
+    if len(enables) != 2 or len(sleeps) != 1 or not enables[0] < sleeps[0] < enables[1]:
+        raise BenchError("EN must rise, fall and rise again exactly once each")
+    first, sleep, second = enables[0], sleeps[0], enables[1]
+    done = table["v(done)"]
+    rises = crossings(times, done, half)
+    first_done = [moment for moment in rises if first < moment < sleep]
+    second_done = [moment for moment in rises if moment > second]
+    if not first_done or not second_done:
+        raise BenchError("DONE never rises after an enable, so a search did not end")
+    asleep = [value for moment, value in zip(times, done) if sleep < moment < second]
+    if not asleep or min(asleep) >= half or asleep[-1] >= half:
+        raise BenchError("DONE stays high through sleep")
+    if second_done[0] - second < MIN_SEARCH:
+        raise BenchError("DONE rises too soon after the second enable for a whole search")
+    end = times[-1]
+    final_start = end - FINAL_WINDOW
+    if first_done[0] >= sleep - FINAL_WINDOW or second_done[0] >= final_start:
+        raise BenchError("DONE rises too late to leave a measurement window")
 
+    offset = [m - p for m, p in zip(table["v(xdut.xch.m)"], table["v(xdut.xch.p)"])]
     out = table["v(out)"]
-    final = window_mean(times, out, start)
+    final = window_mean(times, out, final_start, end)
     band = SETTLE_BAND * abs(final)
     settled = None
     for index in range(len(times) - 1, -1, -1):
@@ -86,19 +102,21 @@ def figures(table, vdd):
             settled = times[index + 1] if index + 1 < len(times) else None
             break
     if settled is None:
-        raise BenchError("OUT never settles inside the band")
-    settled = max(settled, done)
+        settled = times[0]
+    settled = max(settled, second_done[0])
+    if settled >= final_start:
+        raise BenchError("OUT does not settle before the final window")
 
     ideal = [ref + 16 * (inp - inn) for ref, inp, inn in zip(table["v(ref)"], table["v(inp)"], table["v(inn)"])]
     error = [o - i for o, i in zip(out, ideal)]
-    offset = [m - p for m, p in zip(table["v(xdut.xch.m)"], table["v(xdut.xch.p)"])]
     supply = [-current for current in table["i(vdd)"]]
     return {
-        "offset_mv": 1e3 * window_mean(times, offset, start),
-        "wakeup_us": 1e6 * (settled - enable),
-        "vout_error_mv": 1e3 * window_mean(times, error, start),
-        "active_ua": 1e6 * window_mean(times, supply, start),
-        "done_us": 1e6 * (done - enable),
+        "offset_mv": 1e3 * window_mean(times, offset, sleep - FINAL_WINDOW, sleep),
+        "wakeup_us": 1e6 * (settled - second),
+        "vout_error_mv": 1e3 * window_mean(times, error, final_start, end),
+        "active_ua": 1e6 * window_mean(times, supply, final_start, end),
+        "first_done_us": 1e6 * (first_done[0] - first),
+        "second_done_us": 1e6 * (second_done[0] - second),
     }
 
 

@@ -13,17 +13,25 @@ VDD = 1.8
 HEADER = " ".join(channel_post.COLUMNS)
 
 
-def synthetic(offset=0.3e-3, tau=0.2e-6, done_at=5e-6, gain_error=5e-3, supply=180e-6, points=2001, end=8e-6):
-    """EN at 1 us, OUT settling exponentially from 0.2 V after DONE towards REF + 16 * 40 mV + gain_error."""
+def synthetic(offset=0.3e-3, tau=0.2e-6, second_done=13.5e-6, gain_error=5e-3, supply=180e-6,
+              done_in_sleep=False, points=4001, end=16e-6):
+    """EN high 1 to 7.2 us and from 8.3 us; after each DONE, OUT settles exponentially from 0.2 V
+    towards REF + 16 * 40 mV + gain_error. The offset column is offset in the first enable and
+    three times it in the second, so that the window of the first enable is told apart."""
     rows = [HEADER]
     final = 0.2 + 16 * 0.04 + gain_error
     for index in range(points):
         time = end * index / (points - 1)
-        en = VDD if time >= 1e-6 else 0.0
-        done = VDD if time >= done_at else 0.0
-        out = 0.2 if time < done_at else final - (final - 0.2) * math.exp(-(time - done_at) / tau)
+        first = 1e-6 <= time < 7.2e-6
+        second = time >= 8.3e-6
+        en = VDD if first or second else 0.0
+        done_from = 6e-6 if first else second_done if second else None
+        high = done_from is not None and time >= done_from
+        done = VDD if high or (done_in_sleep and 7.2e-6 <= time < 8.3e-6) else 0.0
+        out = final - (final - 0.2) * math.exp(-(time - done_from) / tau) if high else 0.2
+        m_minus_p = offset if first else 3 * offset
         rows.append(" ".join(f"{value:.12g}" for value in
-                             (time, en, done, out, 0.2, 0.42, 0.38, 0.4 + offset, 0.4, -supply)))
+                             (time, en, done, out, 0.2, 0.42, 0.38, 0.4 + m_minus_p, 0.4, -supply)))
     return "\n".join(rows) + "\n"
 
 
@@ -37,25 +45,26 @@ def run(text):
 class KnownAnswers(unittest.TestCase):
     def test_figures(self):
         result = run(synthetic())
-        self.assertAlmostEqual(result["offset_mv"], 0.3, places=6)
-        self.assertAlmostEqual(result["vout_error_mv"], 5.0, delta=0.01)
+        self.assertAlmostEqual(result["offset_mv"], 0.3, delta=0.005)
+        self.assertAlmostEqual(result["vout_error_mv"], 5.0, delta=0.05)
         self.assertAlmostEqual(result["active_ua"], 180.0, places=6)
-        self.assertAlmostEqual(result["done_us"], 4.0, delta=0.005)
+        self.assertAlmostEqual(result["first_done_us"], 5.0, delta=0.005)
+        self.assertAlmostEqual(result["second_done_us"], 5.2, delta=0.005)
         # band 0.2 % of 0.845 V, from a 0.645 V step: t = tau ln(0.645 / 0.00169)
-        expected = 4.0 + 0.2 * math.log(0.645 / (0.002 * 0.845))
+        expected = 5.2 + 0.2 * math.log(0.645 / (0.002 * 0.845))
         self.assertAlmostEqual(result["wakeup_us"], expected, delta=0.01)
 
     def test_sign_and_scale(self):
         negative = run(synthetic(offset=-0.3e-3, gain_error=-5e-3))
-        self.assertAlmostEqual(negative["offset_mv"], -0.3, places=6)
-        self.assertAlmostEqual(negative["vout_error_mv"], -5.0, delta=0.01)
+        self.assertAlmostEqual(negative["offset_mv"], -0.3, delta=0.005)
+        self.assertAlmostEqual(negative["vout_error_mv"], -5.0, delta=0.05)
         slow = run(synthetic(tau=0.2e-6))
         fast = run(synthetic(tau=0.1e-6))
-        self.assertAlmostEqual(slow["wakeup_us"] - 4.0, 2 * (fast["wakeup_us"] - 4.0), delta=0.02)
+        self.assertAlmostEqual(slow["wakeup_us"] - 5.2, 2 * (fast["wakeup_us"] - 5.2), delta=0.02)
 
     def test_settles_before_done_counts_from_done(self):
         result = run(synthetic(tau=1e-9))
-        self.assertAlmostEqual(result["wakeup_us"], 4.0, delta=0.02)
+        self.assertAlmostEqual(result["wakeup_us"], 5.2, delta=0.02)
 
 
 class BadInput(unittest.TestCase):
@@ -84,7 +93,15 @@ class BadInput(unittest.TestCase):
 
     def test_search_never_ends(self):
         with self.assertRaises(channel_post.BenchError):
-            run(synthetic(done_at=9e-6))
+            run(synthetic(second_done=17e-6))
+
+    def test_done_through_sleep(self):
+        with self.assertRaises(channel_post.BenchError):
+            run(synthetic(done_in_sleep=True))
+
+    def test_search_too_short(self):
+        with self.assertRaises(channel_post.BenchError):
+            run(synthetic(second_done=9e-6))
 
     def test_main_fails_on_garbage(self):
         with tempfile.TemporaryDirectory() as folder:

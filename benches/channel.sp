@@ -1,0 +1,37 @@
+capo-null channel bench: two enables with 40 mV applied, calibration and settling into 2 pF
+
+.param vdd=1.8 vcm=0.4 vref=0.2
+.include spice/capo_null.spice
+
+vdd vdd 0 {vdd}
+
+* pins from 1 kOhm sources, 40 mV between them from the start
+vinp sp 0 {vcm+0.02}
+vinn sn 0 {vcm-0.02}
+rsp sp inp 1k
+rsn sn inn 1k
+vref ref_s 0 {vref}
+rref ref_s ref 10
+
+* 5 MHz clock, rising edges at 0.1 us + k 0.2 us
+vclk clk_s 0 pulse(0 {vdd} 0.1u 2n 2n 98n 200n)
+rclk clk_s clk 100
+
+* first enable 10 ns before a clock edge (least settling before the msb),
+* sleep after done, second enable 5 ns after an edge (longest wake-up)
+ven en_s 0 pwl(0 0 1.089u 0 1.091u {vdd} 7.2u {vdd} 7.202u 0 8.304u 0 8.306u {vdd})
+ren en_s en 100
+
+xdut vdd 0 en clk inp inn ref out done capo_null
+cl out 0 2p
+cdone done 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save en done out ref inp inn xdut.xch.m xdut.xch.p vdd#branch xdut.cal_d xdut.amp_d xdut.strobe_d xdut.trim5_d xdut.trim4_d xdut.trim3_d xdut.trim2_d xdut.trim1_d xdut.trim0_d
+tran 2n 16u 0 10n
+wrdata channel.txt v(en) v(done) v(out) v(ref) v(inp) v(inn) v(xdut.xch.m) v(xdut.xch.p) i(vdd) v(xdut.cal_d) v(xdut.amp_d) v(xdut.strobe_d) v(xdut.trim5_d) v(xdut.trim4_d) v(xdut.trim3_d) v(xdut.trim2_d) v(xdut.trim1_d) v(xdut.trim0_d)
+.endc
+.end

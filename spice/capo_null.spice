@@ -1,0 +1,25 @@
+* capo-null top: the analog channel and the calibration logic in icarus through d_cosim
+
+.include channel.spice
+
+.subckt capo_null VDD VSS EN CLK INP INN REF OUT DONE
+
+xch VDD VSS EN INP INN REF OUT CMP TRIM5_D TRIM4_D TRIM3_D TRIM2_D TRIM1_D TRIM0_D HALF_D CAL_D AMP_D STROBE_D channel
+
+* logic bridges
+* a single threshold keeps every edge out of the unknown state, which verilog would take as a second edge
+.model cal_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/capo_null_cal.vvp"] delay=0.1n
+.model cal_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-12 t_rise=2n t_fall=2n
+acal_in [EN CLK CMP] [en_d clk_d cmp_d] cal_adc
+acal [en_d clk_d cmp_d] [done_d half_d cal_d amp_d strobe_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] cal_logic
+acal_out [done_d half_d cal_d amp_d strobe_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [DONE_D HALF_D CAL_D AMP_D STROBE_D TRIM5_D TRIM4_D TRIM3_D TRIM2_D TRIM1_D TRIM0_D] cal_dac
+
+* done pin buffer
+xdone1p DONE_N DONE_D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ bridge load
+xdone1n DONE_N DONE_D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bridge load
+xdone2p DONE DONE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the pin
+xdone2n DONE DONE_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the pin
+
+.ends capo_null
