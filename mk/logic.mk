@@ -1,0 +1,35 @@
+# Calibration logic: Icarus build for d_cosim, and Yosys synthesis to
+# sky130_fd_sc_hd cells written as a SPICE subcircuit.
+#   make logic   -> build/logic/capo_null_cal.vvp
+#   make synth   -> build/synth/capo_null_cal.v, build/synth/capo_null_cal_gates.spice
+# Run from the project root (the top Makefile includes this file).
+
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+YOSYS    ?= yosys
+PDK_ROOT ?= /opt/pdk
+
+LOGIC_KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+LOGIC_KIT_SPICE   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LOGIC_KIT_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+LOGIC_RTL         := rtl/capo_null_cal.sv
+
+.PHONY: logic synth
+
+logic: build/logic/capo_null_cal.vvp
+
+# The kit's functional Verilog supplies the model of sky130_fd_sc_hd__dlclkp_1;
+# -s picks capo_null_cal as the only root, as d_cosim needs.
+build/logic/capo_null_cal.vvp: $(LOGIC_RTL) mk/logic.mk
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s capo_null_cal -o $@ \
+	    $(LOGIC_RTL) $(LOGIC_KIT_VERILOG)/primitives.v $(LOGIC_KIT_VERILOG)/sky130_fd_sc_hd.v
+
+synth: build/synth/capo_null_cal_gates.spice
+
+build/synth/capo_null_cal.v build/synth/capo_null_cal.json &: $(LOGIC_RTL) scripts/synth_logic.tcl mk/logic.mk
+	@mkdir -p build/synth
+	PDK_ROOT=$(PDK_ROOT) $(YOSYS) -q -l build/synth/yosys.log -c scripts/synth_logic.tcl
+
+build/synth/capo_null_cal_gates.spice: build/synth/capo_null_cal.json scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $< $(LOGIC_KIT_SPICE) $@
