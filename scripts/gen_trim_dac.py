@@ -3,18 +3,19 @@
 import pathlib
 
 UNIT = "sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-STACK = "sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+LEG = "sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+DIODE = "sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58"
 STEER = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 INV_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26"
 INV_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
-STACK_UNITS = 10
-DIODE_UNITS = 25
+LEG_UNITS = 2
+DIODE_UNITS = 28
 BITS = 6
 
 
 def inverter(name, out, inp):
-    return [f"x{name}p {out} {inp} VDD VDD {INV_P} $ bit buffer",
-            f"x{name}n {out} {inp} VSS VSS {INV_N} $ bit buffer"]
+    return [f"x{name}p {out} {inp} VDD VDD {INV_P} $ minimum inverter",
+            f"x{name}n {out} {inp} VSS VSS {INV_N} $ minimum inverter"]
 
 
 def netlist():
@@ -28,14 +29,13 @@ def netlist():
         *inverter("ienb", "ENB", "EN"),
         f"xclamp NG ENB VSS VSS {INV_N} $ holds the unit gates low in power-down",
         "",
-        "* bias leg, one pb unit through a stack of ten gives about 0.5 uA",
+        "* bias leg, two pb units into a diode of w/l 280, 1400 times a dac unit",
+        "* the diode carries far more than a unit so that the 7 pF of unit gates on ng settles within 0.2 us",
     ]
-    nodes = ["VDD"] + [f"S{i}" for i in range(1, STACK_UNITS)] + ["NG"]
-    for i in range(STACK_UNITS):
-        lines.append(f"xstack{i + 1} {nodes[i + 1]} PB {nodes[i]} VDD {STACK} $ series units, w/l of one tenth of a unit")
-    lines += ["", "* unit diode, 25 units so that one unit carries about 20 nA"]
+    for i in range(LEG_UNITS):
+        lines.append(f"xleg{i + 1} NG PB VDD VDD {LEG} $ bias unit")
     for i in range(DIODE_UNITS):
-        lines.append(f"xdiode{i + 1} NG NG VSS VSS {UNIT} $ same device as the dac units")
+        lines.append(f"xdiode{i + 1} NG NG VSS VSS {DIODE} $ w/l 10 a copy")
     for bit in reversed(range(BITS)):
         lines += ["", f"* bit {bit}, {2 ** bit} units"]
         lines += inverter(f"ib{bit}a", f"B{bit}N", f"T{bit}")

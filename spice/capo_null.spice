@@ -11,9 +11,9 @@ xch VDD VSS EN INP INN REF OUT CMP TRIM5_D TRIM4_D TRIM3_D TRIM2_D TRIM1_D TRIM0
 .model cal_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/capo_null_cal.vvp"] delay=0.1n
 .model cal_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-12 t_rise=2n t_fall=2n
-acal_in [EN CLK CMP] [en_d clk_d cmp_d] cal_adc
-acal [en_d clk_d cmp_d] [done_d half_d cal_d amp_d strobe_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] cal_logic
-acal_out [done_d half_d cal_d amp_d strobe_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
+acal_in [EN CLK CMP] [dig_en dig_clk dig_cmp] cal_adc
+acal [dig_en dig_clk dig_cmp] [dig_done dig_half dig_cal dig_amp dig_strobe dig_trim5 dig_trim4 dig_trim3 dig_trim2 dig_trim1 dig_trim0] cal_logic
+acal_out [dig_done dig_half dig_cal dig_amp dig_strobe dig_trim5 dig_trim4 dig_trim3 dig_trim2 dig_trim1 dig_trim0]
 + [DONE_D HALF_D CAL_D AMP_D STROBE_D TRIM5_D TRIM4_D TRIM3_D TRIM2_D TRIM1_D TRIM0_D] cal_dac
 
 * done pin buffer
