@@ -17,9 +17,9 @@ acal_out [dig_done dig_half dig_cal dig_amp dig_strobe dig_trim5 dig_trim4 dig_t
 + [DONE_D HALF_D CAL_D AMP_D STROBE_D TRIM5_D TRIM4_D TRIM3_D TRIM2_D TRIM1_D TRIM0_D] cal_dac
 
 * done pin buffer
-xdone1p DONE_N DONE_D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ bridge load
+xdone1p DONE_N DONE_D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ bridge load
 xdone1n DONE_N DONE_D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bridge load
-xdone2p DONE DONE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the pin
+xdone2p DONE DONE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the pin
 xdone2n DONE DONE_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the pin
 
 .ends capo_null

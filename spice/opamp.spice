@@ -5,7 +5,7 @@
 .subckt opamp VDD VSS EN PB INP INN OUT X Y
 
 * enable buffer
-xinv_p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static gate
+xinv_p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.25, an l=0.15 pfet leaks 0.1 uA/um at 110 C
 xinv_n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static gate
 
 * tail, 8 units of 5 uA
