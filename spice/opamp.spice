@@ -21,7 +21,7 @@ xt8 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58
 xcore VSS TAIL INP INN X Y OUT opamp_core
 
 * second stage, same device type as the loads so that y rests at the mirror voltage
-xm2 OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ vgs matched to the loads at 120 uA
+xm2 OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=1.5 nf=1 ad=52.2 as=52.2 pd=360.6 ps=360.6 $ vgs matched to the loads at 120 uA
 * second-stage load, 24 units of 5 uA
 xl1 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 xl2 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit

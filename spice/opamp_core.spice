@@ -8,8 +8,8 @@ xpa X INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd
 xpb Y INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ matched to xpa
 
 * mirror loads
-xna X X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=26 l=4 nf=1 ad=7.54 as=7.54 pd=52.6 ps=52.6 $ long for flicker and mismatch, gate near 0.5 V
-xnb Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=26 l=4 nf=1 ad=7.54 as=7.54 pd=52.6 ps=52.6 $ matched to xna
+xna X X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ long for flicker and mismatch, w/l 10 keeps the gate near 0.52 V at ff_hot
+xnb Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ matched to xna
 
 * miller compensation with a left-half-plane zero
 xrz Y ZC VSS sky130_fd_pr__res_high_po w=1 l=4 $ near 2/gm2
