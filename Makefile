@@ -1,4 +1,5 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -6,11 +7,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include mk/tables.mk
 include mk/logic.mk
 
-.PHONY: all netlists check-netlists unit sim test clean
+.PHONY: all venv netlists check-netlists unit sim test clean
+
+# python packages that the project imports
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy matplotlib
+
+venv: $(VENV)/bin/python
+
+tables synth: | venv
 
 all: tables logic synth
 
-netlists:
+netlists: | venv
 	$(PYTHON) scripts/gen_network.py
 	$(PYTHON) scripts/gen_trim_dac.py
 
@@ -18,13 +28,13 @@ netlists:
 check-netlists: netlists
 	git diff --exit-code -- spice/network.spice spice/trim_dac.spice
 
-unit:
+unit: | venv
 	$(PYTHON) tests/test_channel_post.py
 	$(PYTHON) tests/test_gmid_tables.py
 
-sim: logic
-	$(SIGNOFF) sim signoff/capo_null.toml channel --corner $(CORNER)
-	$(PYTHON) scripts/plot_channel.py build/signoff/capo_null/spec/channel/$(CORNER)/channel.txt build/sim/channel_$(CORNER).png
+sim: logic | venv
+	$(SIGNOFF) sim signoff/capo_null.toml channel --corner $(CORNER) --samples 0 --out build/sim
+	$(PYTHON) scripts/plot_channel.py build/sim/spec/channel/$(CORNER)/channel.txt build/sim/channel_$(CORNER).png
 
 test: all check-netlists unit
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done

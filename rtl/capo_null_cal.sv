@@ -1,32 +1,14 @@
-// capo_null_cal: offset-trim SAR controller of capo-null.
-//
-// pins_in  = {EN, CLK, CMP}                              (bit 2 .. bit 0)
-// pins_out = {DONE, HALF, CAL, AMP, STROBE, TRIM[5:0]}   (bit 10 .. bit 0)
-// One input vector and one output vector, because d_cosim maps a module's
-// ports as vectors.
-//
-// Sequence after en_sync rises (CLK = 5 MHz, one cycle = 200 ns):
-//   idle     1 cycle  (flops just released, first GCLK edge still to come)
-//   wait     WAIT_CYCLES cycles, CAL=1, TRIM=100000
-//   per bit k = 5..0, three cycles each:
-//     settle   trial code (bit k = 1), CAL=1
-//     amplify  CAL=1, AMP=1
-//     decide   CAL=1, STROBE=1, AMP=1 until the falling CLK edge mid-cycle
-//     the rising edge that ends decide takes CMP: CMP=1 clears bit k.
-//   done     CAL=0, TRIM=result, HALF=1, DONE=1 until EN falls.
-// Every output comes straight from a flop, except AMP, which is the AND of
-// a rising-edge flop and an inverted falling-edge flop; the two never change
-// at the same time, so AMP cannot glitch.
-
 `timescale 1ns / 1ps
 `default_nettype none
 
+// d_cosim takes one input and one output vector:
+// pins_in = {EN, CLK, CMP}, pins_out = {DONE, HALF, CAL, AMP, STROBE, TRIM[5:0]}
 module capo_null_cal (
     input  logic [2:0]  pins_in,
     output logic [10:0] pins_out
 );
 
-    // Wait before the MSB trial, so that the bias and op-amp have settled.
+    // four wait cycles, so that the msb is never decided before the bias and op-amp settle
     localparam int WAIT_CYCLES = 4;
     localparam int NBITS = 6;
 
@@ -35,10 +17,7 @@ module capo_null_cal (
     assign clk = pins_in[1];
     assign cmp = pins_in[0];
 
-    // ------------------------------------------------------------------
-    // EN synchroniser (free-running CLK). Cleared asynchronously while EN
-    // is low; en_sync rises only at a CLK rising edge.
-    // ------------------------------------------------------------------
+    // enable synchroniser on the free-running clock
     logic en_meta, en_sync;
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
@@ -50,10 +29,7 @@ module capo_null_cal (
         end
     end
 
-    // ------------------------------------------------------------------
-    // Kit integrated clock gate: every other flop runs on gclk, which stops
-    // in power-down.
-    // ------------------------------------------------------------------
+    // kit clock gate, so that the sequencer takes no clock in power-down
     logic gclk;
     sky130_fd_sc_hd__dlclkp_1 u_clock_gate (
         .CLK  (clk),
@@ -61,9 +37,7 @@ module capo_null_cal (
         .GCLK (gclk)
     );
 
-    // ------------------------------------------------------------------
-    // Sequencer on gclk, cleared asynchronously while en_sync is low.
-    // ------------------------------------------------------------------
+    // sequencer
     typedef enum logic [2:0] {
         S_IDLE    = 3'd0,
         S_WAIT    = 3'd1,
@@ -101,7 +75,7 @@ module capo_null_cal (
             S_SETTLE:  state_d = S_AMPLIFY;
             S_AMPLIFY: state_d = S_DECIDE;
             S_DECIDE: begin
-                // CMP = 1: OUT above REF, the trial bit is too much.
+                // cmp high means out above ref, so the trial bit is too large
                 if (cmp) trim_d[count_q] = 1'b0;
                 if (count_q == 3'd0) begin
                     state_d = S_DONE;
@@ -116,6 +90,8 @@ module capo_null_cal (
         endcase
     end
 
+    // the gated flip-flops clear while en_sync is low, because the stopped clock
+    // could never apply a synchronous reset; en_sync releases on a clock edge
     always_ff @(posedge gclk or negedge en_sync) begin
         if (!en_sync) begin
             state_q    <= S_IDLE;
@@ -135,14 +111,13 @@ module capo_null_cal (
             strobe_q   <= (state_d == S_DECIDE);
             amp_rise_q <= (state_d == S_AMPLIFY) || (state_d == S_DECIDE);
             half_q     <= (state_d == S_DONE);
-            // DONE is a sticky flag, HALF is decoded from the next state: the
-            // same waveform, but two flops, so every output has its own flop.
+            // done is sticky and half is decoded from the next state, so that
+            // synthesis keeps two flip-flops and each output has its own
             done_q     <= done_q | last_decide;
         end
     end
 
-    // Falling-edge flop: set at the falling edge in the middle of decide,
-    // cleared at the next falling edge (middle of the next settle).
+    // amp falls at the falling edge in the middle of decide
     always_ff @(negedge gclk or negedge en_sync) begin
         if (!en_sync) amp_cut_q <= 1'b0;
         else          amp_cut_q <= (state_q == S_DECIDE);

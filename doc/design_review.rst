@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from schematic runs of the benches in benches/ through ``signoff`` (the full ``signoff run signoff/capo_null.toml`` of the first cut), with junction areas and estimated wire loads. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - R1
+     - The distributed poly-to-substrate capacitance of R2 (about 0.35 pF on 128 kOhm), the 1 kOhm source and S_fb in series with the gate at M take the loop down to 45 to 55 degrees of phase margin.
+     - serious
+     - A 65 fF cap_mim_m3_1 across each R2 (OUT to FB and P to REF). Compensation is sized for the feedback factor with the 1 kOhm source.
+     - Loop bench with the 1 kOhm sources, the switches block and the substrate terminal of every unit. Phase margin 68.5 degrees at tt, 70.3 at ss_cold, 71.5 at ff_hot.
+   * - R2
+     - With a pfet_01v8 pair the tail has no headroom at ss_cold (P at 0.54 V, 1.71 V), and loads with a high gate voltage leave the pair out of saturation at ff_hot.
+     - serious
+     - pfet_01v8_lvt pair with its n-well on the common source, and nfet_01v8_lvt loads of W/L 10 with a second stage of the same type. The first cut with loads of W/L 6.5 did lose the pair at ff_hot (closed-loop gain 15.05), which is recorded in the design failures.
+     - dc and channel benches at ss_cold (vcm 0.5) and ff_hot (vcm 0.3): gain 15.95 and 16.02, output error -5.1 and -4.2 mV. The crossing run at 1.71 V, -20 C with INP at 0.53 V comes later with the corners.
+   * - R3
+     - A short input pair gives 63 to 73 dB of open-loop gain, which adds 0.2 to 0.3 mV to the offset read at OUT = 0.84 V.
+     - serious
+     - Long devices from the gm/ID tables (pair 50/2, loads 40/4, second stage 180/1.5). The effective open-loop gain printed by the dc bench is 74.0 dB at tt, 74.6 at ss_cold and 81.0 at ff_hot, short of the 76 dB aim at tt and ss_cold, and listed as unmet in signoff/pending.
+     - Offset row on the channel bench (10 samples at each corner, worst -0.42 mV) and a0_db printed by the dc bench.
+   * - R4
+     - About 20 flip-flops on the running 5 MHz clock, logic leakage at 110 C and a d_cosim that draws no current would hide a power-down current near 5.3 uA.
+     - serious
+     - The kit clock gate sky130_fd_sc_hd__dlclkp enabled by the synchronised EN. The powerdown bench holds the logic as its gate-level netlist of kit cells beside the analog blocks.
+     - Powerdown bench at ff_hot, 0.60 uA with the clock running, in sleep after DONE and in sleep entered in the middle of a search.
+   * - R5
+     - A symmetric SR latch rests at its metastable point in simulation with EN low and draws tens of microamps.
+     - serious
+     - The SR latch is forced to CMP = 0 while EN is low, and the StrongARM is clocked by STROBE and EN together.
+     - Powerdown bench at ff_hot (0.60 uA in all).
+   * - R6
+     - The offset budget closed only on paper: noise gain 33 in the settle phase, the latch offset, a short amplify phase, the residue of the code change and a step that grows with temperature.
+     - moderate
+     - Three cycles a bit, S_sh of 15 to 21 Ohm, latch input devices of 6.4 um2, a step of 0.17 mV at tt.
+     - Offset row, 10 samples at each corner (worst -0.42 mV at tt). The step at ff_hot and the range at ss_cold are checked with the corners, and cal_yield comes with the model.
+   * - R7
+     - With EN as the only reset, a runt EN pulse can reset some flip-flops and not others, and a supply ramp with EN high leaves a random state.
+     - moderate
+     - Only the two synchroniser flip-flops take EN. The others are cleared from the synchronised EN (see C1). EN must be low while VDD ramps.
+     - tests/cases/cosim_smoke.sp runs a sleep after DONE and a sleep in the middle of a search followed by a fresh search. The logic bench with the runt pulse and the reset test from the unknown state comes later.
+   * - R8
+     - Load flicker at L = 2 um refers 38 to 45 nV/rtHz at 10 kHz, which takes the total to 46 to 53 nV/rtHz.
+     - moderate
+     - Loads of L = 4 um.
+     - Noise bench at tt and 110 C, 39.1 nV/rtHz. The loop bench carries the mirror pole.
+   * - R9
+     - No planted circuit fault moved a figure of the model.
+     - moderate
+     - The Cc-area slip is aimed at the loop bench and at the GBW and settling that the model takes from its block runs.
+     - Not built yet: the fault comes with the corners and the model, and stands in signoff/pending.
+   * - C1
+     - The clock gate stops the clock that a synchronous reset from the synchronised EN would need, so sleep never resets the sequencer and a later enable finds DONE high or resumes a search.
+     - serious
+     - Every gated flip-flop is cleared asynchronously while the synchronised EN is low. That enable only changes at a clock edge, so the release is synchronous.
+     - Channel bench: second enable after a sleep from DONE, whose figures fail unless DONE falls in sleep and a whole search runs again. Powerdown bench: sleep after DONE and from the middle of a search, with DONE and CAL read low in sleep. tests/cases/cosim_smoke.sp: mid-search sleep and a fresh search.
+   * - C2
+     - With a two-cycle wait the MSB can be decided before the bias and op-amp settle when EN rises just before a clock edge at ss_cold, and later bits cannot undo it.
+     - moderate
+     - Four wait cycles, so the MSB settle starts at least 1.2 us after EN (the bias settles within 0.13 us at every corner) and the wake-up budget becomes 5.4 us.
+     - Channel bench: offset from an enable 10 ns before a clock edge, wake-up from an enable 5 ns after one (5.22 us worst, at ss_cold).

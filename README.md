@@ -1,0 +1,79 @@
+# capo-null
+
+capo-null is a gain-16 difference amplifier in SKY130 for the thermal-diode sense channels of a large digital die. At each enable it trims the offset of its own op-amp with a 6-bit successive-approximation search, then settles to REF + 16 (INP - INN) into 2 pF. It runs from 1.71 to 1.89 V over -20 to 110 C, with inputs at a common mode of 0.3 to 0.5 V and up to 60 mV between them.
+
+```
+ INP --Rs-- R1o --QP-- R1i --P----------------+--(+)\
+                 |            \-- R2 || Cf -- REF      opamp ----+---- OUT (2 pF)
+              S_sh (CAL)                 S_cm (AMP)   (-)/       |
+                 |                              |      |         |
+ INN --Rs-- R1o --QN-- R1i --FB--S_fb (!AMP)----+------M         |
+                              \-- R2 || Cf -----------------------+
+
+ bias ----------> op-amp tail, second-stage load, trim DAC leg
+ trim DAC ------> first-stage load nodes X and Y (TRIM[5:0], HALF)
+ latch ---------> StrongARM compares OUT with REF, SR latch holds CMP
+ logic (5 MHz) -> EN, CLK, CMP in; TRIM, HALF, CAL, AMP, STROBE, DONE out
+```
+
+Every resistor of the network is one res_high_po unit of about 4 kOhm, so R2/R1 is exactly 16 in units. The op-amp is a two-stage Miller design with a pfet_01v8_lvt input pair (n-well on its common source), nfet_01v8_lvt mirror loads and an NMOS common-source second stage. Its Miller capacitor (cap_mim_m3_1) carries a res_high_po nulling resistor above 1/gm2, which places the zero in the left half plane. A 65 fF feed-forward capacitor across each R2 cancels the lag of the distributed R2 line at the loop crossover.
+
+## Results
+
+The table is the one that `signoff run signoff/capo_null.toml` writes to spec/table.md. Every figure comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads.
+
+RESULTS_TABLE
+
+## Use
+
+Two commands serve a fresh clone:
+
+```
+make sim CORNER=tt
+make test
+```
+
+`make sim CORNER=tt` builds the logic and runs the channel bench at one corner. The pins carry 40 mV from 1 kOhm sources before EN rises. The channel enables, calibrates, sleeps and enables again, and settles into 2 pF. The run leaves build/sim/channel_tt.png with OUT, CAL, AMP, STROBE and the TRIM code.
+
+`make test` builds everything from source (gm/ID tables, logic, synthesis to kit cells, the generated netlists), runs the project's own unit tests, and then runs `signoff run` on each configuration in signoff/. CI runs `.ci/run`, which installs what the project uses and calls `make test`.
+
+The project needs the `signoff` command, which is installed on the design machines, with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Yosys and the sky130A kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row that is not met yet and every part that is not built yet.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| INP, INN | in | channel inputs, 0.3 to 0.5 V common mode |
+| REF | in | output reference and latch threshold, 0.2 V |
+| OUT | out | REF + 16 (INP - INN) into 2 pF |
+| EN | in | high runs the channel, low powers it down and clears the logic; must be low while VDD ramps |
+| CLK | in | 5 MHz logic clock |
+| DONE | out | high once the trim is applied |
+
+## Calibration
+
+EN passes through a two-flop synchroniser on the free-running CLK. The synchronised enable opens the kit clock gate (sky130_fd_sc_hd__dlclkp) for the rest of the logic and, while low, clears those flip-flops asynchronously, so sleep always returns them to reset. After four wait cycles each bit takes three cycles. In the settle cycle S_sh shorts the taps and the loop closes through S_fb. In the amplify cycle S_fb opens and S_cm ties M to P, so the op-amp integrates its residual offset. In the decide cycle the latch compares OUT with REF while AMP falls at the falling clock edge. A high CMP clears the trial bit. After bit 0 the half-step cell turns on with DONE.
+
+| State | Cycles | CAL | AMP | STROBE | TRIM, HALF |
+|---|---|---|---|---|---|
+| Reset (EN low) | | 0 | 0 | 0 | 100000, 0 |
+| Wait | 4 | 1 | 0 | 0 | 100000, 0 |
+| Bit k settle | 1 | 1 | 0 | 0 | trial, 0 |
+| Bit k amplify | 1 | 1 | 1 | 0 | trial, 0 |
+| Bit k decide | 1 | 1 | 1, then 0 at the falling edge | 1 | trial, 0 |
+| Done | | 0 | 0 | 0 | result, 1 |
+
+## Files
+
+| Path | Contents |
+|---|---|
+| spice/ | one subcircuit a block: bias, opamp_core, opamp, trim_dac, latch, switches, network, and the parents channel and capo_null |
+| rtl/capo_null_cal.sv | calibration logic |
+| benches/ | ngspice decks of the sign-off rows, and the channel bench's post-processor |
+| scripts/ | gm/ID tables, netlist generators, synthesis, plotting |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | gm/ID tables, design review, design failures |
+| tests/ | unit tests, and test decks in tests/cases |
+
+spice/network.spice and spice/trim_dac.spice are generated by scripts/gen_network.py and scripts/gen_trim_dac.py and committed; `make check-netlists` fails when either is stale.
