@@ -31,6 +31,7 @@ check-netlists: netlists
 unit: | venv
 	$(PYTHON) tests/test_channel_post.py
 	$(PYTHON) tests/test_gmid_tables.py
+	$(PYTHON) tests/test_bench_measures.py
 
 sim: logic | venv
 	$(SIGNOFF) sim signoff/capo_null.toml channel --corner $(CORNER) --samples 0 --out build/sim

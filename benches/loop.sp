@@ -51,25 +51,6 @@ iinj 0 mfwd dc 0 ac {iac}
 .control
 set num_threads=1
 save mfwd mret vinj#branch
-ac dec 40 1k 1g
-let tv = -v(mret) / v(mfwd)
-set voltage_plot = $curplot
-alterparam vac=0
-alterparam iac=1
-reset
-ac dec 40 1k 1g
-let iy = i(vinj)
-let ti = -iy / (1 - iy)
-let loop_gain = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
-let loop_db = db(loop_gain)
-let loop_deg = 180 / pi * cph(loop_gain)
-meas ac fc when loop_db=0 fall=1
-meas ac phase_fc find loop_deg at=fc
-meas ac t0_db find loop_db at=1e3
-let pm_v = 180 + phase_fc
-let fc_mhz_v = fc / 1e6
-echo "pm_deg = $&pm_v"
-echo "fc_mhz = $&fc_mhz_v"
-echo "t0_db = $&t0_db"
+.include benches/measure/loop_gain.inc
 .endc
 .end

@@ -26,13 +26,6 @@ cl out 0 2p
 
 .control
 set num_threads=1
-ac lin 1 10k 10k
-let gain_pins = abs(v(out) / (v(inp) - v(inn)))
-let gain_pins_v = gain_pins
-set gain_pins_text = "$&gain_pins_v"
-noise v(out) vinp lin 1 10k 10k
-setplot noise1
-let en_v = onoise_spectrum / $gain_pins_text * 1e9
-echo "en_nv = $&en_v"
+.include benches/measure/input_noise.inc
 .endc
 .end

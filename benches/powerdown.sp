@@ -32,16 +32,9 @@ set num_threads=1
 save vdd#branch done cal amp strobe half
 tran 5n 12.5u 0 10n
 meas tran done_high find v(done) at=6.5u
-meas tran i_after_done avg i(vdd) from=7.5u to=8.4u
+.include benches/measure/sleep_supply.inc
 meas tran done_sleep find v(done) at=8.4u
-meas tran i_mid_search avg i(vdd) from=11.4u to=12.4u
 meas tran logic_sleep max v(cal) from=11.4u to=12.4u
-let after_done_ua = -1e6 * i_after_done
-let mid_search_ua = -1e6 * i_mid_search
-let supply_v = after_done_ua * (after_done_ua ge mid_search_ua) + mid_search_ua * (mid_search_ua gt after_done_ua)
-echo "supply_ua = $&supply_v"
-echo "supply_after_done_ua = $&after_done_ua"
-echo "supply_mid_search_ua = $&mid_search_ua"
 echo "done_before_sleep_v = $&done_high"
 echo "done_in_sleep_v = $&done_sleep"
 echo "cal_in_sleep_v = $&logic_sleep"

@@ -33,3 +33,7 @@ The first start-up kick pulled the core PMOS gate down and released after about 
 ## StrongARM decisions depended on the time step
 
 Decisions at plus or minus 2 mV came out wrong at 0.5 to 1 ns steps, because the core resolved within about 1 ns and the default tolerance swamped the input. The tail is now long (about 10 ns of integration), and every bench runs with reltol = 1e-4. A held decision also flipped when STROBE fell, because the outputs were reset while the losing internal node was still high. The internal nodes now reset first and the latch inputs are gated with the clock.
+
+## The loop-gain measurement had the current ratio on the wrong sign
+
+The first loop bench combined the voltage and current injection runs with the current ratio negated, which read 68.5 degrees of phase margin at tt where the loop had 62.3. The known-answer case tests/cases/loop_known.sp (an integrator and one pole behind a loaded return path) showed the error, 44.1 degrees against 36.5. With the sign corrected the case agrees within 0.5 degrees, and the feed-forward capacitors were then enlarged from about 65 fF to about 100 fF (7 x 7 um), which gives 70.5 degrees at tt, 73.9 at ss_cold and 70.5 at ff_hot.
