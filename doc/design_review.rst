@@ -15,8 +15,8 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - R1
      - The distributed poly-to-substrate capacitance of R2 (about 0.35 pF on 128 kOhm), the 1 kOhm source and S_fb in series with the gate at M take the loop down to 45 to 55 degrees of phase margin.
      - serious
-     - A 65 fF cap_mim_m3_1 across each R2 (OUT to FB and P to REF). Compensation is sized for the feedback factor with the 1 kOhm source.
-     - Loop bench with the 1 kOhm sources, the switches block and the substrate terminal of every unit. Phase margin 68.5 degrees at tt, 70.3 at ss_cold, 71.5 at ff_hot.
+     - A cap_mim_m3_1 of about 100 fF across each R2 (OUT to FB and P to REF), sized on the loop bench. Compensation is sized for the feedback factor with the 1 kOhm source.
+     - Loop bench with the 1 kOhm sources, the switches block and the substrate terminal of every unit. Phase margin 70.5 degrees at tt, 73.9 at ss_cold, 70.5 at ff_hot. The measurement is tested on the known loop in tests/cases/loop_known.sp.
    * - R2
      - With a pfet_01v8 pair the tail has no headroom at ss_cold (P at 0.54 V, 1.71 V), and loads with a high gate voltage leave the pair out of saturation at ff_hot.
      - serious

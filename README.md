@@ -16,13 +16,37 @@ capo-null is a gain-16 difference amplifier in SKY130 for the thermal-diode sens
  logic (5 MHz) -> EN, CLK, CMP in; TRIM, HALF, CAL, AMP, STROBE, DONE out
 ```
 
-Every resistor of the network is one res_high_po unit of about 4 kOhm, so R2/R1 is exactly 16 in units. The op-amp is a two-stage Miller design with a pfet_01v8_lvt input pair (n-well on its common source), nfet_01v8_lvt mirror loads and an NMOS common-source second stage. Its Miller capacitor (cap_mim_m3_1) carries a res_high_po nulling resistor above 1/gm2, which places the zero in the left half plane. A 65 fF feed-forward capacitor across each R2 cancels the lag of the distributed R2 line at the loop crossover.
+Every resistor of the network is one res_high_po unit of about 4 kOhm, so R2/R1 is exactly 16 in units. The op-amp is a two-stage Miller design with a pfet_01v8_lvt input pair (n-well on its common source), nfet_01v8_lvt mirror loads and an NMOS common-source second stage. Its Miller capacitor (cap_mim_m3_1) carries a res_high_po nulling resistor above 1/gm2, which places the zero in the left half plane. A feed-forward capacitor of about 100 fF across each R2 cancels the lag of the distributed R2 line at the loop crossover.
 
 ## Results
 
 The table is the one that `signoff run signoff/capo_null.toml` writes to spec/table.md. Every figure comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads.
 
-RESULTS_TABLE
+From the sign-off run of 2026-12-25 on the schematic:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Op-amp input-referred offset after calibration | at least -0.6, at most 0.6 | -0.42137 | mV | tt sample 8 | -0.42137 | -0.02815 | met on the schematic |
+| Wake-up, enable to output within 0.2% of its final value (extracted core) | at most 6 | 5.2171 | us | ss_cold | 5.1771 | 5.2171 | met on the schematic |
+| Closed-loop gain at the input pins | at least 15.84, at most 16.16 | 15.946 | V/V | tt | 15.946 | 16.024 | met on the schematic |
+| Phase margin of the gain-16 loop with 2 pF (extracted core) | at least 60 | 68.509 | deg | tt | 68.509 | 71.494 | met on the schematic |
+| Active supply current | at most 550 | 179.75 | uA | tt | 179.75 | 179.75 | met on the schematic |
+| Power-down supply current, logic held in reset with CLK running, input source excluded | at most 5 | 0.59841 | uA | ff_hot | 0.59841 | 0.59841 | met on the schematic |
+| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage (typical) | at least -16.6, at most 16.6 | -5.0967 | mV | tt | -5.0967 | -5.0967 | met on the schematic |
+| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage | at least -16.6, at most 16.6 | -5.1315 | mV | ss_cold | -5.1315 | -4.152 | met on the schematic |
+| Bias start-up from the zero-current state, enable to within 2% of the final current | at most 1 | 0.12327 | us | ss_cold | 0.069915 | 0.12327 | met on the schematic |
+| Model wake-up time against the transistors at the same corner | at least -15, at most 15 |  | % |  |  |  | not measured |
+| Failures of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Offset cases that the logic bench checks, one for each trim code at least | at least 64 |  |  |  |  |  | not measured |
+| Outputs of the logic that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| DRC and routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| On-chip variation derate applied in the flow's timing | at least 5 |  | % |  |  |  | not measured |
+| Setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| Setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| Input noise at 10 kHz with the network, estimated from .noise | at most 50 | 39.055 | nV/rtHz | tt temp=110 | 39.055 | 39.055 | met on the schematic (stretch) |
+| Calibration yield within 0.6 mV over 1000 model draws | at least 99 |  | % |  |  |  | not measured (stretch) |
 
 ## Use
 
@@ -33,7 +57,7 @@ make sim CORNER=tt
 make test
 ```
 
-`make sim CORNER=tt` builds the logic and runs the channel bench at one corner. The pins carry 40 mV from 1 kOhm sources before EN rises. The channel enables, calibrates, sleeps and enables again, and settles into 2 pF. The run leaves build/sim/channel_tt.png with OUT, CAL, AMP, STROBE and the TRIM code.
+`make sim CORNER=tt` builds the logic and runs the channel bench at one corner. The pins carry 40 mV from 1 kOhm sources before EN rises. The channel enables, calibrates, sleeps and enables again, and settles into 2 pF. The run leaves build/sim/channel_tt.png with OUT, CAL, AMP, STROBE and the TRIM code. doc/channel_tt.png is that plot from the schematic run at tt: the first search ends at code 31, the channel sleeps at 7.2 us, and the second enable runs a whole search again before OUT settles at 0.76 V (REF + 16 times the 35.6 mV that reach the pins).
 
 `make test` builds everything from source (gm/ID tables, logic, synthesis to kit cells, the generated netlists), runs the project's own unit tests, and then runs `signoff run` on each configuration in signoff/. CI runs `.ci/run`, which installs what the project uses and calls `make test`.
 
