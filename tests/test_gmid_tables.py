@@ -19,6 +19,15 @@ spec.loader.exec_module(gmid_tables)
 failures = []
 
 
+def run_script(scratch, environment):
+    return subprocess.run(
+        [sys.executable, str(SCRIPT), "--outdir", str(scratch / "out"), "--doc", str(scratch / "doc.md")],
+        env=environment,
+        capture_output=True,
+        text=True,
+    )
+
+
 def check(name, condition, detail=""):
     if not condition:
         failures.append(f"{name} {detail}")
@@ -98,23 +107,13 @@ with tempfile.TemporaryDirectory() as scratch:
     kit.mkdir(parents=True)
     (kit / "sky130.lib.spice").write_text("")
     environment = dict(os.environ, PDK_ROOT=str(scratch / "pdk"), NGSPICE="true")
-    run = subprocess.run(
-        [sys.executable, str(SCRIPT), "--outdir", str(scratch / "out"), "--doc", str(scratch / "doc.md")],
-        env=environment,
-        capture_output=True,
-        text=True,
-    )
+    run = run_script(scratch, environment)
     check("silent ngspice fails", run.returncode != 0, run.stderr.strip())
     check("no doc on failure", not (scratch / "doc.md").exists())
 
     environment = dict(os.environ, NGSPICE="true")
     environment.pop("PDK_ROOT", None)
-    run = subprocess.run(
-        [sys.executable, str(SCRIPT), "--outdir", str(scratch / "out"), "--doc", str(scratch / "doc.md")],
-        env=environment,
-        capture_output=True,
-        text=True,
-    )
+    run = run_script(scratch, environment)
     check("unset PDK_ROOT fails", run.returncode != 0, run.stderr.strip())
 
 print(f"{len(failures)} failures")
