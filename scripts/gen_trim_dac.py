@@ -43,7 +43,7 @@ def netlist():
         lines.append(f"xsy{bit} Y B{bit} D{bit} VSS {STEER} $ long l to keep off leakage under 1 % of a unit")
         lines.append(f"xsx{bit} X B{bit}N D{bit} VSS {STEER} $ matched to xsy{bit}")
         for unit in range(2 ** bit):
-            lines.append(f"xu{bit}_{unit + 1} D{bit} NG VSS VSS {UNIT} $ wl 20 um2 for 2 % unit matching")
+            lines.append(f"xu{bit}_{unit + 1} D{bit} NG VSS VSS {UNIT} $ wl 20 um2 for 2 % unit matching, 0.01 uA/um is weak inversion past the gm/ID 20 column")
     lines += ["", "* half-step cell, one unit from y or into the supply"]
     lines += inverter("ihalfa", "HN", "HALF")
     lines += inverter("ihalfb", "H", "HN")

@@ -8,7 +8,7 @@
 xinv_p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.25, an l=0.15 pfet leaks 0.1 uA/um at 110 C
 xinv_n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static gate
 
-* tail, 8 units of 5 uA
+* tail, 8 units of 5 uA (2.5 uA/um at l=1, gm/ID near 6.5 in the gm/ID tables)
 xt1 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 xt2 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 xt3 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
@@ -21,7 +21,7 @@ xt8 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58
 xcore VSS TAIL INP INN X Y OUT opamp_core
 
 * second stage, same device type as the loads so that y rests at the mirror voltage
-xm2 OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=1.5 nf=1 ad=52.2 as=52.2 pd=360.6 ps=360.6 $ vgs matched to the loads at 120 uA
+xm2 OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=1.5 nf=1 ad=52.2 as=52.2 pd=360.6 ps=360.6 $ 0.67 uA/um, gm/ID near 16 between the l=1 and l=2 rows of the gm/ID tables; w/l 120 matches the load gate voltage at 120 uA
 * second-stage load, 24 units of 5 uA
 xl1 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 xl2 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit

@@ -20,18 +20,16 @@ Every resistor of the network is one res_high_po unit of about 4 kOhm, so R2/R1 
 
 ## Results
 
-The table is the one that `signoff run signoff/capo_null.toml` writes to spec/table.md. Every figure comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads.
-
-From the sign-off run of 2026-12-25 on the schematic:
+The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/table.md in the CI run of 2026-12-25 (`.ci/run` in a fresh clone). Every figure comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads. The noise figure is an estimate from .noise in normal mode.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Op-amp input-referred offset after calibration | at least -0.6, at most 0.6 | -0.42137 | mV | tt sample 8 | -0.42137 | -0.02815 | met on the schematic |
-| Wake-up, enable to output within 0.2% of its final value (extracted core) | at most 6 | 5.2171 | us | ss_cold | 5.1771 | 5.2171 | met on the schematic |
+| Wake-up, enable to output within 0.2% of its final value (extracted core) | at most 6 | 5.1721 | us | ss_cold | 5.1371 | 5.1721 | met on the schematic |
 | Closed-loop gain at the input pins | at least 15.84, at most 16.16 | 15.946 | V/V | tt | 15.946 | 16.024 | met on the schematic |
-| Phase margin of the gain-16 loop with 2 pF (extracted core) | at least 60 | 68.509 | deg | tt | 68.509 | 71.494 | met on the schematic |
+| Phase margin of the gain-16 loop with 2 pF (extracted core) | at least 60 | 70.54 | deg | ff_hot | 70.54 | 73.947 | met on the schematic |
 | Active supply current | at most 550 | 179.75 | uA | tt | 179.75 | 179.75 | met on the schematic |
-| Power-down supply current, logic held in reset with CLK running, input source excluded | at most 5 | 0.59841 | uA | ff_hot | 0.59841 | 0.59841 | met on the schematic |
+| Power-down supply current, logic held in reset with CLK running, input source excluded | at most 5 | 0.59843 | uA | ff_hot | 0.59843 | 0.59843 | met on the schematic |
 | Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage (typical) | at least -16.6, at most 16.6 | -5.0967 | mV | tt | -5.0967 | -5.0967 | met on the schematic |
 | Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage | at least -16.6, at most 16.6 | -5.1315 | mV | ss_cold | -5.1315 | -4.152 | met on the schematic |
 | Bias start-up from the zero-current state, enable to within 2% of the final current | at most 1 | 0.12327 | us | ss_cold | 0.069915 | 0.12327 | met on the schematic |
@@ -47,6 +45,8 @@ From the sign-off run of 2026-12-25 on the schematic:
 | Hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | Input noise at 10 kHz with the network, estimated from .noise | at most 50 | 39.055 | nV/rtHz | tt temp=110 | 39.055 | 39.055 | met on the schematic (stretch) |
 | Calibration yield within 0.6 mV over 1000 model draws | at least 99 |  | % |  |  |  | not measured (stretch) |
+
+The effective open-loop gain printed by the dc bench is 74.0 dB at tt, 74.6 dB at ss_cold and 81.0 dB at ff_hot, and the active current is 135 uA at ss_cold and 259 uA at ff_hot (channel bench, nominal runs).
 
 ## Use
 
