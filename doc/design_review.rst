@@ -31,7 +31,7 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - About 20 flip-flops on the running 5 MHz clock, logic leakage at 110 C and a d_cosim that draws no current would hide a power-down current near 5.3 uA.
      - serious
      - The kit clock gate sky130_fd_sc_hd__dlclkp enabled by the synchronised EN. The powerdown bench holds the logic as its gate-level netlist of kit cells beside the analog blocks.
-     - Powerdown bench at ff_hot, 0.60 uA with the clock running, in sleep after DONE and in sleep entered in the middle of a search.
+     - Powerdown bench at ff_hot, 0.60 uA with the clock running, in sleep after DONE and in sleep entered in the middle of a search (0.21 uA at tt and 0.16 uA at ss_cold in the same bench).
    * - R5
      - A symmetric SR latch rests at its metastable point in simulation with EN low and draws tens of microamps.
      - serious
