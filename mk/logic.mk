@@ -1,9 +1,3 @@
-# Calibration logic: Icarus build for d_cosim, and Yosys synthesis to
-# sky130_fd_sc_hd cells written as a SPICE subcircuit.
-#   make logic   -> build/logic/capo_null_cal.vvp
-#   make synth   -> build/synth/capo_null_cal.v, build/synth/capo_null_cal_gates.spice
-# Run from the project root (the top Makefile includes this file).
-
 PYTHON   ?= python3
 IVERILOG ?= iverilog
 YOSYS    ?= yosys

@@ -1,7 +1,3 @@
-# Yosys synthesis of the capo-null calibration logic to sky130_fd_sc_hd (tt).
-# Run from the project root:  yosys -c scripts/synth_logic.tcl
-# Writes build/synth/capo_null_cal.v (gate netlist) and
-# build/synth/capo_null_cal.json (input of scripts/netlist_to_spice.py).
 yosys -import
 
 if {[info exists ::env(PDK_ROOT)]} { set pdk_root $::env(PDK_ROOT) } else { set pdk_root /opt/pdk }
