@@ -96,14 +96,10 @@ def figures(table, vdd):
     out = table["v(out)"]
     final = window_mean(times, out, final_start, end)
     band = SETTLE_BAND * abs(final)
-    settled = None
-    for index in range(len(times) - 1, -1, -1):
-        if abs(out[index] - final) > band:
-            settled = times[index + 1] if index + 1 < len(times) else None
-            break
-    if settled is None:
-        settled = times[0]
-    settled = max(settled, second_done[0])
+    outside = [index for index, value in enumerate(out) if abs(value - final) > band]
+    if outside and outside[-1] == len(times) - 1:
+        raise BenchError("OUT ends outside the settling band")
+    settled = max(times[outside[-1] + 1] if outside else times[0], second_done[0])
     if settled >= final_start:
         raise BenchError("OUT does not settle before the final window")
 

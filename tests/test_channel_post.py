@@ -91,6 +91,14 @@ class BadInput(unittest.TestCase):
         with self.assertRaises(channel_post.BenchError):
             run("\n".join(lines))
 
+    def test_out_of_band_at_the_end(self):
+        lines = synthetic().rstrip("\n").split("\n")
+        fields = lines[-1].split()
+        fields[3] = "0.9"
+        lines[-1] = " ".join(fields)
+        with self.assertRaises(channel_post.BenchError):
+            run("\n".join(lines) + "\n")
+
     def test_search_never_ends(self):
         with self.assertRaises(channel_post.BenchError):
             run(synthetic(second_done=17e-6))
