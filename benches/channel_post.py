@@ -83,7 +83,7 @@ def figures(table, vdd):
     if not first_done or not second_done:
         raise BenchError("DONE never rises after an enable, so a search did not end")
     asleep = [value for moment, value in zip(times, done) if sleep < moment < second]
-    if not asleep or min(asleep) >= half or asleep[-1] >= half:
+    if not asleep or asleep[-1] >= half:
         raise BenchError("DONE stays high through sleep")
     if second_done[0] - second < MIN_SEARCH:
         raise BenchError("DONE rises too soon after the second enable for a whole search")

@@ -30,7 +30,7 @@ def netlist():
         f"xclamp NG ENB VSS VSS {INV_N} $ holds the unit gates low in power-down",
         "",
         "* bias leg, two pb units into a diode of w/l 280, 1400 times a dac unit",
-        "* the diode carries far more than a unit so that the 7 pF of unit gates on ng settles within 0.2 us",
+        "* the diode carries far more than a unit so that the 7 pF of unit gates on ng settles inside the four-cycle wait",
     ]
     for i in range(LEG_UNITS):
         lines.append(f"xleg{i + 1} NG PB VDD VDD {LEG} $ bias unit")
@@ -40,7 +40,7 @@ def netlist():
         lines += ["", f"* bit {bit}, {2 ** bit} units"]
         lines += inverter(f"ib{bit}a", f"B{bit}N", f"T{bit}")
         lines += inverter(f"ib{bit}b", f"B{bit}", f"B{bit}N")
-        lines.append(f"xsy{bit} Y B{bit} D{bit} VSS {STEER} $ long l to keep off leakage under 1 % of a unit")
+        lines.append(f"xsy{bit} Y B{bit} D{bit} VSS {STEER} $ l=0.5 to cut the off leakage against 20 nA units")
         lines.append(f"xsx{bit} X B{bit}N D{bit} VSS {STEER} $ matched to xsy{bit}")
         for unit in range(2 ** bit):
             lines.append(f"xu{bit}_{unit + 1} D{bit} NG VSS VSS {UNIT} $ wl 20 um2 for 2 % unit matching, 0.01 uA/um is weak inversion past the gm/ID 20 column")

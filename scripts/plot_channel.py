@@ -8,16 +8,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-
-def read(path):
-    rows = [line.split() for line in pathlib.Path(path).read_text().split("\n") if line.strip()]
-    header = [name.lower() for name in rows[0]]
-    columns = {name: [float(row[index]) for row in rows[1:]] for index, name in enumerate(header)}
-    return columns
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+from channel_post import read_table  # noqa: E402
 
 
 def main(source, target):
-    table = read(source)
+    table = read_table(source)
     time = [value * 1e6 for value in table["time"]]
     vdd = max(table["v(en)"])
     bits = [f"v(xdut.trim{bit}_d)" for bit in range(5, -1, -1)]

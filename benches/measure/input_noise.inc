@@ -1,7 +1,6 @@
 ac lin 1 10k 10k
 let gain_pins = abs(v(out) / (v(inp) - v(inn)))
-let gain_pins_v = gain_pins
-set gain_pins_text = "$&gain_pins_v"
+set gain_pins_text = "$&gain_pins"
 noise v(out) vinp lin 1 10k 10k
 setplot noise1
 let en_v = onoise_spectrum / $gain_pins_text * 1e9

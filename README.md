@@ -46,7 +46,7 @@ The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/tab
 | Input noise at 10 kHz with the network, estimated from .noise | at most 50 | 39.055 | nV/rtHz | tt temp=110 | 39.055 | 39.055 | met on the schematic (stretch) |
 | Calibration yield within 0.6 mV over 1000 model draws | at least 99 |  | % |  |  |  | not measured (stretch) |
 
-The effective open-loop gain printed by the dc bench is 74.0 dB at tt, 74.6 dB at ss_cold and 81.0 dB at ff_hot, and the active current is 135 uA at ss_cold and 259 uA at ff_hot (channel bench, nominal runs).
+Beside the table, `signoff sim` runs of 2026-12-25 on the schematic give an effective open-loop gain (printed by the dc bench) of 74.0 dB at tt, 74.6 dB at ss_cold and 81.0 dB at ff_hot, and an active current (channel bench, nominal runs) of 135 uA at ss_cold and 259 uA at ff_hot.
 
 ## Use
 
