@@ -1,4 +1,4 @@
-capo-null dc bench: closed-loop gain at the input pins and open-loop gain
+capo-null dc bench: closed-loop gain over the input range, op-amp trimmed at 0 mV
 
 .param vdd=1.8 vcm=0.4 vref=0.2
 .include spice/channel.spice
@@ -7,26 +7,41 @@ vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
 ren en_s en 100
 
-* pins from 1 kOhm sources, difference set by vdiff
-.param vdiff=0.01
-vinp sp 0 {vcm+vdiff/2}
-vinn sn 0 {vcm-vdiff/2}
+* pins from 1 kOhm sources about the common mode
+vd d 0 0
+einp sp 0 vol='vcm+v(d)/2'
+einn sn 0 vol='vcm-v(d)/2'
 rsp sp inp 1k
 rsn sn inn 1k
 vref ref_s 0 {vref}
 rref ref_s ref 10
 
-* normal mode, trim at mid-scale
+* normal mode, trim code from parameters
+.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 bh=0
 vlow lo_s 0 0
 rlow lo_s lo 100
-vhigh hi_s 0 {vdd}
-rhigh hi_s hi 100
-xch vdd 0 en inp inn ref out cmp hi lo lo lo lo lo lo lo lo lo channel
+vt5 t5_s 0 {vdd*b5}
+rt5 t5_s t5 100
+vt4 t4_s 0 {vdd*b4}
+rt4 t4_s t4 100
+vt3 t3_s 0 {vdd*b3}
+rt3 t3_s t3 100
+vt2 t2_s 0 {vdd*b2}
+rt2 t2_s t2 100
+vt1 t1_s 0 {vdd*b1}
+rt1 t1_s t1 100
+vt0 t0_s 0 {vdd*b0}
+rt0 t0_s t0 100
+vhalf half_s 0 {vdd*bh}
+rhalf half_s half 100
+xch vdd 0 en inp inn ref out cmp t5 t4 t3 t2 t1 t0 half lo lo lo channel
 cl out 0 2p
 
 .control
 set num_threads=1
-save out inp inn xch.p xch.m
+save out ref inp inn
+let gain_ideal = 16
+.include benches/measure/trim_search.inc
 .include benches/measure/closed_loop_gain.inc
 .endc
 .end

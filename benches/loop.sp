@@ -12,24 +12,38 @@ vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
 ren en_s en 100
 
-* pins from 1 kOhm sources with 40 mV between them
-vinp sp 0 {vcm+0.02}
-vinn sn 0 {vcm-0.02}
+* pins from 1 kOhm sources, vdiff between them once the trim search is over
+.param vdiff=0.04 searched=0
+vinp sp 0 {vcm+searched*vdiff/2}
+vinn sn 0 {vcm-searched*vdiff/2}
 rsp sp inp 1k
 rsn sn inn 1k
 vref ref_s 0 {vref}
 rref ref_s ref 10
 
-* normal mode, trim at mid-scale
+* normal mode, trim code from parameters
+.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 bh=0
 vlow lo_s 0 0
 rlow lo_s lo 100
-vhigh hi_s 0 {vdd}
-rhigh hi_s hi 100
+vt5 t5_s 0 {vdd*b5}
+rt5 t5_s t5 100
+vt4 t4_s 0 {vdd*b4}
+rt4 t4_s t4 100
+vt3 t3_s 0 {vdd*b3}
+rt3 t3_s t3 100
+vt2 t2_s 0 {vdd*b2}
+rt2 t2_s t2 100
+vt1 t1_s 0 {vdd*b1}
+rt1 t1_s t1 100
+vt0 t0_s 0 {vdd*b0}
+rt0 t0_s t0 100
+vhalf half_s 0 {vdd*bh}
+rhalf half_s half 100
 
 * the channel with the loop opened at the inverting input
 xbias vdd 0 en pb bias
 xop vdd 0 en pb p mfwd out x y opamp
-xdac vdd 0 en pb hi lo lo lo lo lo lo x y trim_dac
+xdac vdd 0 en pb t5 t4 t3 t2 t1 t0 half x y trim_dac
 xsw vdd 0 lo lo qp qn fb mret p switches
 xnet 0 inp inn qp qn p fb ref out network
 xlatch vdd 0 en lo out ref cmp latch
@@ -50,7 +64,10 @@ iinj 0 mfwd dc 0 ac {iac}
 
 .control
 set num_threads=1
-save mfwd mret vinj#branch
+save out ref mfwd mret vinj#branch
+.include benches/measure/trim_search.inc
+alterparam searched=1
+reset
 .include benches/measure/loop_gain.inc
 .endc
 .end

@@ -32,8 +32,8 @@ def netlist():
         *chain("r2f", "FB", "OUT", "RF"),
         "",
         "* feed-forward caps across each r2, equal so that the two halves stay matched",
-        "xcfp P REF sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ near 100 fF, cancels the lag of the r2 line at crossover (70 degrees at tt)",
-        "xcff FB OUT sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matched to xcfp",
+        "xcfp P REF sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ near 250 fF, cancels the lag of the r2 line and of the 150 um2 pair gate at crossover",
+        "xcff FB OUT sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ matched to xcfp",
         "",
         ".ends network",
     ]

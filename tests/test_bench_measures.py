@@ -41,7 +41,7 @@ def phase_margin(unity, pole, share=10 / 11):
 
 class LoopGain(unittest.TestCase):
     def check(self, unity, pole):
-        figures, log = run("loop_known", unity=unity, pole=pole)
+        figures, log = run("loop_known", unity=unity, pole=pole, rdc=1e9)
         expected, crossover = phase_margin(unity, pole)
         self.assertIn("pm_deg", figures, log)
         self.assertAlmostEqual(figures["pm_deg"], expected, delta=0.5)
@@ -53,23 +53,63 @@ class LoopGain(unittest.TestCase):
         far = self.check(50e6, 200e6)
         self.assertGreater(far["pm_deg"], near["pm_deg"] + 20)
 
+    def test_open_loop_gain(self):
+        # 1 mS into 1 MOhm and 2 MOhm, read at 20 Hz below the integrator pole
+        for rdc in (1e6, 2e6):
+            figures, log = run("loop_known", unity=50e6, pole=200e6, rdc=rdc)
+            pole = 50e6 / (1e-3 * rdc)
+            expected = 20 * math.log10(1e-3 * rdc / math.sqrt(1 + (20 / pole) ** 2))
+            self.assertAlmostEqual(figures["a0_db"], expected, delta=0.05, msg=log)
+
     def test_no_crossing_fails(self):
-        figures, log = run("loop_known", unity=100, pole=1e6)
+        # the sweep starts at 10 Hz, so a 1 Hz crossing lies outside it
+        figures, log = run("loop_known", unity=1, pole=1e6, rdc=1e9)
         self.assertTrue(failed(log) or "pm_deg" not in figures, log)
 
 
 class ClosedLoopGain(unittest.TestCase):
-    def test_gain_and_open_loop_gain(self):
-        figures, log = run("gain_known", gain=16, a0=5000)
-        self.assertAlmostEqual(figures["gain"], 16, delta=1e-3, msg=log)
-        self.assertAlmostEqual(figures["a0_db"], 20 * math.log10(5000), delta=0.01)
-        half, _ = run("gain_known", gain=8, a0=2500)
-        self.assertAlmostEqual(half["gain"], 8, delta=1e-3)
-        self.assertAlmostEqual(half["a0_db"], 20 * math.log10(2500), delta=0.01)
+    defaults = dict(gain=16, curve=0, apex=0, step=3e-3, null=20.3, load=100e3)
 
-    def test_inverted_sign(self):
-        figures, _ = run("gain_known", gain=-16, a0=5000)
-        self.assertAlmostEqual(figures["gain"], -16, delta=1e-3)
+    def measure(self, **params):
+        figures, log = run("gain_known", **{**self.defaults, **params})
+        self.assertIn("gain", figures, log)
+        return figures
+
+    def test_straight_line(self):
+        figures = self.measure()
+        self.assertAlmostEqual(figures["gain"], 16, delta=1e-3)
+        self.assertAlmostEqual(figures["gain_min"], figures["gain_max"], delta=1e-3)
+
+    def test_factor_of_two_and_sign(self):
+        self.assertAlmostEqual(self.measure(gain=8)["gain"], 8, delta=1e-3)
+        self.assertAlmostEqual(self.measure(gain=-16)["gain"], -16, delta=1e-3)
+
+    def test_worst_end_in_both_orders(self):
+        # the incremental gain is gain + 2 curve (vp - apex): apex 0.06 sinks the low end, apex 0 lifts the high end
+        low = self.measure(curve=10, apex=0.06)
+        self.assertAlmostEqual(low["gain"], 16 - 1.2, delta=0.03)
+        self.assertAlmostEqual(low["gain_max"], 16, delta=0.03)
+        high = self.measure(curve=10, apex=0)
+        self.assertAlmostEqual(high["gain"], 16 + 1.2, delta=0.03)
+        self.assertAlmostEqual(high["gain_min"], 16, delta=0.03)
+
+    def test_larger_deviation_wins(self):
+        self.assertAlmostEqual(self.measure(curve=10, apex=0.02)["gain"], 16 + 0.8, delta=0.03)
+        self.assertAlmostEqual(self.measure(curve=10, apex=0.04)["gain"], 16 - 0.8, delta=0.03)
+
+    def test_trim_search(self):
+        # the largest code with out at or below ref is 20, and half adds half a step: 3 mV (20.5 - 20.3)
+        figures = self.measure(null=20.3)
+        self.assertEqual(figures["trim_code"], 20)
+        self.assertAlmostEqual(figures["out_zero_mv"], 0.6, delta=0.01)
+        figures = self.measure(null=44.9)
+        self.assertEqual(figures["trim_code"], 44)
+        self.assertAlmostEqual(figures["out_zero_mv"], -1.2, delta=0.01)
+
+    def test_short_sweep_fails(self):
+        figures, log = run("gain_known", **{**self.defaults, "load": 5e3})
+        self.assertNotIn("gain", figures, log)
+        self.assertIn("never reaches 60 mV", log)
 
 
 class InputNoise(unittest.TestCase):

@@ -1,14 +1,22 @@
-op
-set out1 = "$&v(out)"
-let pins1_v = v(inp) - v(inn)
-set pins1 = "$&pins1_v"
-let amp1_v = v(xch.p) - v(xch.m)
-set amp1 = "$&amp1_v"
-alterparam vdiff=0.05
-reset
-op
-let gain_v = (v(out) - $out1) / (v(inp) - v(inn) - $pins1)
-let a0_v = (v(out) - $out1) / (v(xch.p) - v(xch.m) - $amp1)
-let a0_db_v = 20 * log10(abs(a0_v))
-echo "gain = $&gain_v"
-echo "a0_db = $&a0_db_v"
+* incremental gain between neighbouring points of a sweep of the source difference,
+* over every step that starts below 60 mV at the pins, so that both ends are read
+option reltol=1e-6 vntol=1e-9
+dc vd 0 0.076 0.002
+let pins = v(inp) - v(inn)
+let last = length(pins) - 1
+let pins_low = pins[0, last - 1]
+let pins_high = pins[1, last]
+let step_gain = (v(out)[1, last] - v(out)[0, last - 1]) / (pins_high - pins_low)
+let inside = pins_low lt 0.06
+let reached = vecmax(pins) ge 0.06
+if reached
+  let gain_min_v = vecmin(step_gain + 1e3 * (1 - inside))
+  let gain_max_v = vecmax(step_gain - 1e3 * (1 - inside))
+  let low_worse = (gain_ideal - gain_min_v) ge (gain_max_v - gain_ideal)
+  let gain_v = gain_min_v * low_worse + gain_max_v * (1 - low_worse)
+  echo "gain = $&gain_v"
+  echo "gain_min = $&gain_min_v"
+  echo "gain_max = $&gain_max_v"
+else
+  echo "closed_loop_gain: the sweep never reaches 60 mV at the pins"
+end

@@ -1,10 +1,13 @@
-ac dec 40 1k 1g
+ac dec 40 10 1g
 let tv = -v(mret) / v(mfwd)
+let forward_db = db(v(out) / v(mfwd))
+meas ac a0_db find forward_db at=20
+set a0_text = "$&a0_db"
 set voltage_plot = $curplot
 alterparam vac=0
 alterparam iac=1
 reset
-ac dec 40 1k 1g
+ac dec 40 10 1g
 let iy = i(vinj)
 let ti = iy / (1 - iy)
 let loop_gain = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
@@ -18,3 +21,4 @@ let fc_mhz_v = fc / 1e6
 echo "pm_deg = $&pm_v"
 echo "fc_mhz = $&fc_mhz_v"
 echo "t0_db = $&t0_db"
+echo "a0_db = $a0_text"

@@ -1,22 +1,21 @@
-known channel for the closed-loop gain measurement
+known channel for the trim search and the closed-loop gain measurement
 
-* the stand-in sets out = 0.2 + {gain} (inp - inn) and m - p = -(out - 0.2) / {a0}
-.param vdiff=0.01
-vinp sp 0 {0.4 + vdiff / 2}
-vinn sn 0 {0.4 - vdiff / 2}
+* out = 0.2 + {gain} vp + {curve} ((vp - {apex})^2 - {apex}^2) + {step} (code + half/2 - {null}), vp = inp - inn
+.param vcm=0.4 vdd=1.8
+.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 bh=0
+vd d 0 0
+einp sp 0 vol='vcm+v(d)/2'
+einn sn 0 vol='vcm-v(d)/2'
 rsp sp inp 1k
 rsn sn inn 1k
-rload inp inn 100k
-
-.subckt standin inp inn out
-bout out 0 v = 0.2 + {gain} * (v(inp) - v(inn))
-bp p 0 v = 0.4
-bm m 0 v = 0.4 - (v(out) - 0.2) / {a0}
-.ends standin
-xch inp inn out standin
+rload inp inn {load}
+vref ref 0 0.2
+bout out 0 v = 0.2 + {gain} * (v(inp) - v(inn)) + {curve} * ((v(inp) - v(inn) - {apex})^2 - {apex}^2) + {step} * (32*b5 + 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0 + 0.5*bh - {null})
 
 .control
 set num_threads=1
+let gain_ideal = 16
+.include benches/measure/trim_search.inc
 .include benches/measure/closed_loop_gain.inc
 .endc
 .end
