@@ -6,13 +6,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/tables.mk
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: all venv netlists check-netlists unit sim test clean
 
 # python packages that the project imports
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy matplotlib
+	$(VENV)/bin/pip install --quiet numpy matplotlib gdstk
 
 venv: $(VENV)/bin/python
 
