@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Draw the op-amp core of spice/opamp_core.spice in SKY130 and write its GDS."""
 
 import os
 import sys
@@ -54,14 +53,14 @@ def box(layer, x0, y0, x1, y1, frame=(0.0, 0.0, 1)):
 
 
 def cuts(layer, size, pitch, x0, y0, x1, y1, frame=(0.0, 0.0, 1)):
-    """Fill a window with square cuts, centred on it."""
+    # an array of square cuts centred in the window; each cut starts on the grid so that it keeps its size
     nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
     ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
     sx = (x0 + x1 - (nx - 1) * pitch - size) / 2
     sy = (y0 + y1 - (ny - 1) * pitch - size) / 2
     for i in range(nx):
         for j in range(ny):
-            x, y = sx + i * pitch, sy + j * pitch
+            x, y = snap(sx + i * pitch), snap(sy + j * pitch)
             box(layer, x, y, x + size, y + size, frame)
 
 
@@ -70,11 +69,8 @@ def via1(xc, yc, frame):
 
 
 def mos_row(frame, device, pattern, drain, gate, source, pmos):
-    """One row of fingers with dummies and taps at both ends.
-
-    In the row's own frame the diffusion spans y = 0 to the finger width, and
-    the buses lie above it (outer side) and below it (inner side).
-    """
+    # in the row's own frame the diffusion spans y = 0 to the finger width, the
+    # outer buses lie above it and the inner gate bus below it
     finger = device["w"] / device["fingers"]
     length = device["l"]
     dummies = device["dummies"]
@@ -141,11 +137,11 @@ def mos_row(frame, device, pattern, drain, gate, source, pmos):
         tip = 0.615 if outer else 0.15
         foot = 0.15 if outer else 0.615
         box("poly", xg, -foot, xg + length, finger + tip, frame)
-        head = lambda a, b: (base + sign * a, base + sign * b)
-        ya, yb = head(0.365, 0.535)
+        offset = lambda a, b: (base + sign * a, base + sign * b)
+        ya, yb = offset(0.365, 0.535)
         cuts("licon", 0.17, 0.34, xg + 0.08, min(ya, yb), xg + length - 0.08, max(ya, yb), frame)
         cuts("mcon", 0.17, 0.36, xg + 0.215, min(ya, yb), xg + length - 0.215, max(ya, yb), frame)
-        ya, yb = head(0.285, 0.615)
+        ya, yb = offset(0.285, 0.615)
         box("li", xg, ya, xg + length, yb, frame)
         if outer:
             ylo, yhi = band(net)
@@ -164,21 +160,22 @@ def mos_row(frame, device, pattern, drain, gate, source, pmos):
     for net, (ylo, yhi) in spans:
         ya, yb = sorted((oy + sy * ylo, oy + sy * yhi))
         buses.append((net, ya, yb, ox - 0.2))
-    return x1 + TAP_GAP + TAP_W, levels
+    return x1 + TAP_GAP + TAP_W
 
 
 def mos_array(y_top, device, drain, gate, source, pmos):
-    """Two rows, ABBA over BAAB, facing each other across their inner buses."""
+    # two rows, ABBA over BAAB, facing each other across their inner buses
+    assert device["fingers"] % 2 == 0, "fingers must be even"
     half = device["fingers"] // 2
     first = ("ABBA" * half)[:2 * half]
     second = first.translate(str.maketrans("AB", "BA"))
     finger = device["w"] / device["fingers"]
-    levels = 4
-    y_row1 = y_top - (0.2 + levels * BUS_PITCH) - finger
-    width, _ = mos_row((0.0, y_row1, 1), device, first, drain, gate, source, pmos)
+    stack = 0.2 + 4 * BUS_PITCH
+    y_row1 = y_top - stack - finger
+    width = mos_row((0.0, y_row1, 1), device, first, drain, gate, source, pmos)
     y_row2 = y_row1 - ROW_GAP
     mos_row((0.0, y_row2, -1), device, second, drain, gate, source, pmos)
-    y_bottom = y_row2 - finger - (0.2 + levels * BUS_PITCH)
+    y_bottom = y_row2 - finger - stack
     return width, (y_row1, y_row2 - finger), y_bottom
 
 
@@ -190,14 +187,15 @@ load_width, _, load_bottom = mos_array(
     pair_bottom - BLOCK_GAP, LOAD, {"A": "X", "B": "Y"}, {"A": "X", "B": "X"}, "VSS", pmos=False)
 
 # nulling resistor, one straight bar of res_high_po
+# heads and contact slots follow the kit's device generator, so that Magic extracts the standard device
 riser_x = {net: max(pair_width, load_width) + 1.5 + i * RISER_PITCH
            for i, net in enumerate(["INN", "INP", "TAIL", "VSS", "X", "Y"])}
 rz_x = riser_x["Y"] + 3.0
 rz_y = load_bottom + 2.0
-head = 2.08
-rz_top = rz_y + RZ_L + 2 * head
+rz_head = 2.08
+rz_top = rz_y + RZ_L + 2 * rz_head
 box("poly", rz_x, rz_y, rz_x + RZ_W, rz_top)
-box("polyres", rz_x, rz_y + head, rz_x + RZ_W, rz_top - head)
+box("polyres", rz_x, rz_y + rz_head, rz_x + RZ_W, rz_top - rz_head)
 box("rpm", rz_x - 0.2, rz_y - 0.2, rz_x + RZ_W + 0.2, rz_top + 0.2)
 box("psdm", rz_x - 0.11, rz_y - 0.11, rz_x + RZ_W + 0.11, rz_top + 0.11)
 box("npc", rz_x - 0.095, rz_y - 0.095, rz_x + RZ_W + 0.095, rz_top + 0.095)
@@ -226,6 +224,7 @@ box("via3", rz_xc - 0.1, zc_y + 0.5, rz_xc + 0.1, zc_y + 0.7)
 cc_x = rz_x + RZ_W + 3.0
 cc_y = zc_y - CC_SIDE / 2
 box("capm", cc_x, cc_y, cc_x + CC_SIDE, cc_y + CC_SIDE)
+# the bottom plate reaches 1 um further down to carry the OUT label clear of capm
 box("met3", cc_x - 0.2, cc_y - 1.2, cc_x + CC_SIDE + 0.2, cc_y + CC_SIDE + 0.2)
 box("met4", cc_x + 0.195, cc_y + 0.195, cc_x + CC_SIDE - 0.195, cc_y + CC_SIDE - 0.195)
 cuts("via3", 0.2, 0.4, cc_x + 0.45, cc_y + 0.45, cc_x + CC_SIDE - 0.45, cc_y + CC_SIDE - 0.45)
@@ -249,8 +248,8 @@ for name, device in (("pair", PAIR), ("load", LOAD)):
     drains = device["fingers"] // 2 + 1 + 2 * device["dummies"]
     sources = device["fingers"] // 2
     area, perimeter = finger * SD, 2 * (finger + SD)
-    print(f"{name}: ad={drains * area:.4g} as={sources * area:.4g} "
-          f"pd={drains * perimeter:.4g} ps={sources * perimeter:.4g}")
+    print(f"{name}: ad={drains * area:.5g} as={sources * area:.5g} "
+          f"pd={drains * perimeter:.5g} ps={sources * perimeter:.5g}")
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/opamp_core.gds"
 os.makedirs(os.path.dirname(out), exist_ok=True)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Plot a GDS cell as a small PNG: python3 layout/plot_layout.py GDS PNG"""
 
 import sys
 
