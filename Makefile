@@ -19,7 +19,7 @@ venv: $(VENV)/bin/python
 
 tables synth: | venv
 
-all: tables logic synth
+all: tables logic synth layout-gds
 
 netlists: | venv
 	$(PYTHON) scripts/gen_network.py

@@ -35,7 +35,7 @@ def main(gds, png):
         if key in shapes:
             axes.add_collection(PolyCollection(shapes[key], facecolors=colour, edgecolors="none", alpha=alpha))
     for label in cell.get_labels():
-        axes.text(*label.origin, label.text, fontsize=7, ha="center", va="center")
+        axes.text(*label.origin, label.text, fontsize=7, ha="center", va="center", rotation=90)
     (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0 - 1, x1 + 1)
     axes.set_ylim(y0 - 1, y1 + 1)
