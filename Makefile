@@ -6,19 +6,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/tables.mk
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: all venv netlists check-netlists unit sim test clean
 
 # python packages that the project imports
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy matplotlib
+	$(VENV)/bin/pip install --quiet numpy matplotlib gdstk
 
 venv: $(VENV)/bin/python
 
 tables synth: | venv
 
-all: tables logic synth
+all: tables logic synth layout-gds
 
 netlists: | venv
 	$(PYTHON) scripts/gen_network.py
