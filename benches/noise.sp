@@ -21,6 +21,7 @@ vlow lo_s 0 0
 rlow lo_s lo 100
 vhigh hi_s 0 {vdd}
 rhigh hi_s hi 100
+* the kit's res_high_po units make their own thermal noise in .noise, so the network needs no added sources
 xch vdd 0 en inp inn ref out cmp hi lo lo lo lo lo lo lo lo lo channel
 cl out 0 2p
 

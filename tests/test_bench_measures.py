@@ -1,6 +1,7 @@
 """Known-answer tests of the measurement scripts that the benches include, on stand-in circuits."""
 
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -10,16 +11,49 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BOLTZMANN = 1.380649e-23
+KIT_FILES = [
+    "continuous/parameters_fet_tt.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/tt.spice",
+    "corners/tt/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+]
 
 
-def run(case, **params):
-    """Runs tests/cases/CASE.sp with the given parameters; returns the printed figures and the log."""
-    lines = (CASES / f"{case}.sp").read_text().split("\n")
-    deck = [lines[0], *(f".param {name}={value}" for name, value in params.items()), *lines[1:]]
+# the kit's model files need hspice compatibility, which ngspice takes only from its init file
+KIT_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck"]
+
+
+def kit_header(temp, kit="sky130A"):
+    """The typical-corner model lines in the order that signoff's header gives them, at temp in C."""
+    combined = pathlib.Path(os.environ["PDK_ROOT"]) / kit / "libs.tech" / "combined"
+    switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
+    return [*(f".param {switch}" for switch in switches), *(f".include {combined / name}" for name in KIT_FILES), f".temp {temp}"]
+
+
+def run(case, header=(), init=(), swap=None, **params):
+    """Runs tests/cases/CASE.sp with header and init lines, the given parameters and one optional text swap."""
+    text = (CASES / f"{case}.sp").read_text()
+    if swap:
+        text = text.replace(*swap)
+    lines = text.split("\n")
+    deck = [lines[0], *header, *(f".param {name}={value}" for name, value in params.items()), *lines[1:]]
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / f"{case}.sp"
         path.write_text("\n".join(deck))
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+        environment = dict(os.environ)
+        if init:
+            (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(init) + "\n")
+            environment["SPICE_USERINIT_DIR"] = folder
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
     log = result.stdout + result.stderr
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log)}
     return figures, log
@@ -83,6 +117,27 @@ class InputNoise(unittest.TestCase):
         low, _ = run("noise_known", resistance=10e3, gain=4)
         high, _ = run("noise_known", resistance=10e3, gain=16)
         self.assertAlmostEqual(low["en_nv"], high["en_nv"], delta=0.01 * high["en_nv"])
+
+
+class KitResistorNoise(unittest.TestCase):
+    def test_unit_makes_thermal_noise(self):
+        for temp in (27, 110):
+            figures, log = run("unit_noise_known", init=KIT_INIT, header=kit_header(temp), units=1)
+            expected = math.sqrt(4 * BOLTZMANN * (temp + 273.15) * figures["r_unit_ohm"]) * 1e9
+            self.assertAlmostEqual(figures["en_nv"], expected, delta=0.01 * expected, msg=log)
+
+    def test_two_units_read_root_two_higher(self):
+        one, _ = run("unit_noise_known", init=KIT_INIT, header=kit_header(110), units=1)
+        two, log = run("unit_noise_known", init=KIT_INIT, header=kit_header(110), units=2)
+        self.assertAlmostEqual(two["en_nv"] / one["en_nv"], math.sqrt(2), delta=0.01 * math.sqrt(2), msg=log)
+
+    def test_missing_kit_fails(self):
+        figures, log = run("unit_noise_known", init=KIT_INIT, header=kit_header(27, kit="nokit"), units=1)
+        self.assertTrue(failed(log) or "en_nv" not in figures, log)
+
+    def test_garbled_count_fails(self):
+        figures, log = run("unit_noise_known", init=KIT_INIT, header=kit_header(27), units="two")
+        self.assertTrue(failed(log) or "en_nv" not in figures, log)
 
 
 class StartUp(unittest.TestCase):
