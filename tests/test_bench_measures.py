@@ -140,6 +140,43 @@ class KitResistorNoise(unittest.TestCase):
         self.assertTrue(failed(log) or "en_nv" not in figures, log)
 
 
+class TrimStep(unittest.TestCase):
+    def check(self, step_low, step_high, half_step=0.05, offset0=1.5):
+        figures, log = run("trim_known", offset0=offset0, step_low=step_low, step_high=step_high, half_step=half_step)
+        self.assertIn("trim_range_mv", figures, log)
+        low, high = 32 * abs(step_low), 31 * abs(step_high)
+        self.assertAlmostEqual(figures["trim_step_mv"], (low + high) / 63, delta=1e-4, msg=log)
+        self.assertAlmostEqual(figures["trim_range_low_mv"], low, delta=1e-4)
+        self.assertAlmostEqual(figures["trim_range_high_mv"], high, delta=1e-4)
+        self.assertAlmostEqual(figures["trim_range_mv"], min(low, high), delta=1e-4)
+        self.assertAlmostEqual(figures["offset_mid_mv"], offset0, delta=1e-4)
+        return figures
+
+    def test_known_step(self):
+        figures = self.check(0.2, 0.2, half_step=0.1)
+        self.assertAlmostEqual(figures["trim_step_mv"], 0.2, delta=1e-4)
+        self.assertAlmostEqual(figures["half_step_mv"], 0.1, delta=1e-4)
+
+    def test_doubled_step_reads_double(self):
+        single = self.check(0.2, 0.2)
+        double = self.check(0.4, 0.4)
+        self.assertAlmostEqual(double["trim_step_mv"], 2 * single["trim_step_mv"], delta=1e-4)
+        self.assertAlmostEqual(double["trim_range_mv"], 2 * single["trim_range_mv"], delta=1e-4)
+
+    def test_other_direction_reads_positive(self):
+        figures = self.check(-0.2, -0.2, half_step=-0.1, offset0=-2)
+        self.assertAlmostEqual(figures["trim_step_mv"], 0.2, delta=1e-4)
+        self.assertAlmostEqual(figures["half_step_mv"], 0.1, delta=1e-4)
+
+    def test_smaller_range_in_both_orders(self):
+        self.assertAlmostEqual(self.check(0.3, 0.1)["trim_range_mv"], 3.1, delta=1e-4)
+        self.assertAlmostEqual(self.check(0.1, 0.3)["trim_range_mv"], 3.2, delta=1e-4)
+
+    def test_missing_node_fails(self):
+        figures, log = run("trim_known", swap=("bm m 0", "bm mx 0"), offset0=1.5, step_low=0.2, step_high=0.2, half_step=0.1)
+        self.assertTrue(failed(log) or "trim_step_mv" not in figures, log)
+
+
 class StartUp(unittest.TestCase):
     def test_exponential(self):
         for tau in (50e-9, 100e-9):
