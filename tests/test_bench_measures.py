@@ -28,10 +28,6 @@ KIT_FILES = [
 ]
 
 
-# the kit's model files need hspice compatibility, which ngspice takes only from its init file
-KIT_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck"]
-
-
 def kit_header(temp, kit="sky130A"):
     """The typical-corner model lines in the order that signoff's header gives them, at temp in C."""
     combined = pathlib.Path(os.environ["PDK_ROOT"]) / kit / "libs.tech" / "combined"
@@ -39,8 +35,8 @@ def kit_header(temp, kit="sky130A"):
     return [*(f".param {switch}" for switch in switches), *(f".include {combined / name}" for name in KIT_FILES), f".temp {temp}"]
 
 
-def run(case, header=(), init=(), swap=None, **params):
-    """Runs tests/cases/CASE.sp with header and init lines, the given parameters and one optional text swap."""
+def run(case, header=(), swap=None, **params):
+    """Runs tests/cases/CASE.sp with header lines, the given parameters and one optional text swap."""
     text = (CASES / f"{case}.sp").read_text()
     if swap:
         text = text.replace(*swap)
@@ -49,11 +45,7 @@ def run(case, header=(), init=(), swap=None, **params):
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / f"{case}.sp"
         path.write_text("\n".join(deck))
-        environment = dict(os.environ)
-        if init:
-            (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(init) + "\n")
-            environment["SPICE_USERINIT_DIR"] = folder
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, capture_output=True, text=True, timeout=300)
     log = result.stdout + result.stderr
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log)}
     return figures, log
@@ -122,21 +114,21 @@ class InputNoise(unittest.TestCase):
 class KitResistorNoise(unittest.TestCase):
     def test_unit_makes_thermal_noise(self):
         for temp in (27, 110):
-            figures, log = run("unit_noise_known", init=KIT_INIT, header=kit_header(temp), units=1)
+            figures, log = run("unit_noise_known", header=kit_header(temp), units=1)
             expected = math.sqrt(4 * BOLTZMANN * (temp + 273.15) * figures["r_unit_ohm"]) * 1e9
             self.assertAlmostEqual(figures["en_nv"], expected, delta=0.01 * expected, msg=log)
 
     def test_two_units_read_root_two_higher(self):
-        one, _ = run("unit_noise_known", init=KIT_INIT, header=kit_header(110), units=1)
-        two, log = run("unit_noise_known", init=KIT_INIT, header=kit_header(110), units=2)
+        one, _ = run("unit_noise_known", header=kit_header(110), units=1)
+        two, log = run("unit_noise_known", header=kit_header(110), units=2)
         self.assertAlmostEqual(two["en_nv"] / one["en_nv"], math.sqrt(2), delta=0.01 * math.sqrt(2), msg=log)
 
     def test_missing_kit_fails(self):
-        figures, log = run("unit_noise_known", init=KIT_INIT, header=kit_header(27, kit="nokit"), units=1)
+        figures, log = run("unit_noise_known", header=kit_header(27, kit="nokit"), units=1)
         self.assertTrue(failed(log) or "en_nv" not in figures, log)
 
     def test_garbled_count_fails(self):
-        figures, log = run("unit_noise_known", init=KIT_INIT, header=kit_header(27), units="two")
+        figures, log = run("unit_noise_known", header=kit_header(27), units="two")
         self.assertTrue(failed(log) or "en_nv" not in figures, log)
 
 
