@@ -1,6 +1,7 @@
 """Known-answer tests of the measurement scripts that the benches include, on stand-in circuits."""
 
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -10,12 +11,37 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BOLTZMANN = 1.380649e-23
+KIT_FILES = [
+    "continuous/parameters_fet_tt.spice",
+    "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice",
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+    "corners/tt.spice",
+    "corners/tt/specialized_cells.spice",
+    "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+]
 
 
-def run(case, **params):
-    """Runs tests/cases/CASE.sp with the given parameters; returns the printed figures and the log."""
-    lines = (CASES / f"{case}.sp").read_text().split("\n")
-    deck = [lines[0], *(f".param {name}={value}" for name, value in params.items()), *lines[1:]]
+def kit_header(temp, kit="sky130A"):
+    """The typical-corner model lines in the order that signoff's header gives them, at temp in C."""
+    combined = pathlib.Path(os.environ["PDK_ROOT"]) / kit / "libs.tech" / "combined"
+    switches = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
+    return [*(f".param {switch}" for switch in switches), *(f".include {combined / name}" for name in KIT_FILES), f".temp {temp}"]
+
+
+def run(case, header=(), swap=None, **params):
+    """Runs tests/cases/CASE.sp with header lines, the given parameters and one optional text swap."""
+    text = (CASES / f"{case}.sp").read_text()
+    if swap:
+        text = text.replace(*swap)
+    lines = text.split("\n")
+    deck = [lines[0], *header, *(f".param {name}={value}" for name, value in params.items()), *lines[1:]]
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / f"{case}.sp"
         path.write_text("\n".join(deck))
@@ -123,6 +149,64 @@ class InputNoise(unittest.TestCase):
         low, _ = run("noise_known", resistance=10e3, gain=4)
         high, _ = run("noise_known", resistance=10e3, gain=16)
         self.assertAlmostEqual(low["en_nv"], high["en_nv"], delta=0.01 * high["en_nv"])
+
+
+class KitResistorNoise(unittest.TestCase):
+    def test_unit_makes_thermal_noise(self):
+        for temp in (27, 110):
+            figures, log = run("unit_noise_known", header=kit_header(temp), units=1)
+            expected = math.sqrt(4 * BOLTZMANN * (temp + 273.15) * figures["r_unit_ohm"]) * 1e9
+            self.assertAlmostEqual(figures["en_nv"], expected, delta=0.01 * expected, msg=log)
+
+    def test_two_units_read_root_two_higher(self):
+        one, _ = run("unit_noise_known", header=kit_header(110), units=1)
+        two, log = run("unit_noise_known", header=kit_header(110), units=2)
+        self.assertAlmostEqual(two["en_nv"] / one["en_nv"], math.sqrt(2), delta=0.01 * math.sqrt(2), msg=log)
+
+    def test_missing_kit_fails(self):
+        figures, log = run("unit_noise_known", header=kit_header(27, kit="nokit"), units=1)
+        self.assertTrue(failed(log) or "en_nv" not in figures, log)
+
+    def test_garbled_count_fails(self):
+        figures, log = run("unit_noise_known", header=kit_header(27), units="two")
+        self.assertTrue(failed(log) or "en_nv" not in figures, log)
+
+
+class TrimStep(unittest.TestCase):
+    def check(self, step_low, step_high, half_step=0.05, offset0=1.5):
+        figures, log = run("trim_known", offset0=offset0, step_low=step_low, step_high=step_high, half_step=half_step)
+        self.assertIn("trim_range_mv", figures, log)
+        low, high = 32 * abs(step_low), 31 * abs(step_high)
+        self.assertAlmostEqual(figures["trim_step_mv"], (low + high) / 63, delta=1e-4, msg=log)
+        self.assertAlmostEqual(figures["trim_range_low_mv"], low, delta=1e-4)
+        self.assertAlmostEqual(figures["trim_range_high_mv"], high, delta=1e-4)
+        self.assertAlmostEqual(figures["trim_range_mv"], min(low, high), delta=1e-4)
+        self.assertAlmostEqual(figures["offset_mid_mv"], offset0, delta=1e-4)
+        return figures
+
+    def test_known_step(self):
+        figures = self.check(0.2, 0.2, half_step=0.1)
+        self.assertAlmostEqual(figures["trim_step_mv"], 0.2, delta=1e-4)
+        self.assertAlmostEqual(figures["half_step_mv"], 0.1, delta=1e-4)
+
+    def test_doubled_step_reads_double(self):
+        single = self.check(0.2, 0.2)
+        double = self.check(0.4, 0.4)
+        self.assertAlmostEqual(double["trim_step_mv"], 2 * single["trim_step_mv"], delta=1e-4)
+        self.assertAlmostEqual(double["trim_range_mv"], 2 * single["trim_range_mv"], delta=1e-4)
+
+    def test_other_direction_reads_positive(self):
+        figures = self.check(-0.2, -0.2, half_step=-0.1, offset0=-2)
+        self.assertAlmostEqual(figures["trim_step_mv"], 0.2, delta=1e-4)
+        self.assertAlmostEqual(figures["half_step_mv"], 0.1, delta=1e-4)
+
+    def test_smaller_range_in_both_orders(self):
+        self.assertAlmostEqual(self.check(0.3, 0.1)["trim_range_mv"], 3.1, delta=1e-4)
+        self.assertAlmostEqual(self.check(0.1, 0.3)["trim_range_mv"], 3.2, delta=1e-4)
+
+    def test_missing_node_fails(self):
+        figures, log = run("trim_known", swap=("bm m 0", "bm mx 0"), offset0=1.5, step_low=0.2, step_high=0.2, half_step=0.1)
+        self.assertTrue(failed(log) or "trim_step_mv" not in figures, log)
 
 
 class StartUp(unittest.TestCase):
