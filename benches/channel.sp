@@ -1,13 +1,13 @@
 capo-null channel bench: two enables with 40 mV applied, calibration and settling into 2 pF
 
-.param vdd=1.8 vcm=0.4 vref=0.2
+.param vdd=1.8 vcm=0.4 vref=0.2 vdiff=0.04
 .include spice/capo_null.spice
 
 vdd vdd 0 {vdd}
 
-* pins from 1 kOhm sources, 40 mV between them from the start
-vinp sp 0 {vcm+0.02}
-vinn sn 0 {vcm-0.02}
+* pins from 1 kOhm sources, vdiff between them from the start
+vinp sp 0 {vcm+vdiff/2}
+vinn sn 0 {vcm-vdiff/2}
 rsp sp inp 1k
 rsn sn inn 1k
 vref ref_s 0 {vref}

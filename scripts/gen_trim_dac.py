@@ -11,6 +11,9 @@ INV_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1
 LEG_UNITS = 2
 DIODE_UNITS = 28
 BITS = 6
+# one trim step: half a step centres the search's residual, the other half centres the
+# finite-gain term -(OUT - REF)/A0 over the 0 to 60 mV input range
+CENTRING_UNITS = 2
 
 
 def inverter(name, out, inp):
@@ -44,12 +47,13 @@ def netlist():
         lines.append(f"xsx{bit} X B{bit}N D{bit} VSS {STEER} $ matched to xsy{bit}")
         for unit in range(2 ** bit):
             lines.append(f"xu{bit}_{unit + 1} D{bit} NG VSS VSS {UNIT} $ wl 20 um2 for 2 % unit matching, 0.01 uA/um is weak inversion past the gm/ID 20 column")
-    lines += ["", "* half-step cell, one unit from y or into the supply"]
+    lines += ["", f"* centring cell, {CENTRING_UNITS} units from y or into the supply"]
     lines += inverter("ihalfa", "HN", "HALF")
     lines += inverter("ihalfb", "H", "HN")
     lines.append(f"xsyh Y H DH VSS {STEER} $ matched to the bit switches")
     lines.append(f"xsdh VDD HN DH VSS {STEER} $ dump path")
-    lines.append(f"xuh DH NG VSS VSS {UNIT} $ one unit")
+    for unit in range(CENTRING_UNITS):
+        lines.append(f"xuh{unit + 1} DH NG VSS VSS {UNIT} $ dac unit")
     lines += ["", ".ends trim_dac"]
     return "\n".join(lines) + "\n"
 
