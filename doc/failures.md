@@ -37,3 +37,27 @@ Decisions at plus or minus 2 mV came out wrong at 0.5 to 1 ns steps, because the
 ## The loop-gain measurement had the current ratio on the wrong sign
 
 The first loop bench combined the voltage and current injection runs with the current ratio negated, which read 68.5 degrees of phase margin at tt where the loop had 62.3. The known-answer case tests/cases/loop_known.sp (an integrator and one pole behind a loaded return path) showed the error, 44.1 degrees against 36.5. With the sign corrected the case agrees within 0.5 degrees, and the feed-forward capacitors were then enlarged from about 65 fF to about 100 fF (7 x 7 um), which gives 70.5 degrees at tt, 73.9 at ss_cold and 70.5 at ff_hot.
+
+## The pair lost its gain at ff_hot with the common mode at 0.3 V
+
+The loop bench at ff, 1.89 V and 110 C read an open-loop gain of 48.9 dB with OUT near REF and 60.3 dB at 1.0 V, against 70 to 74 dB at tt and ss_cold. The pair's source-drain voltage was 0.26 V, equal to its saturation voltage, and its output conductance was 20 to 28 uS against a transconductance of 191 uS. Two effects meet at that corner. The lvt threshold falls to 0.20 V (0.45 V at tt), and the constant-gm bias raises the pair current by 45 %, so the margin P + |Vtp| - X is only about 0.08 V. Wider loads alone gave 0.1 V more and no gain, because the pair at L = 2 um ran in moderate inversion with a saturation voltage near 0.3 V. The pair is now 50/3, which raises its source-gate voltage, and the loads are 80/4 (W/L 20), which lowers their gate to 0.46 V. The open-loop gain at ff_hot is then 61.9 dB at OUT = REF and 67.2 dB at 1.16 V on the extracted core. The plan's 76 dB is not reached there, and the attempts are recorded with the open-loop gain below.
+
+## The second stage left saturation at OUT = REF
+
+With the channel trimmed, the incremental gain near 0 mV at the pins was 14.04 at ff_hot and 0.3 V (OUT 0.16 V), because the second stage (180/1.5 at 175 uA) had 0.2 V across it against a saturation voltage near 0.13 V and an output conductance of 170 uS. The dc bench read its gain between 10 and 50 mV and never saw the bottom of the range. The second stage is now 450/1.5 on 16 load units (80 uA at tt), close to weak inversion, and the dc bench reads the worst incremental gain over 0 to 60 mV on an op-amp trimmed at 0 mV. The worst gain is 15.909 (ff_hot, 0.5 V) to 15.955 (ff_hot, 0.3 V).
+
+## The dc bench's open-loop gain was a secant through the common-mode shift
+
+The dc bench divided the output change between 10 and 50 mV by the change of V(P) - V(M). The common mode at P moves with INP, and at ff_hot the pair's offset moves with it, so the ratio read 81 dB where the op-amp had about 60 dB. The same common-mode dependence is what lifted the closed-loop gain at ff_hot above the value that its loop gain allows. The figure is dropped from the dc bench. The loop bench reads the open-loop gain from its series injection at M, where P carries no signal.
+
+## The phase margin fell with the larger pair
+
+The 50/3 pair adds about 0.3 pF at M behind R1 and R2, and 16 load units lower gm2. With the feed-forward capacitors at 7 x 7 um the loop bench read 60 to 62 degrees at tt and ff_hot. A longer Rz moved the margin by less than half a degree. The feed-forward capacitors are now 11 x 11 um and Cc is 10 x 10 um, which gives 70.3 to 76.0 degrees on the extracted core.
+
+## The trimmed offset drifted with the input
+
+After the search the offset was -0.11 mV at 0 mV, -0.24 mV at 40 mV and -0.31 mV at 60 mV (tt, nominal), and -0.01 to -0.37 mV at ss_cold. The search's own residual was within half a step at 0 mV and HALF had the right sign. The drift is the finite-gain term -(OUT - REF)/A0, which the channel bench reads because OUT is away from REF in use. The cell that DONE turns on now carries two units, one trim step, so that the expected offset is centred over the input range at tt and ss_cold. The nominal offsets over 0 to 60 mV then lie between -0.29 and +0.21 mV at the three corners.
+
+## The plan's open-loop gain is out of reach at ff_hot
+
+Three changes were tried beside the resizing above, with the gain read on the loop bench and the worst incremental gain on the dc bench. Loads of 120/4 and 160/4 balanced Y with X but lowered the worst gain at ff_hot to 15.78 to 15.84. A second stage of 600/2 or 750/2.5 added about 1 dB at tt and lifted the ff_hot gain to 16.04 to 16.08. Twelve load units in place of 16 changed nothing. The open-loop gain stays at 62 to 73 dB against the plan's 76 dB, and it stands in signoff/pending as an unmet plan figure. The gain and offset rows are met.
