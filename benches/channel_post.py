@@ -5,10 +5,13 @@ import os
 import pathlib
 import sys
 
-COLUMNS = ("time", "v(en)", "v(done)", "v(out)", "v(ref)", "v(inp)", "v(inn)", "v(xdut.xch.m)", "v(xdut.xch.p)", "i(vdd)")
+COLUMNS = ("time", "v(en)", "v(done)", "v(out)", "v(ref)", "v(inp)", "v(inn)", "v(xdut.xch.m)", "v(xdut.xch.p)", "i(vdd)",
+           "v(xdut.cal_d)", "v(xdut.amp_d)")
 SETTLE_BAND = 0.002
 FINAL_WINDOW = 0.5e-6
+WAIT_WINDOW = 0.2e-6
 MIN_SEARCH = 3.6e-6
+CYCLES_PER_BIT = 3
 
 
 class BenchError(Exception):
@@ -67,8 +70,30 @@ def window_mean(times, values, start, stop):
     return area / span
 
 
+def wait_window(table, half, first, sleep):
+    """Last WAIT_WINDOW of the wait phase of the first enable, before the settle cycle of the msb."""
+    times = table["time"]
+    cal_rises = [moment for moment in crossings(times, table["v(xdut.cal_d)"], half) if first < moment < sleep]
+    cal_falls = [moment for moment in crossings(times, table["v(xdut.cal_d)"], half, rising=False)
+                 if first < moment < sleep]
+    amp_rises = [moment for moment in crossings(times, table["v(xdut.amp_d)"], half) if first < moment < sleep]
+    if not cal_rises or len(amp_rises) < 2:
+        raise BenchError("no wait phase: CAL or AMP does not rise after the first enable")
+    if amp_rises[0] < cal_rises[0] or any(cal_rises[0] < moment < amp_rises[0] for moment in cal_falls):
+        raise BenchError("no wait phase: AMP rises before CAL, or CAL falls before the first AMP")
+
+    # the msb's trial code equals the reset code, so the settle cycle is found one clock before AMP
+    period = (amp_rises[1] - amp_rises[0]) / CYCLES_PER_BIT
+    stop = amp_rises[0] - period
+    start = stop - WAIT_WINDOW
+    if start < cal_rises[0]:
+        raise BenchError(f"the wait phase from CAL at {1e6 * cal_rises[0]:.4g} us to the settle cycle at "
+                         f"{1e6 * stop:.4g} us is shorter than {1e9 * WAIT_WINDOW:.0f} ns")
+    return start, stop
+
+
 def figures(table, vdd):
-    """Offset after the first enable; wake-up, output error and current after the second."""
+    """Offsets before and after the first search; wake-up, output error and current after the second."""
     times = table["time"]
     half = vdd / 2
     enables = crossings(times, table["v(en)"], half)
@@ -93,6 +118,7 @@ def figures(table, vdd):
         raise BenchError("DONE rises too late to leave a measurement window")
 
     offset = [m - p for m, p in zip(table["v(xdut.xch.m)"], table["v(xdut.xch.p)"])]
+    wait_start, wait_stop = wait_window(table, half, first, sleep)
     out = table["v(out)"]
     final = window_mean(times, out, final_start, end)
     band = SETTLE_BAND * abs(final)
@@ -108,6 +134,7 @@ def figures(table, vdd):
     supply = [-current for current in table["i(vdd)"]]
     return {
         "offset_mv": 1e3 * window_mean(times, offset, sleep - FINAL_WINDOW, sleep),
+        "offset_untrimmed_mv": 1e3 * window_mean(times, offset, wait_start, wait_stop),
         "wakeup_us": 1e6 * (settled - second),
         "vout_error_mv": 1e3 * window_mean(times, error, final_start, end),
         "active_ua": 1e6 * window_mean(times, supply, final_start, end),

@@ -14,10 +14,12 @@ HEADER = " ".join(channel_post.COLUMNS)
 
 
 def synthetic(offset=0.3e-3, tau=0.2e-6, second_done=13.5e-6, gain_error=5e-3, supply=180e-6,
-              done_in_sleep=False, points=4001, end=16e-6):
+              done_in_sleep=False, points=4001, end=16e-6, untrimmed=1.2e-3, wait_cycles=4):
     """EN high 1 to 7.2 us and from 8.3 us; after each DONE, OUT settles exponentially from 0.2 V
-    towards REF + 16 * 40 mV + gain_error. The offset column is offset in the first enable and
-    three times it in the second, so that the window of the first enable is told apart."""
+    towards REF + 16 * 40 mV + gain_error. CAL rises 0.5 us after each enable, waits wait_cycles
+    of 0.2 us, and AMP then pulses once every three cycles. M - P is untrimmed in the wait phase
+    and other values around it, offset after the first DONE and three times offset in the second
+    enable, so that each window is told apart."""
     rows = [HEADER]
     final = 0.2 + 16 * 0.04 + gain_error
     for index in range(points):
@@ -29,9 +31,24 @@ def synthetic(offset=0.3e-3, tau=0.2e-6, second_done=13.5e-6, gain_error=5e-3, s
         high = done_from is not None and time >= done_from
         done = VDD if high or (done_in_sleep and 7.2e-6 <= time < 8.3e-6) else 0.0
         out = final - (final - 0.2) * math.exp(-(time - done_from) / tau) if high else 0.2
-        m_minus_p = offset if first else 3 * offset
+
+        enable = 1e-6 if first else 8.3e-6 if second else None
+        cal = amp = 0.0
+        if enable is not None and not high:
+            cal_from = enable + 0.5e-6
+            settle_from = cal_from + wait_cycles * 0.2e-6
+            cal = VDD if time >= cal_from else 0.0
+            since = time - settle_from
+            if 0 <= since < 6 * 0.6e-6 and 0.2e-6 <= since % 0.6e-6 < 0.5e-6:
+                amp = VDD
+        if first and not high:
+            wait_from = 1.5e-6
+            settle_from = wait_from + wait_cycles * 0.2e-6
+            m_minus_p = 5 * untrimmed if time < wait_from else untrimmed if time <= settle_from else -2 * untrimmed
+        else:
+            m_minus_p = offset if first else 3 * offset
         rows.append(" ".join(f"{value:.12g}" for value in
-                             (time, en, done, out, 0.2, 0.42, 0.38, 0.4 + m_minus_p, 0.4, -supply)))
+                             (time, en, done, out, 0.2, 0.42, 0.38, 0.4 + m_minus_p, 0.4, -supply, cal, amp)))
     return "\n".join(rows) + "\n"
 
 
@@ -61,6 +78,16 @@ class KnownAnswers(unittest.TestCase):
         slow = run(synthetic(tau=0.2e-6))
         fast = run(synthetic(tau=0.1e-6))
         self.assertAlmostEqual(slow["wakeup_us"] - 5.2, 2 * (fast["wakeup_us"] - 5.2), delta=0.02)
+
+    def test_untrimmed_offset(self):
+        result = run(synthetic(untrimmed=1.2e-3))
+        self.assertAlmostEqual(result["offset_untrimmed_mv"], 1.2, delta=1e-6)
+        self.assertAlmostEqual(result["offset_mv"], 0.3, delta=0.005)
+        negative = run(synthetic(untrimmed=-0.7e-3))
+        self.assertAlmostEqual(negative["offset_untrimmed_mv"], -0.7, delta=1e-6)
+        doubled = run(synthetic(untrimmed=2.4e-3))
+        self.assertAlmostEqual(doubled["offset_untrimmed_mv"], 2 * result["offset_untrimmed_mv"], delta=1e-6)
+        self.assertNotAlmostEqual(doubled["offset_untrimmed_mv"], 1.2, delta=0.5)
 
     def test_settles_before_done_counts_from_done(self):
         result = run(synthetic(tau=1e-9))
@@ -110,6 +137,20 @@ class BadInput(unittest.TestCase):
     def test_search_too_short(self):
         with self.assertRaises(channel_post.BenchError):
             run(synthetic(second_done=9e-6))
+
+    def test_wait_phase_missing(self):
+        with self.assertRaises(channel_post.BenchError):
+            run(synthetic(wait_cycles=0))
+
+    def test_cal_never_rises(self):
+        text = synthetic()
+        lines = text.rstrip("\n").split("\n")
+        for number in range(1, len(lines)):
+            fields = lines[number].split()
+            fields[10] = "0"
+            lines[number] = " ".join(fields)
+        with self.assertRaises(channel_post.BenchError):
+            run("\n".join(lines) + "\n")
 
     def test_main_fails_on_garbage(self):
         with tempfile.TemporaryDirectory() as folder:
