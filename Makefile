@@ -2,12 +2,13 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CORNER ?= tt
+SAMPLES ?= 30
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/tables.mk
 include mk/logic.mk
 
-.PHONY: all venv netlists check-netlists unit sim test clean
+.PHONY: all venv netlists check-netlists unit sim crossings mismatch test clean
 
 # python packages that the project imports
 $(VENV)/bin/python:
@@ -32,10 +33,18 @@ unit: | venv
 	$(PYTHON) tests/test_channel_post.py
 	$(PYTHON) tests/test_gmid_tables.py
 	$(PYTHON) tests/test_bench_measures.py
+	$(PYTHON) tests/test_signoff_results.py
 
 sim: logic | venv
 	$(SIGNOFF) sim signoff/capo_null.toml channel --corner $(CORNER) --samples 0 --out build/sim
 	$(PYTHON) scripts/plot_channel.py build/sim/spec/channel/$(CORNER)/channel.txt build/sim/channel_$(CORNER).png
+
+# long runs kept out of CI, each on two cores
+crossings: logic synth | venv
+	$(PYTHON) scripts/crossings.py
+
+mismatch: logic | venv
+	$(PYTHON) scripts/mismatch.py --samples $(SAMPLES)
 
 test: all check-netlists unit
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
