@@ -36,15 +36,15 @@ unit: | venv
 	$(PYTHON) tests/test_bench_measures.py
 	$(PYTHON) tests/test_signoff_results.py
 
-sim: logic | venv
+sim: logic layout-gds | venv
 	$(SIGNOFF) sim signoff/capo_null.toml channel --corner $(CORNER) --samples 0 --out build/sim
 	$(PYTHON) scripts/plot_channel.py build/sim/spec/channel/$(CORNER)/channel.txt build/sim/channel_$(CORNER).png
 
 # long runs kept out of CI, each on two cores
-crossings: logic synth | venv
+crossings: logic synth layout-gds | venv
 	$(PYTHON) scripts/crossings.py
 
-mismatch: logic | venv
+mismatch: logic layout-gds | venv
 	$(PYTHON) scripts/mismatch.py --samples $(SAMPLES)
 
 test: all check-netlists unit

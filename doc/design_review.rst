@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from schematic runs of the benches in benches/ through ``signoff`` (the full ``signoff run signoff/capo_null.toml`` of the first cut), with junction areas and estimated wire loads. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
+The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from schematic runs of the benches in benches/ through ``signoff`` (the full ``signoff run signoff/capo_null.toml`` of the first cut), with junction areas and estimated wire loads. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,28 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - moderate
      - Four wait cycles, so the MSB settle starts at least 1.2 us after EN (the bias settles within 0.13 us at every corner) and the wake-up budget becomes 5.4 us.
      - Channel bench: offset from an enable 10 ns before a clock edge, wake-up from an enable 5 ns after one (5.22 us worst, at ss_cold).
+   * - D1
+     - Trimmed and held at ff_hot, a step of the pins from 0 to 4 mV gave an incremental gain of 15.52 (14.04 near 0 mV at 0.3 V common mode), because the second stage was in triode with OUT near REF. The dc bench read its gain between 10 and 50 mV and missed it.
+     - serious
+     - Second stage 450/1.5 on 16 load units (80 uA at tt), near weak inversion, so it stays saturated at OUT = REF. The dc bench trims the op-amp at 0 mV (OUT within 1.7 mV of REF) and reads the worst incremental gain over every 2 mV step of 0 to 60 mV at the pins, both ends included.
+     - dc bench, gain row at every corner and the project row gain_cm_ends at 0.3 and 0.5 V: 15.909 to 15.955 (worst 15.909 at ff_hot and 0.5 V). The measurement is tested on a stand-in channel with a known curved output in tests/cases/gain_known.sp.
+   * - D2
+     - At ff_hot with 0.3 V common mode the op-amp lost about 14 dB of gain, and the dc bench's a0_db (81 dB) did not measure it. The pair had 0.26 V across it, equal to its saturation voltage, because the lvt threshold falls to 0.20 V and the constant-gm bias raises the current by 45 %. The extra closed-loop gain came from the pair's offset moving with the common mode at P, which the secant read as gain.
+     - serious
+     - Pair 50/3 and loads 80/4, which gives the pair 0.45 V at ff_hot and 0.3 V. a0_db is dropped from the dc bench, and the loop bench reads the open-loop gain from its series injection at M, where P is quiet, trimmed, at 0 and 60 mV and at both ends of the common mode. It reads 61.9 dB at ff_hot with OUT at REF (48.9 dB before) and 67.2 dB at 1.16 V, and 70.4 to 73.1 dB at tt and ss_cold. The plan's 76 dB stays out of reach and is listed in signoff/pending.
+     - Loop bench with the vdiff and vcm sweeps (project row phase_margin_ranges), a0_db printed at every point. The measurement is tested on the known loop with a finite dc gain.
+   * - D3
+     - The noise figure was thought to leave out the network, because the kit's res_high_po would be noiseless in ngspice.
+     - serious
+     - None needed. In the installed kit the noiseless model lines of res_high_po are commented out, and each unit makes its thermal noise in .noise. The noise bench's breakdown at tt and 110 C showed R1 at 16.9 nV/rtHz and R2 at 4.7 nV/rtHz, R1 within 0.1 % of sqrt(4kT 2 R1) referred to the pins. Adding noise resistors would count it twice. The figure is now 42.4 nV/rtHz with the 50/3 pair.
+     - tests/cases/unit_noise_known.sp: one kit unit reads sqrt(4kTR) at 27 and 110 C within 1e-6, two units read sqrt(2) higher, and a missing kit fails. It fails if a kit update makes the unit noiseless.
+   * - D4
+     - The trimmed offset was shifted: -0.30 mV nominal at tt, 30 samples between -0.03 and -0.42 mV.
+     - moderate
+     - The channel bench now runs at 0, 40 and 60 mV. At 0 mV the search leaves -0.11 mV at tt and -0.01 mV at ss_cold, within half a step, and HALF moves the offset the way a higher code does (trim bench). The shift grows with the input to -0.31 mV at 60 mV, which is the finite-gain term -(OUT - REF)/A0. The cell that DONE turns on now carries one step, so the expected offset is centred over 0 to 60 mV at tt and ss_cold. The nominal offset over both ends of the input and common-mode ranges lies between -0.29 and +0.21 mV. The untrimmed offset is printed beside the trimmed one.
+     - Channel bench: offset row (10 samples), offset_input_ends (10 samples at 0 and 60 mV), offset_ranges; the 30-sample run of make mismatch.
+   * - D5
+     - Rz was res_high_po at w = 1 um, which is not a kit width, so Magic could not draw or extract it as drawn.
+     - moderate
+     - Rz is a 1.41 x 14 um bar (3.5 kOhm), drawn straight in the core's layout.
+     - LVS of the drawn core in signoff/opamp_core.toml (match).
