@@ -16,7 +16,11 @@ capo-null is a gain-16 difference amplifier in SKY130 for the thermal-diode sens
  logic (5 MHz) -> EN, CLK, CMP in; TRIM, HALF, CAL, AMP, STROBE, DONE out
 ```
 
-Every resistor of the network is one res_high_po unit of about 4 kOhm, so R2/R1 is exactly 16 in units. The op-amp is a two-stage Miller design with a pfet_01v8_lvt input pair (n-well on its common source), nfet_01v8_lvt mirror loads and an NMOS common-source second stage. Its Miller capacitor (cap_mim_m3_1) carries a res_high_po nulling resistor above 1/gm2, which places the zero in the left half plane. A feed-forward capacitor of about 100 fF across each R2 cancels the lag of the distributed R2 line at the loop crossover.
+Every resistor of the network is one res_high_po unit of about 4 kOhm, so R2/R1 is exactly 16 in units. The op-amp is a two-stage Miller design with a pfet_01v8_lvt input pair (50/3, n-well on its common source), nfet_01v8_lvt mirror loads (80/4) and an nfet_01v8_lvt common-source second stage (450/1.5 at 80 uA). The pair's length keeps it about 0.45 V of source-drain voltage at ff, 110 C and a 0.3 V common mode, where the lvt threshold falls to 0.2 V, and the wide second stage stays saturated with OUT at REF. The Miller capacitor (cap_mim_m3_1, 10 x 10 um, bottom plate on OUT) carries a res_high_po nulling resistor of 3.5 kOhm (1.41 x 14 um) above 1/gm2, which places the zero in the left half plane. A feed-forward capacitor of about 250 fF (11 x 11 um) across each R2 cancels the lag of the distributed R2 line and of the pair's gate at the loop crossover of 4 to 5 MHz.
+
+The op-amp core (pair, loads, Cc and Rz) is drawn by layout/opamp_core.py as common-centroid arrays with dummies, and every bench simulates its extracted netlist. The other blocks are schematics with junction areas and estimated wire loads between blocks.
+
+![op-amp core layout](doc/opamp_core_layout.png)
 
 ## Results
 
@@ -50,16 +54,22 @@ Beside the table, `signoff sim` runs of 2026-12-25 on the schematic give an effe
 
 ## Use
 
-Two commands serve a fresh clone:
+These commands serve a fresh clone:
 
 ```
+make tables
 make sim CORNER=tt
+make layout
 make test
 ```
 
-`make sim CORNER=tt` builds the logic and runs the channel bench at one corner. The pins carry 40 mV from 1 kOhm sources before EN rises. The channel enables, calibrates, sleeps and enables again, and settles into 2 pF. The run leaves build/sim/channel_tt.png with OUT, CAL, AMP, STROBE and the TRIM code. doc/channel_tt.png is that plot from the schematic run at tt: the first search ends at code 31, the channel sleeps at 7.2 us, and the second enable runs a whole search again before OUT settles at 0.76 V (REF + 16 times the 35.6 mV that reach the pins).
+`make tables` writes the gm/ID tables of doc/gmid_tables.md. `make sim CORNER=tt` builds the logic and the core's layout and runs the channel bench at one corner. The pins carry 40 mV from 1 kOhm sources before EN rises. The channel enables, calibrates, sleeps and enables again, and settles into 2 pF. The run leaves build/sim/channel_tt.png with OUT, CAL, AMP, STROBE and the TRIM code. doc/channel_tt.png is that plot from the schematic run at tt: the first search ends at code 31, the channel sleeps at 7.2 us, and the second enable runs a whole search again before OUT settles at 0.76 V (REF + 16 times the 35.6 mV that reach the pins).
+
+`make layout` draws the core to build/layout/opamp_core.gds, has signoff extract it with Magic and compare it with netgen (build/extracted/opamp_core.spice), and redraws doc/opamp_core_layout.png.
 
 `make test` builds everything from source (gm/ID tables, logic, synthesis to kit cells, the generated netlists), runs the project's own unit tests, and then runs `signoff run` on each configuration in signoff/. CI runs `.ci/run`, which installs what the project uses and calls `make test`.
+
+Two longer runs stay outside CI, and each writes its record with the date and commit of the run. `make crossings` runs the bias, dc, loop, powerdown, noise and channel benches at the crossings of the specification's ranges (crossings/crossings.toml) and at both ends of the common mode, and writes doc/crossings.md. `make mismatch SAMPLES=30` runs the channel bench on 30 mismatch samples at each sign-off corner and writes doc/mismatch.md with the untrimmed and trimmed offsets.
 
 The project needs the `signoff` command, which is installed on the design machines, with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Yosys and the sky130A kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row that is not met yet and every part that is not built yet.
 
@@ -77,7 +87,7 @@ The project needs the `signoff` command, which is installed on the design machin
 
 ## Calibration
 
-EN passes through a two-flop synchroniser on the free-running CLK. The synchronised enable opens the kit clock gate (sky130_fd_sc_hd__dlclkp) for the rest of the logic and, while low, clears those flip-flops asynchronously, so sleep always returns them to reset. After four wait cycles each bit takes three cycles. In the settle cycle S_sh shorts the taps and the loop closes through S_fb. In the amplify cycle S_fb opens and S_cm ties M to P, so the op-amp integrates its residual offset. In the decide cycle the latch compares OUT with REF while AMP falls at the falling clock edge. A high CMP clears the trial bit. After bit 0 the half-step cell turns on with DONE.
+EN passes through a two-flop synchroniser on the free-running CLK. The synchronised enable opens the kit clock gate (sky130_fd_sc_hd__dlclkp) for the rest of the logic and, while low, clears those flip-flops asynchronously, so sleep always returns them to reset. After four wait cycles each bit takes three cycles. In the settle cycle S_sh shorts the taps and the loop closes through S_fb. In the amplify cycle S_fb opens and S_cm ties M to P, so the op-amp integrates its residual offset. In the decide cycle the latch compares OUT with REF while AMP falls at the falling clock edge. A high CMP clears the trial bit. After bit 0 the centring cell turns on with DONE (HALF). It adds one trim step in the direction of a higher code: half a step centres the search's residual, and the other half centres the finite-gain term -(OUT - REF)/A0 over the 0 to 60 mV input range.
 
 | State | Cycles | CAL | AMP | STROBE | TRIM, HALF |
 |---|---|---|---|---|---|
@@ -94,10 +104,12 @@ EN passes through a two-flop synchroniser on the free-running CLK. The synchroni
 |---|---|
 | spice/ | one subcircuit a block: bias, opamp_core, opamp, trim_dac, latch, switches, network, and the parents channel and capo_null |
 | rtl/capo_null_cal.sv | calibration logic |
-| benches/ | ngspice decks of the sign-off rows, and the channel bench's post-processor |
-| scripts/ | gm/ID tables, netlist generators, synthesis, plotting |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | gm/ID tables, design review, design failures |
-| tests/ | unit tests, and test decks in tests/cases |
+| benches/ | ngspice decks of the sign-off rows, their measurement scripts in benches/measure, and the channel bench's post-processor |
+| layout/ | the core's layout script and its plot |
+| crossings/ | the configuration of the crossing corners, outside CI |
+| scripts/ | gm/ID tables, netlist generators, synthesis, plotting, the crossing and mismatch runs |
+| signoff/ | the channel's configuration (kind models) and the drawn core's (kind analog), their locked limits and the pending list |
+| doc/ | gm/ID tables, design review, design failures, crossing and mismatch records, plots |
+| tests/ | unit tests, test decks in tests/cases, and the planted faults in tests/faults |
 
 spice/network.spice and spice/trim_dac.spice are generated by scripts/gen_network.py and scripts/gen_trim_dac.py and committed; `make check-netlists` fails when either is stale.
