@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from schematic runs of the benches in benches/ through ``signoff`` (the full ``signoff run signoff/capo_null.toml`` of the first cut), with junction areas and estimated wire loads. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
+The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -15,23 +15,23 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - R1
      - The distributed poly-to-substrate capacitance of R2 (about 0.35 pF on 128 kOhm), the 1 kOhm source and S_fb in series with the gate at M take the loop down to 45 to 55 degrees of phase margin.
      - serious
-     - A cap_mim_m3_1 of about 100 fF across each R2 (OUT to FB and P to REF), sized on the loop bench. Compensation is sized for the feedback factor with the 1 kOhm source.
-     - Loop bench with the 1 kOhm sources, the switches block and the substrate terminal of every unit. Phase margin 70.5 degrees at tt, 73.9 at ss_cold, 70.5 at ff_hot. The measurement is tested on the known loop in tests/cases/loop_known.sp.
+     - A cap_mim_m3_1 of about 250 fF (11 x 11 um) across each R2 (OUT to FB and P to REF), sized on the loop bench with the 50/3 pair. Compensation is sized for the feedback factor with the 1 kOhm source.
+     - Loop bench with the 1 kOhm sources, the switches block and the substrate terminal of every unit, on the extracted core. Phase margin 72.7 degrees at tt, 76.0 at ss_cold and 70.3 at ff_hot, 69.7 to 82.3 over 0 and 60 mV, and 65.4 at the worst crossing (ss with low resistors and capacitors). signoff/opamp_core.toml judges the core alone. The measurement is tested on the known loop in tests/cases/loop_known.sp.
    * - R2
      - With a pfet_01v8 pair the tail has no headroom at ss_cold (P at 0.54 V, 1.71 V), and loads with a high gate voltage leave the pair out of saturation at ff_hot.
      - serious
      - pfet_01v8_lvt pair with its n-well on the common source, and nfet_01v8_lvt loads of W/L 10 with a second stage of the same type. The first cut with loads of W/L 6.5 did lose the pair at ff_hot (closed-loop gain 15.05), which is recorded in the design failures.
-     - dc and channel benches at ss_cold (vcm 0.5) and ff_hot (vcm 0.3): gain 15.95 and 16.02, output error -5.1 and -4.2 mV. The crossing run at 1.71 V, -20 C with INP at 0.53 V comes later with the corners.
+     - dc and channel benches at every corner and both ends of the common mode (project rows gain_cm_ends and function_ranges), and the crossings of doc/crossings.md at 1.71 V, -20 C with INP at 0.53 V and at ff, 1.71 V and 110 C with 0.3 V. At ff_hot the pair now has 0.45 V across it with the common mode at 0.3 V (see D2).
    * - R3
      - A short input pair gives 63 to 73 dB of open-loop gain, which adds 0.2 to 0.3 mV to the offset read at OUT = 0.84 V.
      - serious
-     - Long devices from the gm/ID tables (pair 50/2, loads 40/4, second stage 180/1.5). The effective open-loop gain printed by the dc bench is 74.0 dB at tt, 74.6 at ss_cold and 81.0 at ff_hot, short of the 76 dB aim at tt and ss_cold, and listed as unmet in signoff/pending.
-     - Offset row on the channel bench (10 samples at each corner, worst -0.42 mV) and a0_db printed by the dc bench.
+     - Long devices from the gm/ID tables (pair 50/3, loads 80/4, second stage 450/1.5). The open-loop gain read by the loop bench is 70.4 to 72.6 dB at tt, 71.4 to 73.0 dB at ss_cold and 61.9 to 67.2 dB at ff_hot over the output range, short of the 76 dB aim, and listed as unmet in signoff/pending. Its effect on the offset is the drift of D4.
+     - Offset rows on the channel bench at 0, 40 and 60 mV, and a0_db printed by the loop bench.
    * - R4
      - About 20 flip-flops on the running 5 MHz clock, logic leakage at 110 C and a d_cosim that draws no current would hide a power-down current near 5.3 uA.
      - serious
      - The kit clock gate sky130_fd_sc_hd__dlclkp enabled by the synchronised EN. The powerdown bench holds the logic as its gate-level netlist of kit cells beside the analog blocks.
-     - Powerdown bench at ff_hot, 0.60 uA with the clock running, in sleep after DONE and in sleep entered in the middle of a search (0.21 uA at tt and 0.16 uA at ss_cold in the same bench).
+     - Powerdown bench at ff_hot, 0.60 uA with the clock running, in sleep after DONE and in sleep entered in the middle of a search, and at most 0.60 uA at every crossing.
    * - R5
      - A symmetric SR latch rests at its metastable point in simulation with EN low and draws tens of microamps.
      - serious
@@ -40,8 +40,8 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - R6
      - The offset budget closed only on paper: noise gain 33 in the settle phase, the latch offset, a short amplify phase, the residue of the code change and a step that grows with temperature.
      - moderate
-     - Three cycles a bit, S_sh of 15 to 21 Ohm, latch input devices of 6.4 um2, a step of 0.17 mV at tt.
-     - Offset row, 10 samples at each corner (worst -0.42 mV at tt). The step at ff_hot and the range at ss_cold are checked with the corners, and cal_yield comes with the model.
+     - Three cycles a bit, S_sh of 15 to 21 Ohm, latch input devices of 6.4 um2. The trim bench reads a step of 0.185 mV at tt, 0.147 mV at ss_cold and 0.243 mV at ff_hot (at most 0.25 mV, project row trim_step), and a range of 4.56 mV each way at ss_cold, short of the plan's 5.3 mV and listed in signoff/pending.
+     - Offset rows with 10 samples at each corner and at 0 and 60 mV, the 30-sample run of doc/mismatch.md, and the trim bench. cal_yield comes with the model.
    * - R7
      - With EN as the only reset, a runt EN pulse can reset some flip-flops and not others, and a supply ramp with EN high leaves a random state.
      - moderate
@@ -51,12 +51,12 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - Load flicker at L = 2 um refers 38 to 45 nV/rtHz at 10 kHz, which takes the total to 46 to 53 nV/rtHz.
      - moderate
      - Loads of L = 4 um.
-     - Noise bench at tt and 110 C, 39.1 nV/rtHz. The loop bench carries the mirror pole.
+     - Noise bench at tt and 110 C, 42.4 nV/rtHz with the network's own noise (see D3). The loop bench carries the mirror pole.
    * - R9
      - No planted circuit fault moved a figure of the model.
      - moderate
-     - The Cc-area slip is aimed at the loop bench and at the GBW and settling that the model takes from its block runs.
-     - Not built yet: the fault comes with the corners and the model, and stands in signoff/pending.
+     - The Cc-area slip is aimed at the loop bench and at the GBW and settling that the model takes from its block runs. It is a patch to the layout script's size table and the schematic (tests/faults/cc_quarter.patch), so the extracted core carries it.
+     - [[fault]] cc_quarter on phase_margin: 51.3 to 55.1 degrees with the patch. The model run with the patch comes with the model.
    * - C1
      - The clock gate stops the clock that a synchronous reset from the synchronised EN would need, so sleep never resets the sequencer and a later enable finds DONE high or resumes a search.
      - serious
