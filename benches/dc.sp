@@ -17,23 +17,9 @@ vref ref_s 0 {vref}
 rref ref_s ref 10
 
 * normal mode, trim code from parameters
-.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 bh=0
 vlow lo_s 0 0
 rlow lo_s lo 100
-vt5 t5_s 0 {vdd*b5}
-rt5 t5_s t5 100
-vt4 t4_s 0 {vdd*b4}
-rt4 t4_s t4 100
-vt3 t3_s 0 {vdd*b3}
-rt3 t3_s t3 100
-vt2 t2_s 0 {vdd*b2}
-rt2 t2_s t2 100
-vt1 t1_s 0 {vdd*b1}
-rt1 t1_s t1 100
-vt0 t0_s 0 {vdd*b0}
-rt0 t0_s t0 100
-vhalf half_s 0 {vdd*bh}
-rhalf half_s half 100
+.include benches/trim_code.inc
 xch vdd 0 en inp inn ref out cmp t5 t4 t3 t2 t1 t0 half lo lo lo channel
 cl out 0 2p
 
