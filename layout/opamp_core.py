@@ -7,7 +7,7 @@ import gdstk
 
 # device sizes, um (w is a device's total width over an even number of fingers, dummies count at each row end)
 # a change here needs the same w, l, nf in spice/opamp_core.spice, with the ad, as, pd and ps that the script prints
-PAIR = dict(w=50.0, l=3.0, fingers=4, dummies=1)
+PAIR = dict(w=50.0, l=2.0, fingers=4, dummies=1)
 LOAD = dict(w=80.0, l=4.0, fingers=4, dummies=1)
 CC_SIDE = 10.0
 RZ_W = 1.41

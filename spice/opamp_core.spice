@@ -3,9 +3,9 @@
 .subckt opamp_core VSS TAIL INP INN X Y OUT
 
 * input pair, n-well on the common source
-* wl 150 um2 keeps the untrimmed offset sigma near 0.9 mV (10.9 mV um)
-xpa X INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=3 nf=4 ad=18.125 as=7.25 pd=127.9 ps=51.16 $ l=3, not 2, so the pair sits deeper in strong inversion and keeps 0.2 V more source-drain voltage at ff_hot and 0.3 V common mode
-xpb Y INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=3 nf=4 ad=18.125 as=7.25 pd=127.9 ps=51.16 $ matched to xpa
+* wl 100 um2 keeps the pair's own offset sigma near 1.1 mV (10.9 mV um)
+xpa X INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=4 ad=18.125 as=7.25 pd=127.9 ps=51.16 $ 0.4 uA/um, gm/ID 10 at tt in the gm/ID tables; l=2 keeps gm1 high enough to leave the output floor within one search cycle
+xpb Y INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=4 ad=18.125 as=7.25 pd=127.9 ps=51.16 $ matched to xpa
 
 * mirror loads
 xna X X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=4 ad=29 as=11.6 pd=202.9 ps=81.16 $ 0.25 uA/um at l=4, gm/ID near 16 in the gm/ID tables; w/l 20 holds the gate near 0.46 V at ff_hot
