@@ -15,7 +15,7 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - R1
      - The distributed poly-to-substrate capacitance of R2 (about 0.35 pF on 128 kOhm), the 1 kOhm source and S_fb in series with the gate at M take the loop down to 45 to 55 degrees of phase margin.
      - serious
-     - A cap_mim_m3_1 of about 250 fF (11 x 11 um) across each R2 (OUT to FB and P to REF), sized on the loop bench with the 50/3 pair. Compensation is sized for the feedback factor with the 1 kOhm source.
+     - A cap_mim_m3_1 of about 250 fF (11 x 11 um) across each R2 (OUT to FB and P to REF), sized on the loop bench. Compensation is sized for the feedback factor with the 1 kOhm source.
      - Loop bench with the 1 kOhm sources, the switches block and the substrate terminal of every unit, on the extracted core. Phase margin 72.7 degrees at tt, 76.0 at ss_cold and 70.3 at ff_hot, 69.7 to 82.3 over 0 and 60 mV, and 65.4 at the worst crossing (ss with low resistors and capacitors). signoff/opamp_core.toml judges the core alone. The measurement is tested on the known loop in tests/cases/loop_known.sp.
    * - R2
      - With a pfet_01v8 pair the tail has no headroom at ss_cold (P at 0.54 V, 1.71 V), and loads with a high gate voltage leave the pair out of saturation at ff_hot.
@@ -25,7 +25,7 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - R3
      - A short input pair gives 63 to 73 dB of open-loop gain, which adds 0.2 to 0.3 mV to the offset read at OUT = 0.84 V.
      - serious
-     - Long devices from the gm/ID tables (pair 50/3, loads 80/4, second stage 450/1.5). The open-loop gain read by the loop bench is 70.4 to 72.6 dB at tt, 71.4 to 73.0 dB at ss_cold and 61.9 to 67.2 dB at ff_hot over the output range, short of the 76 dB aim, and listed as unmet in signoff/pending. Its effect on the offset is the drift of D4.
+     - Long devices from the gm/ID tables (pair 50/2, loads 80/4, second stage 450/1.5). The open-loop gain read by the loop bench is 69.2 to 72.6 dB at tt, 70.5 to 72.5 dB at ss_cold and 60.2 to 71.2 dB at ff_hot over the output and common-mode ranges, short of the 76 dB aim, and listed as unmet in signoff/pending. Its effect on the offset is the drift of D4.
      - Offset rows on the channel bench at 0, 40 and 60 mV, and a0_db printed by the loop bench.
    * - R4
      - About 20 flip-flops on the running 5 MHz clock, logic leakage at 110 C and a d_cosim that draws no current would hide a power-down current near 5.3 uA.
@@ -40,7 +40,7 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - R6
      - The offset budget closed only on paper: noise gain 33 in the settle phase, the latch offset, a short amplify phase, the residue of the code change and a step that grows with temperature.
      - moderate
-     - Three cycles a bit, S_sh of 15 to 21 Ohm, latch input devices of 6.4 um2. The trim bench reads a step of 0.185 mV at tt, 0.147 mV at ss_cold and 0.243 mV at ff_hot (at most 0.25 mV, project row trim_step), and a range of 4.56 mV each way at ss_cold, short of the plan's 5.3 mV and listed in signoff/pending.
+     - Three cycles a bit, S_sh of 15 to 21 Ohm, latch input devices of 6.4 um2. The trim bench reads a step of 0.182 mV at tt, 0.147 mV at ss_cold and 0.238 mV at ff_hot (at most 0.25 mV, project row trim_step), and a range of 4.56 mV each way at ss_cold, short of the plan's 5.3 mV and listed in signoff/pending.
      - Offset rows with 10 samples at each corner and at 0 and 60 mV, the 30-sample run of doc/mismatch.md, and the trim bench. cal_yield comes with the model.
    * - R7
      - With EN as the only reset, a runt EN pulse can reset some flip-flops and not others, and a supply ramp with EN high leaves a random state.
@@ -51,7 +51,7 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - Load flicker at L = 2 um refers 38 to 45 nV/rtHz at 10 kHz, which takes the total to 46 to 53 nV/rtHz.
      - moderate
      - Loads of L = 4 um.
-     - Noise bench at tt and 110 C, 42.4 nV/rtHz with the network's own noise (see D3). The loop bench carries the mirror pole.
+     - Noise bench at tt and 110 C, 39.1 nV/rtHz with the network's own noise (see D3). The loop bench carries the mirror pole.
    * - R9
      - No planted circuit fault moved a figure of the model.
      - moderate
@@ -71,16 +71,16 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - Trimmed and held at ff_hot, a step of the pins from 0 to 4 mV gave an incremental gain of 15.52 (14.04 near 0 mV at 0.3 V common mode), because the second stage was in triode with OUT near REF. The dc bench read its gain between 10 and 50 mV and missed it.
      - serious
      - Second stage 450/1.5 on 16 load units (80 uA at tt), near weak inversion, so it stays saturated at OUT = REF. The dc bench trims the op-amp at 0 mV (OUT within 1.7 mV of REF) and reads the worst incremental gain over every 2 mV step of 0 to 60 mV at the pins, both ends included.
-     - dc bench, gain row at every corner and the project row gain_cm_ends at 0.3 and 0.5 V: 15.909 to 15.955 (worst 15.909 at ff_hot and 0.5 V). The measurement is tested on a stand-in channel with a known curved output in tests/cases/gain_known.sp.
+     - dc bench, gain row at every corner and the project row gain_cm_ends at 0.3 and 0.5 V: 15.911 (ff_hot, 0.5 V) to 16.063 (ff_hot, 0.3 V) on the extracted core. The measurement is tested on a stand-in channel with a known curved output in tests/cases/gain_known.sp.
    * - D2
      - At ff_hot with 0.3 V common mode the op-amp lost about 14 dB of gain, and the dc bench's a0_db (81 dB) did not measure it. The pair had 0.26 V across it, equal to its saturation voltage, because the lvt threshold falls to 0.20 V and the constant-gm bias raises the current by 45 %. The extra closed-loop gain came from the pair's offset moving with the common mode at P, which the secant read as gain.
      - serious
-     - Pair 50/3 and loads 80/4, which gives the pair 0.45 V at ff_hot and 0.3 V. a0_db is dropped from the dc bench, and the loop bench reads the open-loop gain from its series injection at M, where P is quiet, trimmed, at 0 and 60 mV and at both ends of the common mode. It reads 61.9 dB at ff_hot with OUT at REF (48.9 dB before) and 67.2 dB at 1.16 V, and 70.4 to 73.1 dB at tt and ss_cold. The plan's 76 dB stays out of reach and is listed in signoff/pending.
+     - Loads 80/4, which hold their gate near 0.46 V and give the pair 0.32 V at ff_hot and 0.3 V (a 50/3 pair gave more, but recovered too slowly in the search, see the design failures). a0_db is dropped from the dc bench, and the loop bench reads the open-loop gain from its series injection at M, where P is quiet, trimmed, at 0 and 60 mV and at both ends of the common mode. On the extracted core it reads 60.2 dB at ff_hot and 0.3 V with OUT at REF (48.9 dB before) and 66.0 dB at 1.16 V, 67.4 to 71.2 dB at ff_hot and 0.5 V, and 69.2 to 72.6 dB at tt and ss_cold. The common-mode dependence that lifted the closed-loop gain remains at ff_hot and 0.3 V (16.063, within the row). The plan's 76 dB stays out of reach and is listed in signoff/pending.
      - Loop bench with the vdiff and vcm sweeps (project row phase_margin_ranges), a0_db printed at every point. The measurement is tested on the known loop with a finite dc gain.
    * - D3
      - The noise figure was thought to leave out the network, because the kit's res_high_po would be noiseless in ngspice.
      - serious
-     - None needed. In the installed kit the noiseless model lines of res_high_po are commented out, and each unit makes its thermal noise in .noise. The noise bench's breakdown at tt and 110 C showed R1 at 16.9 nV/rtHz and R2 at 4.7 nV/rtHz, R1 within 0.1 % of sqrt(4kT 2 R1) referred to the pins. Adding noise resistors would count it twice. The figure is now 42.4 nV/rtHz with the 50/3 pair.
+     - None needed. In the installed kit the noiseless model lines of res_high_po are commented out, and each unit makes its thermal noise in .noise. The noise bench's breakdown at tt and 110 C showed R1 at 16.9 nV/rtHz and R2 at 4.7 nV/rtHz, R1 within 0.1 % of sqrt(4kT 2 R1) referred to the pins. Adding noise resistors would count it twice. The figure is 39.1 nV/rtHz with the final 50/2 pair.
      - tests/cases/unit_noise_known.sp: one kit unit reads sqrt(4kTR) at 27 and 110 C within 1e-6, two units read sqrt(2) higher, and a missing kit fails. It fails if a kit update makes the unit noiseless.
    * - D4
      - The trimmed offset was shifted: -0.30 mV nominal at tt, 30 samples between -0.03 and -0.42 mV.

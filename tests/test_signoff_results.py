@@ -106,7 +106,7 @@ class Crossings(unittest.TestCase):
         job = crossings.Job("loop", "slow_cold", "0.3")
         self.place(job, {"signoff.log": "loop slow_cold vcm=0.3: fc=5.8e+06, pm_deg=58.5\n", "signoff.exit": "1\n",
                          "spec/values.csv": VALUES, "spec/table.md": TABLE})
-        outcome = crossings.collect(job, ROWS)
+        outcome, = crossings.collect(job, ROWS)
         self.assertEqual(outcome["figures"]["pm_deg"]["value"], 58.5)
         self.assertEqual(outcome["figures"]["fc"]["value"], 5.8e6)
         self.assertEqual(outcome["misses"], ["phase_margin (missed on the schematic)"])
@@ -116,12 +116,22 @@ class Crossings(unittest.TestCase):
         job = crossings.Job("loop", "slow_cold", "0.5")
         self.place(job, {"signoff.log": "loop slow_cold vcm=0.5: ngspice: Error: unknown subckt\n",
                          "signoff.exit": "1\n"})
-        outcome = crossings.collect(job, ROWS)
+        outcome, = crossings.collect(job, ROWS)
         self.assertEqual(outcome["figures"], {})
         self.assertIn("unknown subckt", outcome["failure"])
         job = crossings.Job("bias", "slow_cold", None)
         self.place(job, {"signoff.log": "SIGNOFF ERROR: something\n", "signoff.exit": "2\n"})
-        self.assertIn("SIGNOFF ERROR", crossings.collect(job, ROWS)["failure"])
+        self.assertIn("SIGNOFF ERROR", crossings.collect(job, ROWS)[0]["failure"])
+
+    def test_each_point_is_kept(self):
+        job = crossings.Job("loop", "slow_cold", "0.3")
+        log = ("loop slow_cold vcm=0.3: pm_deg=61\nloop slow_cold vcm=0.3 vdiff=0: pm_deg=70\n"
+               "loop slow_cold vcm=0.3 vdiff=0.06: pm_deg=58.5\nloop slow_cold vcm=0.5: pm_deg=99\n")
+        self.place(job, {"signoff.log": log, "signoff.exit": "0\n",
+                         "spec/values.csv": "row,where,value,unit,netlist\n", "spec/table.md": TABLE})
+        outcomes = crossings.collect(job, ROWS)
+        self.assertEqual([outcome["point"] for outcome in outcomes], ["", "vdiff=0", "vdiff=0.06"])
+        self.assertEqual([outcome["figures"]["pm_deg"]["value"] for outcome in outcomes], [61, 70, 58.5])
 
     def test_missing_record_fails(self):
         with self.assertRaises(results.ResultError):
@@ -191,6 +201,20 @@ class Mismatch(unittest.TestCase):
                           "offset_mv = -0.25\noffset_untrimmed_mv = 1.5\n"})
         with self.assertRaises(results.ResultError):
             mismatch.collect(self.path, "tt", 1)
+
+
+    def test_input_ends(self):
+        write(self.path, {"spec/values.csv": "row,where,value,unit,netlist\n"
+                          "offset,tt sample 1,0.1,mV,schematic\n"
+                          "offset_input_ends,tt vdiff=0 sample 1,0.3,mV,schematic\n"
+                          "offset_input_ends,tt vdiff=0.06 sample 1,-0.5,mV,schematic\n"
+                          "offset_input_ends,tt vdiff=0.06 sample 2,-0.1,mV,schematic\n"})
+        self.assertEqual(mismatch.input_ends(self.path), {0.0: [0.3], 0.06: [-0.5, -0.1]})
+
+    def test_input_ends_garbled(self):
+        write(self.path, {"spec/values.csv": "row,where,value\noffset_input_ends,tt vdiff=0 sample 1,0.3\n"})
+        with self.assertRaises(results.ResultError):
+            mismatch.input_ends(self.path)
 
 
 if __name__ == "__main__":
