@@ -21,9 +21,9 @@ xt8 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58
 xcore VSS TAIL INP INN X Y OUT opamp_core
 
 * second stage, same device type as the loads so that y rests at the mirror voltage
-xm2 OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=450 l=1.5 nf=1 ad=130.5 as=130.5 pd=900.6 ps=900.6 $ 0.18 uA/um, near weak inversion, so it stays saturated down to OUT = REF at ff_hot; y then rests 35 mV below x, which the trim absorbs
-* second-stage load, 16 units of 5 uA
-* 80 uA rather than 120 uA raises gm/ID of the second stage and its gain at OUT = REF
+xm2 OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=1.5 nf=1 ad=87 as=87 pd=600.6 ps=600.6 $ 0.2 uA/um, near weak inversion, so it stays saturated down to OUT = REF at ff_hot; no wider, because its gate at y slows the recovery from the output floor in the search
+* second-stage load, 12 units of 5 uA
+* 60 uA rather than 120 uA raises gm/ID of the second stage and its gain at OUT = REF
 xl1 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 xl2 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 xl3 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
@@ -36,10 +36,6 @@ xl9 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 
 xl10 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 xl11 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 xl12 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
-xl13 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
-xl14 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
-xl15 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
-xl16 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 
 * power-down clamp on the second-stage gate
 xpd Y ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off when enabled, small leakage on y
