@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
+The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - The distributed poly-to-substrate capacitance of R2 (about 0.35 pF on 128 kOhm), the 1 kOhm source and S_fb in series with the gate at M take the loop down to 45 to 55 degrees of phase margin.
      - serious
      - A cap_mim_m3_1 of about 250 fF (11 x 11 um) across each R2 (OUT to FB and P to REF), sized on the loop bench. Compensation is sized for the feedback factor with the 1 kOhm source.
-     - Loop bench with the 1 kOhm sources, the switches block and the substrate terminal of every unit, on the extracted core. Phase margin 72.7 degrees at tt, 76.0 at ss_cold and 70.3 at ff_hot, 69.7 to 82.3 over 0 and 60 mV, and 65.4 at the worst crossing (ss with low resistors and capacitors). signoff/opamp_core.toml judges the core alone. The measurement is tested on the known loop in tests/cases/loop_known.sp.
+     - Loop bench with the 1 kOhm sources, the switches block and the substrate terminal of every unit, on the extracted core. Phase margin 70.7 degrees at tt, 74.5 at ss_cold and 68.4 at ff_hot, at least 66.3 over 0 and 60 mV and both ends of the common mode, and the crossings of doc/crossings.md. signoff/opamp_core.toml judges the core alone. The measurement is tested on the known loop in tests/cases/loop_known.sp.
    * - R2
      - With a pfet_01v8 pair the tail has no headroom at ss_cold (P at 0.54 V, 1.71 V), and loads with a high gate voltage leave the pair out of saturation at ff_hot.
      - serious
@@ -25,7 +25,7 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - R3
      - A short input pair gives 63 to 73 dB of open-loop gain, which adds 0.2 to 0.3 mV to the offset read at OUT = 0.84 V.
      - serious
-     - Long devices from the gm/ID tables (pair 50/2, loads 80/4, second stage 450/1.5). The open-loop gain read by the loop bench is 69.2 to 72.6 dB at tt, 70.5 to 72.5 dB at ss_cold and 60.2 to 71.2 dB at ff_hot over the output and common-mode ranges, short of the 76 dB aim, and listed as unmet in signoff/pending. Its effect on the offset is the drift of D4.
+     - Long devices from the gm/ID tables (pair 50/2, loads 80/4, second stage 300/1.5). The open-loop gain read by the loop bench is 68.6 to 71.7 dB at tt, 69.9 to 71.8 dB at ss_cold and 58.9 to 70.3 dB at ff_hot over the output and common-mode ranges, short of the 76 dB aim, and listed as unmet in signoff/pending. Its effect on the offset is the drift of D4.
      - Offset rows on the channel bench at 0, 40 and 60 mV, and a0_db printed by the loop bench.
    * - R4
      - About 20 flip-flops on the running 5 MHz clock, logic leakage at 110 C and a d_cosim that draws no current would hide a power-down current near 5.3 uA.
@@ -70,12 +70,12 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - D1
      - Trimmed and held at ff_hot, a step of the pins from 0 to 4 mV gave an incremental gain of 15.52 (14.04 near 0 mV at 0.3 V common mode), because the second stage was in triode with OUT near REF. The dc bench read its gain between 10 and 50 mV and missed it.
      - serious
-     - Second stage 450/1.5 on 16 load units (80 uA at tt), near weak inversion, so it stays saturated at OUT = REF. The dc bench trims the op-amp at 0 mV (OUT within 1.7 mV of REF) and reads the worst incremental gain over every 2 mV step of 0 to 60 mV at the pins, both ends included.
-     - dc bench, gain row at every corner and the project row gain_cm_ends at 0.3 and 0.5 V: 15.911 (ff_hot, 0.5 V) to 16.063 (ff_hot, 0.3 V) on the extracted core. The measurement is tested on a stand-in channel with a known curved output in tests/cases/gain_known.sp.
+     - Second stage 300/1.5 on 12 load units (60 uA at tt), near weak inversion, so it stays saturated at OUT = REF. It is no wider, because its gate at Y slows the recovery of the search from the output floor (see the design failures). The dc bench trims the op-amp at 0 mV (OUT within 1.7 mV of REF) and reads the worst incremental gain over every 2 mV step of 0 to 60 mV at the pins, both ends included.
+     - dc bench, gain row at every corner and the project row gain_cm_ends at 0.3 and 0.5 V: 15.900 (ff_hot, 0.5 V) to 16.026 (ff_hot, 0.3 V) on the extracted core. The measurement is tested on a stand-in channel with a known curved output in tests/cases/gain_known.sp.
    * - D2
      - At ff_hot with 0.3 V common mode the op-amp lost about 14 dB of gain, and the dc bench's a0_db (81 dB) did not measure it. The pair had 0.26 V across it, equal to its saturation voltage, because the lvt threshold falls to 0.20 V and the constant-gm bias raises the current by 45 %. The extra closed-loop gain came from the pair's offset moving with the common mode at P, which the secant read as gain.
      - serious
-     - Loads 80/4, which hold their gate near 0.46 V and give the pair 0.32 V at ff_hot and 0.3 V (a 50/3 pair gave more, but recovered too slowly in the search, see the design failures). a0_db is dropped from the dc bench, and the loop bench reads the open-loop gain from its series injection at M, where P is quiet, trimmed, at 0 and 60 mV and at both ends of the common mode. On the extracted core it reads 60.2 dB at ff_hot and 0.3 V with OUT at REF (48.9 dB before) and 66.0 dB at 1.16 V, 67.4 to 71.2 dB at ff_hot and 0.5 V, and 69.2 to 72.6 dB at tt and ss_cold. The common-mode dependence that lifted the closed-loop gain remains at ff_hot and 0.3 V (16.063, within the row). The plan's 76 dB stays out of reach and is listed in signoff/pending.
+     - Loads 80/4, which hold their gate near 0.46 V and give the pair 0.32 V at ff_hot and 0.3 V (a 50/3 pair gave more, but recovered too slowly in the search, see the design failures). a0_db is dropped from the dc bench, and the loop bench reads the open-loop gain from its series injection at M, where P is quiet, trimmed, at 0 and 60 mV and at both ends of the common mode. On the extracted core it reads 58.9 dB at ff_hot and 0.3 V with OUT at REF (48.9 dB before) and 64.9 dB at 1.16 V, 66.8 to 70.3 dB at ff_hot and 0.5 V, and 68.6 to 71.8 dB at tt and ss_cold. The common-mode dependence that lifted the closed-loop gain remains at ff_hot and 0.3 V (16.026, within the row). The plan's 76 dB stays out of reach and is listed in signoff/pending.
      - Loop bench with the vdiff and vcm sweeps (project row phase_margin_ranges), a0_db printed at every point. The measurement is tested on the known loop with a finite dc gain.
    * - D3
      - The noise figure was thought to leave out the network, because the kit's res_high_po would be noiseless in ngspice.
@@ -85,10 +85,15 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - D4
      - The trimmed offset was shifted: -0.30 mV nominal at tt, 30 samples between -0.03 and -0.42 mV.
      - moderate
-     - The channel bench now runs at 0, 40 and 60 mV. At 0 mV the search leaves -0.11 mV at tt and -0.01 mV at ss_cold, within half a step, and HALF moves the offset the way a higher code does (trim bench). The shift grows with the input to -0.31 mV at 60 mV, which is the finite-gain term -(OUT - REF)/A0. The cell that DONE turns on now carries one step, so the expected offset is centred over 0 to 60 mV at tt and ss_cold. The nominal offset over both ends of the input and common-mode ranges lies between -0.29 and +0.21 mV. The untrimmed offset is printed beside the trimmed one.
+     - The channel bench now runs at 0, 40 and 60 mV. At 0 mV the search leaves -0.11 mV at tt and -0.01 mV at ss_cold, within half a step, and HALF moves the offset the way a higher code does (trim bench). The shift grows with the input to -0.31 mV at 60 mV, which is the finite-gain term -(OUT - REF)/A0. The cell that DONE turns on now carries one step, so the expected offset is centred over 0 to 60 mV at tt and ss_cold. Over 30 samples the trimmed mean is +0.01 mV at 0 mV and -0.26 mV at 60 mV at tt (-0.16 mV at 40 mV, -0.28 mV before), and the untrimmed offset is printed beside the trimmed one (sigma 1.83 mV at tt). ff_hot has outliers from case S1.
      - Channel bench: offset row (10 samples), offset_input_ends (10 samples at 0 and 60 mV), offset_ranges; the 30-sample run of make mismatch.
    * - D5
      - Rz was res_high_po at w = 1 um, which is not a kit width, so Magic could not draw or extract it as drawn.
      - moderate
      - Rz is a 1.41 x 14 um bar (3.5 kOhm), drawn straight in the core's layout.
      - LVS of the drawn core in signoff/opamp_core.toml (match).
+   * - S1
+     - Found while closing D1 and D2. After a trial code with a residual of -2 mV or more, the settle phase parks OUT near ground and the second stage is in triode, so the op-amp does not leave the floor within the next 200 ns settle cycle, and a small positive residual of the next trial is read as negative. The bit is kept and the trimmed offset lands two or three steps high.
+     - serious
+     - Partly fixed. The 50/2 pair and a 300/1.5 second stage on 12 units recover fast enough at tt and ss_cold, where 30 samples at 0, 40 and 60 mV lie between -0.43 and +0.15 mV. At ff_hot 3 of 30 samples at 40 mV still trim to +0.63 to +0.78 mV, because the -1.9 mV systematic offset there puts the typical code beside the failing case. The offset rows at ff_hot stand in signoff/pending.
+     - Offset row and offset_input_ends on the channel bench; the 30-sample run of make mismatch (doc/mismatch.md); the design failures hold the reproduction with a planted pair mismatch.

@@ -16,7 +16,7 @@ capo-null is a gain-16 difference amplifier in SKY130 for the thermal-diode sens
  logic (5 MHz) -> EN, CLK, CMP in; TRIM, HALF, CAL, AMP, STROBE, DONE out
 ```
 
-Every resistor of the network is one res_high_po unit of about 4 kOhm, so R2/R1 is exactly 16 in units. The op-amp is a two-stage Miller design with a pfet_01v8_lvt input pair (50/2, n-well on its common source), nfet_01v8_lvt mirror loads (80/4) and an nfet_01v8_lvt common-source second stage (450/1.5 at 80 uA). The wide loads hold their gate near 0.46 V at ff, 110 C, where the lvt threshold of the pair falls to 0.2 V, so the pair keeps about 0.32 V of source-drain voltage with a 0.3 V common mode. The wide second stage stays saturated with OUT at REF. The Miller capacitor (cap_mim_m3_1, 10 x 10 um, bottom plate on OUT) carries a res_high_po nulling resistor of 3.5 kOhm (1.41 x 14 um) above 1/gm2, which places the zero in the left half plane. A feed-forward capacitor of about 250 fF (11 x 11 um) across each R2 cancels the lag of the distributed R2 line and of the pair's gate at the loop crossover of 4 to 5 MHz.
+Every resistor of the network is one res_high_po unit of about 4 kOhm, so R2/R1 is exactly 16 in units. The op-amp is a two-stage Miller design with a pfet_01v8_lvt input pair (50/2, n-well on its common source), nfet_01v8_lvt mirror loads (80/4) and an nfet_01v8_lvt common-source second stage (300/1.5 at 60 uA). The wide loads hold their gate near 0.46 V at ff, 110 C, where the lvt threshold of the pair falls to 0.2 V, so the pair keeps about 0.32 V of source-drain voltage with a 0.3 V common mode. The wide second stage stays saturated with OUT at REF. The Miller capacitor (cap_mim_m3_1, 10 x 10 um, bottom plate on OUT) carries a res_high_po nulling resistor of 3.5 kOhm (1.41 x 14 um) above 1/gm2, which places the zero in the left half plane. A feed-forward capacitor of about 250 fF (11 x 11 um) across each R2 cancels the lag of the distributed R2 line and of the pair's gate at the loop crossover of 4 to 5 MHz.
 
 The op-amp core (pair, loads, Cc and Rz) is drawn by layout/opamp_core.py as common-centroid arrays with dummies, and every bench simulates its extracted netlist. The other blocks are schematics with junction areas and estimated wire loads between blocks.
 

@@ -40,11 +40,11 @@ The first loop bench combined the voltage and current injection runs with the cu
 
 ## The pair lost its gain at ff_hot with the common mode at 0.3 V
 
-The loop bench at ff, 1.89 V and 110 C read an open-loop gain of 48.9 dB with OUT near REF and 60.3 dB at 1.0 V, against 70 to 74 dB at tt and ss_cold. The pair's source-drain voltage was 0.26 V, equal to its saturation voltage, and its output conductance was 20 to 28 uS against a transconductance of 191 uS. Two effects meet at that corner. The lvt threshold falls to 0.20 V (0.45 V at tt), and the constant-gm bias raises the pair current by 45 %, so the margin P + |Vtp| - X is only about 0.08 V. The loads are now 80/4 (W/L 20), which lowers their gate to 0.46 V and gives the pair 0.32 V. The pair at L = 2 um still runs in moderate inversion there, with a saturation voltage near 0.3 V, so its gain recovers only in part. A 50/3 pair gave 0.45 V but was given up, as the note on the search below explains. The open-loop gain at ff_hot is then 60.2 dB at OUT = REF and 66.0 dB at 1.16 V with the common mode at 0.3 V (48.9 and 60.3 dB before), and 67.4 to 71.2 dB at 0.5 V, on the extracted core. The plan's 76 dB is not reached there, and the attempts are recorded with the open-loop gain below.
+The loop bench at ff, 1.89 V and 110 C read an open-loop gain of 48.9 dB with OUT near REF and 60.3 dB at 1.0 V, against 70 to 74 dB at tt and ss_cold. The pair's source-drain voltage was 0.26 V, equal to its saturation voltage, and its output conductance was 20 to 28 uS against a transconductance of 191 uS. Two effects meet at that corner. The lvt threshold falls to 0.20 V (0.45 V at tt), and the constant-gm bias raises the pair current by 45 %, so the margin P + |Vtp| - X is only about 0.08 V. The loads are now 80/4 (W/L 20), which lowers their gate to 0.46 V and gives the pair 0.32 V. The pair at L = 2 um still runs in moderate inversion there, with a saturation voltage near 0.3 V, so its gain recovers only in part. A 50/3 pair gave 0.45 V but was given up, as the note on the search below explains. The open-loop gain at ff_hot is then 58.9 dB at OUT = REF and 64.9 dB at 1.16 V with the common mode at 0.3 V (48.9 and 60.3 dB before), and 66.8 to 70.3 dB at 0.5 V, on the extracted core. The plan's 76 dB is not reached there, and the attempts are recorded with the open-loop gain below.
 
 ## The second stage left saturation at OUT = REF
 
-With the channel trimmed, the incremental gain near 0 mV at the pins was 14.04 at ff_hot and 0.3 V (OUT 0.16 V), because the second stage (180/1.5 at 175 uA) had 0.2 V across it against a saturation voltage near 0.13 V and an output conductance of 170 uS. The dc bench read its gain between 10 and 50 mV and never saw the bottom of the range. The second stage is now 450/1.5 on 16 load units (80 uA at tt), close to weak inversion, and the dc bench reads the worst incremental gain over 0 to 60 mV on an op-amp trimmed at 0 mV. The worst gain lies between 15.911 (ff_hot, 0.5 V) and 16.063 (ff_hot, 0.3 V), on the extracted core.
+With the channel trimmed, the incremental gain near 0 mV at the pins was 14.04 at ff_hot and 0.3 V (OUT 0.16 V), because the second stage (180/1.5 at 175 uA) had 0.2 V across it against a saturation voltage near 0.13 V and an output conductance of 170 uS. The dc bench read its gain between 10 and 50 mV and never saw the bottom of the range. The second stage is now 300/1.5 on 12 load units (60 uA at tt), close to weak inversion, and the dc bench reads the worst incremental gain over 0 to 60 mV on an op-amp trimmed at 0 mV. The worst gain lies between 15.900 (ff_hot, 0.5 V) and 16.026 (ff_hot, 0.3 V), on the extracted core. A 450/1.5 stage on 16 units, tried first, recovered too slowly in the search (see below).
 
 ## The dc bench's open-loop gain was a secant through the common-mode shift
 
@@ -52,7 +52,7 @@ The dc bench divided the output change between 10 and 50 mV by the change of V(P
 
 ## The phase margin fell with the larger pair
 
-A 50/3 pair, tried first, added about 0.3 pF at M behind R1 and R2, and 16 load units lower gm2. With the feed-forward capacitors at 7 x 7 um the loop bench read 60 to 62 degrees at tt and ff_hot. A longer Rz moved the margin by less than half a degree. The feed-forward capacitors are now 11 x 11 um and Cc is 10 x 10 um, which gives 73.0 to 78.3 degrees on the extracted core with the final 50/2 pair.
+A 50/3 pair, tried first, added about 0.3 pF at M behind R1 and R2, and 16 load units lower gm2. With the feed-forward capacitors at 7 x 7 um the loop bench read 60 to 62 degrees at tt and ff_hot. A longer Rz moved the margin by less than half a degree. The feed-forward capacitors are now 11 x 11 um and Cc is 10 x 10 um, which gives 68.4 to 74.5 degrees on the extracted core with the final pair and second stage, and at least 66.3 degrees at both ends of the output and common-mode ranges.
 
 ## The trimmed offset drifted with the input
 
@@ -64,4 +64,4 @@ Three changes were tried beside the resizing above, with the gain read on the lo
 
 ## The search misread a small residual after a large negative one
 
-With the 50/3 pair, 8 of 20 mismatch runs at ff_hot (samples 1 to 10 at 0 and 40 mV) trimmed to +0.7 to +1.4 mV, and one run in 30 at tt did at 0 mV. In the settle phase OUT sits at REF + 33 Vres, so a residual of -2 mV or more parks OUT within 0.1 V of ground, and the amplify phase takes it to about 60 mV. There the second stage is in triode with a gain below 1, and the first stage winds Y up with nothing to oppose it. When the next trial code had a small positive residual, OUT had not left the floor by the end of its 200 ns settle cycle (0.15 V against 0.22 V), so the latch read the residual as negative and kept a bit that should have been cleared. A planted pair mismatch reproduced it on the nominal circuit. The second stage at 360/1.2, 300/1 or 300/1.5 on 12 units narrowed the failing window but did not close it, an ungated output clamp ruined the gain at OUT = REF, and an ideal reset of OUT to REF in the second half of each decide cycle did not help because the wound-up state is inside the op-amp. The first channel had the same systematic offset at ff_hot and no such runs. Bisecting the changes showed that the 50/2 pair, with its higher gm1, leaves the floor in time: with it, 60 runs at 0 and 60 mV over the three corners lie between -0.43 and +0.53 mV. The trim unit was then enlarged by 18 %, which the step at ff_hot allowed (0.238 mV).
+With the 50/3 pair, 8 of 20 mismatch runs at ff_hot (samples 1 to 10 at 0 and 40 mV) trimmed to +0.7 to +1.4 mV, and one run in 30 at tt did at 0 mV. In the settle phase OUT sits at REF + 33 Vres, so a residual of -2 mV or more parks OUT within 0.1 V of ground, and the amplify phase takes it to about 60 mV. There the second stage is in triode with a gain below 1, and the first stage winds Y up with nothing to oppose it. When the next trial code had a small positive residual, OUT had not left the floor by the end of its 200 ns settle cycle (0.15 V against 0.22 V), so the latch read the residual as negative and kept a bit that should have been cleared. A planted pair mismatch reproduced it on the nominal circuit. The second stage at 360/1.2, 300/1 or 300/1.5 on 12 units narrowed the failing window but did not close it, an ungated output clamp ruined the gain at OUT = REF, and an ideal reset of OUT to REF in the second half of each decide cycle did not help because the wound-up state is inside the op-amp. The first channel had the same systematic offset at ff_hot and no such runs. Bisecting the changes showed that the 50/2 pair, with its higher gm1, narrows the failures, but with the trim unit enlarged by 18 % (step 0.238 mV at ff_hot) the 30-sample run still found two samples at ff_hot at +0.80 and +0.86 mV. The second stage is now 300/1.5 on 12 units, which takes a third of the gate capacitance off Y. The 30-sample run of the final circuit (doc/mismatch.md, extracted core) is clean at tt and ss_cold over 0, 40 and 60 mV, but 3 of 30 samples at ff_hot still trim to +0.63 to +0.78 mV at 40 mV. The case stays open in signoff/pending. A second stage wide enough to stay saturated at OUT = REF loads Y, and the systematic offset of -1.9 mV at ff_hot, which comes from the same second stage, puts the typical code beside the failing case. Nulling that offset, or limiting how far Y winds up while OUT is at the floor, are the next things to try.
