@@ -63,7 +63,7 @@ make layout
 make test
 ```
 
-`make tables` writes the gm/ID tables of doc/gmid_tables.md. `make sim CORNER=tt` builds the logic and the core's layout and runs the channel bench at one corner. The pins carry 40 mV from 1 kOhm sources before EN rises. The channel enables, calibrates, sleeps and enables again, and settles into 2 pF. The run leaves build/sim/channel_tt.png with OUT, CAL, AMP, STROBE and the TRIM code. doc/channel_tt.png is that plot from the schematic run at tt: the first search ends at code 31, the channel sleeps at 7.2 us, and the second enable runs a whole search again before OUT settles at 0.76 V (REF + 16 times the 35.6 mV that reach the pins).
+`make tables` writes the gm/ID tables of doc/gmid_tables.md. `make sim CORNER=tt` builds the logic and the core's layout and runs the channel bench at one corner. The pins carry 40 mV from 1 kOhm sources before EN rises. The channel enables, calibrates, sleeps and enables again, and settles into 2 pF. The run leaves build/sim/channel_tt.png with OUT, CAL, AMP, STROBE and the TRIM code. doc/channel_tt.png is that plot from the run of 2026-12-25 at tt, with the extracted op-amp core: both searches end at code 33, the channel sleeps at 7.2 us, and the second enable runs a whole search again before OUT settles at 0.767 V (REF + 16 times the 35.6 mV that reach the pins).
 
 `make layout` draws the core to build/layout/opamp_core.gds, has signoff extract it with Magic and compare it with netgen (build/extracted/opamp_core.spice), and redraws doc/opamp_core_layout.png.
 
