@@ -95,5 +95,5 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - S1
      - Found while closing D1 and D2. After a trial code with a residual of -2 mV or more, the settle phase parks OUT near ground and the second stage is in triode, so the op-amp does not leave the floor within the next 200 ns settle cycle, and a small positive residual of the next trial is read as negative. The bit is kept and the trimmed offset lands two or three steps high.
      - serious
-     - Partly fixed. The 50/2 pair and a 300/1.5 second stage on 12 units recover fast enough at tt and ss_cold, where 30 samples at 0, 40 and 60 mV lie between -0.43 and +0.15 mV. At ff_hot 3 of 30 samples at 40 mV still trim to +0.63 to +0.78 mV, because the -1.9 mV systematic offset there puts the typical code beside the failing case. The offset rows at ff_hot stand in signoff/pending.
+     - Partly fixed. The 50/2 pair and a 300/1.5 second stage on 12 units recover fast enough at tt and ss_cold, where 30 samples at 0, 40 and 60 mV lie between -0.43 and +0.15 mV. At ff_hot 3 of 30 samples at 40 mV still trim to +0.63 to +0.78 mV, because the -1.9 mV systematic offset there puts the typical code beside the failing case. The offset row stands in signoff/pending at ff_hot. The row offset_input_ends passes on its ten samples, and the failures beyond them are in doc/mismatch.md.
      - Offset row and offset_input_ends on the channel bench; the 30-sample run of make mismatch (doc/mismatch.md); the design failures hold the reproduction with a planted pair mismatch.
