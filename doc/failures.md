@@ -56,7 +56,7 @@ A 50/3 pair, tried first, added about 0.3 pF at M behind R1 and R2, and 16 load 
 
 ## The trimmed offset drifted with the input
 
-After the search the offset was -0.11 mV at 0 mV, -0.24 mV at 40 mV and -0.31 mV at 60 mV (tt, nominal), and -0.01 to -0.37 mV at ss_cold. The search's own residual was within half a step at 0 mV and HALF had the right sign. The drift is the finite-gain term -(OUT - REF)/A0, which the channel bench reads because OUT is away from REF in use. The cell that DONE turns on now carries two units, one trim step, so that the expected offset is centred over the input range at tt and ss_cold. The nominal offsets over 0 to 60 mV then lie between -0.29 and +0.21 mV at the three corners.
+With the first resized op-amp (50/3 pair, 450/1.5 second stage) the offset after the search was -0.11 mV at 0 mV, -0.24 mV at 40 mV and -0.31 mV at 60 mV (tt, nominal), and -0.01 to -0.37 mV at ss_cold. The search's own residual was within half a step at 0 mV and HALF had the right sign. The drift is the finite-gain term -(OUT - REF)/A0, which the channel bench reads because OUT is away from REF in use. The cell that DONE turns on now carries two units, one trim step, so that the expected offset is centred over the input range at tt and ss_cold. On the final circuit the nominal offsets at both ends of the input and common-mode ranges lie between -0.34 and +0.10 mV (row offset_ranges in the last CI run, extracted core), and over 30 samples at tt the mean is +0.01, -0.16 and -0.26 mV at 0, 40 and 60 mV (make mismatch).
 
 ## The plan's open-loop gain is out of reach at ff_hot
 
