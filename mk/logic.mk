@@ -10,7 +10,9 @@ LOGIC_RTL         := rtl/capo_null_cal.sv
 
 .PHONY: logic synth
 
+# the d_cosim model, then the self-checking testbench and the reset tests
 logic: build/logic/capo_null_cal.vvp
+	PDK_ROOT=$(PDK_ROOT) python3 benches/logic_bench.py --out build/logic/bench
 
 # The kit's functional Verilog supplies the model of sky130_fd_sc_hd__dlclkp_1;
 # -s picks capo_null_cal as the only root, as d_cosim needs.

@@ -3,6 +3,7 @@ yosys -import
 if {[info exists ::env(PDK_ROOT)]} { set pdk_root $::env(PDK_ROOT) } else { set pdk_root /opt/pdk }
 set lib $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set out build/synth
+if {[info exists ::env(SYNTH_DIR)]} { set out $::env(SYNTH_DIR) }
 
 # Cells kept out of the mapping: low-power-flow, probe and spare cells, and
 # the minimum-size _0 variants.
