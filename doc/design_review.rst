@@ -46,7 +46,7 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - With EN as the only reset, a runt EN pulse can reset some flip-flops and not others, and a supply ramp with EN high leaves a random state.
      - moderate
      - Only the two synchroniser flip-flops take EN. The others are cleared from the synchronised EN (see C1). EN must be low while VDD ramps.
-     - tests/cases/cosim_smoke.sp runs a sleep after DONE and a sleep in the middle of a search followed by a fresh search. The logic bench with the runt pulse and the reset test from the unknown state comes later.
+     - tests/cases/cosim_smoke.sp runs a sleep after DONE and a sleep in the middle of a search followed by a fresh search. The logic bench (rows logic_bench, logic_cases and logic_reset) runs the RTL in Icarus around behavioural models of the op-amp and latch, with power-up under EN high from the unknown state and from four seeded states, EN dropped at seven points of a search, nine low and five high runt pulses on EN, and the reset test on the RTL and on the Yosys netlist. ``signoff sim signoff/capo_null.toml logic --corner tt`` on 2026-12-25 at commit 38dad94 gave 0 failures in 105 cases and no unknown output after reset, from the RTL and the gate netlist.
    * - R8
      - Load flicker at L = 2 um refers 38 to 45 nV/rtHz at 10 kHz, which takes the total to 46 to 53 nV/rtHz.
      - moderate
