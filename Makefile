@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include mk/tables.mk
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
 
 .PHONY: all venv netlists check-netlists unit sim crossings mismatch test clean
 
@@ -35,6 +36,7 @@ unit: | venv
 	$(PYTHON) tests/test_gmid_tables.py
 	$(PYTHON) tests/test_bench_measures.py
 	$(PYTHON) tests/test_signoff_results.py
+	$(PYTHON) tests/test_model.py
 	$(PYTHON) tests/test_logic_bench.py
 
 sim: logic layout-gds | venv

@@ -87,6 +87,12 @@ class LoopGain(unittest.TestCase):
             expected = 20 * math.log10(1e-3 * rdc / math.sqrt(1 + (20 / pole) ** 2))
             self.assertAlmostEqual(figures["a0_db"], expected, delta=0.05, msg=log)
 
+    def test_gain_bandwidth(self):
+        # the forward gain at 1 MHz times 1 MHz, for two integrators a factor of two apart
+        for unity in (25e6, 50e6):
+            figures, log = run("loop_known", unity=unity, pole=200e6, rdc=1e9)
+            self.assertAlmostEqual(figures["gbw_mhz"], unity / 1e6, delta=0.01 * unity / 1e6, msg=log)
+
     def test_no_crossing_fails(self):
         # the sweep starts at 10 Hz, so a 1 Hz crossing lies outside it
         figures, log = run("loop_known", unity=1, pole=1e6, rdc=1e9)

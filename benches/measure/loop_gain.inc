@@ -3,6 +3,10 @@ let tv = -v(mret) / v(mfwd)
 let forward_db = db(v(out) / v(mfwd))
 meas ac a0_db find forward_db at=20
 set a0_text = "$&a0_db"
+* gain-bandwidth from the forward gain at 1 MHz, on the integrator slope
+meas ac forward_1meg find forward_db at=1e6
+let gbw_v = 10^(forward_1meg / 20)
+set gbw_text = "$&gbw_v"
 set voltage_plot = $curplot
 alterparam vac=0
 alterparam iac=1
@@ -22,3 +26,4 @@ echo "pm_deg = $&pm_v"
 echo "fc_mhz = $&fc_mhz_v"
 echo "t0_db = $&t0_db"
 echo "a0_db = $a0_text"
+echo "gbw_mhz = $gbw_text"

@@ -1,0 +1,50 @@
+capo-null model block: untrimmed op-amp offset of one mismatch sample, settle phase at the reset code
+
+.param vdd=1.8 vcm=0.4 vref=0.2 vdiff=0.04
+.include spice/channel.spice
+
+vdd vdd 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 100
+
+vinp sp 0 {vcm+vdiff/2}
+vinn sn 0 {vcm-vdiff/2}
+rsp sp inp 1k
+rsn sn inn 1k
+vref ref_s 0 {vref}
+rref ref_s ref 10
+
+* settle phase: inputs shorted, loop closed
+vcal cal_s 0 {vdd}
+rcal cal_s cal 100
+vlow lo_s 0 0
+rlow lo_s lo 100
+
+* the msb alone (code 32) against the five lower bits (code 31)
+.param msb=1
+vt5 t5_s 0 {vdd*msb}
+vlsb lsb_s 0 {vdd*(1-msb)}
+rt5 t5_s t5 100
+rt4 lsb_s t4 100
+rt3 lsb_s t3 100
+rt2 lsb_s t2 100
+rt1 lsb_s t1 100
+rt0 lsb_s t0 100
+
+xch vdd 0 en inp inn ref out cmp t5 t4 t3 t2 t1 t0 lo cal lo lo channel
+cl out 0 2p
+
+.control
+set num_threads=1
+save out ref xch.p xch.m
+op
+let offset_code32 = 1e3 * (v(xch.m) - v(xch.p))
+echo "offset_code32_mv = $&offset_code32"
+
+alterparam msb=0
+reset
+op
+let offset_code31 = 1e3 * (v(xch.m) - v(xch.p))
+echo "offset_code31_mv = $&offset_code31"
+.endc
+.end

@@ -1,0 +1,204 @@
+"""Error, noise and timing model of the capo-null channel, with its parameters from block runs at one corner."""
+
+import dataclasses
+import math
+
+import numpy
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+# logic sequence, as the calibration logic counts it
+CLOCK_PERIOD_US = 0.2
+SYNC_STAGES = 2
+GATE_CYCLES = 1
+WAIT_CYCLES = 4
+NBITS = 6
+CYCLES_PER_BIT = 3
+RESET_CODE = 32
+
+# network, in unit resistors
+R1_UNITS = 2
+R2_UNITS = 32
+GAIN = R2_UNITS / R1_UNITS
+# in the settle phase P and FB hang from the shorted taps, so OUT moves 1 + R2/R1i times the residual
+SETTLE_GAIN = 1 + R2_UNITS
+
+SETTLE_BAND = 0.002
+
+
+@dataclasses.dataclass
+class Corner:
+    """Figures of the blocks at one corner, each from a block run at that corner unless noted."""
+
+    name: str
+    temp_c: float
+    vdd: float
+    vref: float
+    offset_mean_mv: float          # untrimmed, at the reset code, over the mismatch samples
+    offset_sigma_mv: float
+    step_mv: float                 # one trim code, op-amp input-referred
+    half_mv: float                 # what the cell that DONE turns on adds
+    unit_sigma: float              # relative mismatch of one dac unit current, from the msb transition
+    start_error_mv: float          # OUT - REF - 33 m in the settle phase (D), from the switch and the network
+    a0_low: float                  # open-loop gain with OUT at REF, V/V
+    a0_high: float                 # with OUT at the top of its range
+    out_high: float                # OUT where a0_high was read, V
+    gbw_hz: float
+    slew_v_per_us: float           # hand-over step at DONE
+    tau_us: float                  # linear settling of the hand-over step
+    opamp_noise_nv: float          # op-amp alone, input-referred at 10 kHz
+    unit_ohm: float                # one network unit
+    network_offset_sigma_mv: float  # pins-referred, from the network's mismatch samples
+    network_gain_sigma: float       # relative, of R2/R1
+    latch_offset_sigma_mv: float   # estimate from the kit's mismatch coefficient and the latch pair's area
+    latch_noise_mv: float          # estimate
+
+
+# wake-up
+
+def enable_to_done_us(en_phase_us, period_us=CLOCK_PERIOD_US):
+    """EN rising en_phase_us after a rising CLK edge, to DONE rising."""
+    if not 0 <= en_phase_us < period_us:
+        raise ValueError("EN's phase must lie within one clock period")
+    first_sample = period_us - en_phase_us
+    cycles = (SYNC_STAGES - 1) + GATE_CYCLES + WAIT_CYCLES + CYCLES_PER_BIT * NBITS
+    return first_sample + cycles * period_us
+
+
+def settling_us(step_v, final_v, slew_v_per_us, tau_us, band=SETTLE_BAND):
+    """Slew, then single-pole settling, until OUT stays within band of its final value."""
+    error = band * abs(final_v)
+    step = abs(step_v)
+    if step <= error:
+        return 0.0
+    knee = slew_v_per_us * tau_us
+    if step <= knee:
+        return tau_us * math.log(step / error)
+    if knee <= error:
+        return (step - error) / slew_v_per_us
+    return (step - knee) / slew_v_per_us + tau_us * math.log(knee / error)
+
+
+def wakeup_us(corner, vpins, en_phase_us, settle_out_v=None):
+    """Enable to OUT within 0.2 % of REF + 16 vpins."""
+    final = corner.vref + GAIN * vpins
+    start = corner.vref + corner.start_error_mv * 1e-3 if settle_out_v is None else settle_out_v
+    return enable_to_done_us(en_phase_us) + settling_us(final - start, final, corner.slew_v_per_us, corner.tau_us)
+
+
+# search
+
+def dac_weights(units_error):
+    """Relative weight of each bit and of the centring cell from one draw of the unit currents.
+
+    units_error[k] is the summed relative error of the 2^k units of bit k; index NBITS is the centring cell.
+    """
+    return numpy.array([2 ** k for k in range(NBITS)], dtype=float) + units_error[..., :NBITS]
+
+
+def residual_mv(code, offset_mv, corner, weights):
+    """Op-amp residual m = V(M) - V(P) in the settle phase with a trial code, higher code higher m.
+
+    Bit k steers its units to Y when set and to X when clear, so the trim is sum (2 b_k - 1) w_k half-steps,
+    centred on code 31.5; offset_mv is the residual at the reset code.
+    """
+    bits = (code[..., None] >> numpy.arange(NBITS)) & 1
+    trim = ((2 * bits - 1) * weights).sum(axis=-1)
+    reset_bits = (RESET_CODE >> numpy.arange(NBITS)) & 1
+    reset_trim = ((2 * reset_bits - 1) * weights).sum(axis=-1)
+    return offset_mv + 0.5 * corner.step_mv * (trim - reset_trim)
+
+
+def amplify_gain(corner, amplify_us=CLOCK_PERIOD_US):
+    """K = 2 pi GBW t, the open-loop gain of the amplify phase on an integrator."""
+    return 2 * math.pi * corner.gbw_hz * amplify_us * 1e-6
+
+
+def search(offset_mv, corner, rng, units_error=None, latch_offset_mv=None, latch_noise=True):
+    """Successive approximation over draws of offset_mv; returns the final code and the trimmed residual.
+
+    Each decision reads (33 + K) m + D + the latch offset and noise against zero, so a residual is misread
+    only when it is smaller than (D + Vlatch) / (33 + K).
+    """
+    offset_mv = numpy.asarray(offset_mv, dtype=float)
+    count = offset_mv.shape
+    if units_error is None:
+        units_error = numpy.zeros(count + (NBITS + 1,))
+    if latch_offset_mv is None:
+        latch_offset_mv = numpy.zeros(count)
+    weights = dac_weights(units_error)
+    gain = SETTLE_GAIN + amplify_gain(corner)
+    code = numpy.zeros(count, dtype=int)
+    for bit in reversed(range(NBITS)):
+        trial = code | (1 << bit)
+        m = residual_mv(trial, offset_mv, corner, weights)
+        noise = corner.latch_noise_mv * rng.standard_normal(count) if latch_noise else 0.0
+        comparator_high = gain * m + corner.start_error_mv + latch_offset_mv + noise > 0
+        code = numpy.where(comparator_high, code, trial)
+    centring = corner.half_mv * (1 + units_error[..., NBITS])
+    trimmed = residual_mv(code, offset_mv, corner, weights) + centring
+    return code, trimmed
+
+
+def normal_mode_offset_mv(trimmed_mv, corner, vpins):
+    """The op-amp offset read in normal mode: the finite gain adds -(OUT - REF)/A0 to the settle-phase residual."""
+    return trimmed_mv - 1e3 * GAIN * vpins / open_loop_gain(corner, corner.vref + GAIN * vpins)
+
+
+def open_loop_gain(corner, out_v):
+    """A0 between the two read points, linear in dB."""
+    share = (out_v - corner.vref) / (corner.out_high - corner.vref)
+    share = min(max(share, 0.0), 1.0)
+    low_db, high_db = 20 * math.log10(corner.a0_low), 20 * math.log10(corner.a0_high)
+    return 10 ** ((low_db + share * (high_db - low_db)) / 20)
+
+
+def draw_calibrations(corner, draws, seed, vpins):
+    """Draws of the untrimmed offset, the dac units and the latch; returns untrimmed, trimmed and channel offsets."""
+    rng = numpy.random.default_rng(seed)
+    untrimmed = corner.offset_mean_mv + corner.offset_sigma_mv * rng.standard_normal(draws)
+    unit_counts = numpy.array([2 ** k for k in range(NBITS)] + [round(corner.half_mv / corner.step_mv * 2)])
+    units_error = corner.unit_sigma * numpy.sqrt(unit_counts) * rng.standard_normal((draws, NBITS + 1))
+    units_error[:, NBITS] /= unit_counts[NBITS]
+    latch = corner.latch_offset_sigma_mv * rng.standard_normal(draws)
+    code, trimmed = search(untrimmed, corner, rng, units_error, latch)
+    opamp = normal_mode_offset_mv(trimmed, corner, vpins)
+    network = corner.network_offset_sigma_mv * rng.standard_normal(draws)
+    channel = opamp * (GAIN + 1) / GAIN + network
+    return {"untrimmed_mv": untrimmed, "code": code, "opamp_mv": opamp, "channel_mv": channel}
+
+
+def yield_pct(values, limit):
+    return 100.0 * numpy.mean(numpy.abs(values) <= limit)
+
+
+# gain
+
+def closed_loop_gain(corner, vpins, ratio_error=0.0):
+    """Incremental gain at the pins: 16 (1 + ratio error) / (1 + 17 / A0(OUT))."""
+    ideal = GAIN * (1 + ratio_error)
+    a0 = open_loop_gain(corner, corner.vref + GAIN * vpins)
+    return ideal / (1 + (ideal + 1) / a0)
+
+
+def gain_error_pct(corner, vpins, ratio_error=0.0):
+    return 100 * (closed_loop_gain(corner, vpins, ratio_error) / GAIN - 1)
+
+
+def draw_gain_errors(corner, draws, seed, inputs):
+    """Gain error in % for each draw of the network ratio (rows) at each input at the pins (columns)."""
+    rng = numpy.random.default_rng(seed)
+    ratio = corner.network_gain_sigma * rng.standard_normal(draws)
+    return numpy.stack([gain_error_pct(corner, vpins, ratio) for vpins in inputs], axis=1)
+
+
+# noise
+
+def input_noise_nv(corner, temp_c=None):
+    """Pins-referred noise: the op-amp at a noise gain of 17/16, R1 in series and R2 referred by R1/R2, both halves."""
+    kelvin = (corner.temp_c if temp_c is None else temp_c) + KELVIN
+    r1 = R1_UNITS * corner.unit_ohm
+    network = 2 * 4 * BOLTZMANN * kelvin * r1 * (1 + R1_UNITS / R2_UNITS)
+    opamp = (corner.opamp_noise_nv * 1e-9 * (GAIN + 1) / GAIN) ** 2
+    return 1e9 * math.sqrt(network + opamp)

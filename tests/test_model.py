@@ -1,0 +1,255 @@
+import dataclasses
+import math
+import pathlib
+import re
+import sys
+import tempfile
+import unittest
+from unittest import mock
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import bench, blocks, equations, spice  # noqa: E402
+
+NOMINAL = equations.Corner(
+    name="tt", temp_c=27, vdd=1.8, vref=0.2, offset_mean_mv=0.0, offset_sigma_mv=1.8, step_mv=0.18, half_mv=0.18,
+    unit_sigma=0.0, start_error_mv=0.0, a0_low=3000.0, a0_high=3000.0, out_high=1.16, gbw_hz=70e6,
+    slew_v_per_us=30.0, tau_us=0.03, opamp_noise_nv=30.0, unit_ohm=4000.0, network_offset_sigma_mv=0.05,
+    network_gain_sigma=0.002, latch_offset_sigma_mv=0.0, latch_noise_mv=0.0)
+
+
+def ideal(**changes):
+    return dataclasses.replace(NOMINAL, **changes)
+
+
+def search_residual(corner, offsets):
+    """What the search leaves, measured from the middle of the step that the centring cell lands in."""
+    code, trimmed = equations.search(offsets, corner, numpy.random.default_rng(1), latch_noise=False)
+    return code, trimmed - corner.half_mv + corner.step_mv / 2
+
+
+class Search(unittest.TestCase):
+    offsets = numpy.linspace(-4.5, 4.5, 2001)
+
+    def test_no_mismatch_leaves_half_a_step(self):
+        _, residual = search_residual(NOMINAL, self.offsets)
+        self.assertLessEqual(numpy.max(numpy.abs(residual)), NOMINAL.step_mv / 2 + 1e-9)
+        self.assertGreater(numpy.max(numpy.abs(residual)), 0.45 * NOMINAL.step_mv)
+
+    def test_doubled_step_doubles_the_bound(self):
+        _, single = search_residual(NOMINAL, self.offsets)
+        doubled = ideal(step_mv=2 * NOMINAL.step_mv, half_mv=2 * NOMINAL.half_mv)
+        _, double = search_residual(doubled, self.offsets)
+        ratio = numpy.max(numpy.abs(double)) / numpy.max(numpy.abs(single))
+        self.assertAlmostEqual(ratio, 2.0, delta=0.05)
+
+    def test_higher_offset_ends_at_lower_code(self):
+        for first, second in ((-2.0, 2.0), (2.0, -2.0)):
+            codes, _ = search_residual(NOMINAL, numpy.array([first, second]))
+            higher = numpy.argmax([first, second])
+            self.assertLess(codes[higher], equations.RESET_CODE)
+            self.assertGreater(codes[1 - higher], equations.RESET_CODE)
+            self.assertEqual(codes[higher] + codes[1 - higher], 2 * equations.RESET_CODE - 1 + 0 * higher)
+
+    def test_offsets_beyond_the_range_stop_at_the_ends(self):
+        codes, _ = search_residual(NOMINAL, numpy.array([-20.0, 20.0]))
+        self.assertEqual(list(codes), [63, 0])
+
+    def test_latch_offset_moves_the_decision_by_its_share(self):
+        # a latch offset L shifts the threshold by L / (33 + K)
+        gain = equations.SETTLE_GAIN + equations.amplify_gain(NOMINAL)
+        latch = 3.0
+        offsets = numpy.linspace(-0.1, 0.1, 4001)
+        plain, _ = equations.search(offsets, NOMINAL, numpy.random.default_rng(1), latch_noise=False)
+        shifted, _ = equations.search(offsets, NOMINAL, numpy.random.default_rng(1),
+                                      latch_offset_mv=numpy.full(offsets.shape, latch), latch_noise=False)
+        edge_plain = offsets[numpy.argmax(plain != plain[0])]
+        edge_shifted = offsets[numpy.argmax(shifted != shifted[0])]
+        self.assertAlmostEqual(edge_plain - edge_shifted, latch / gain, delta=0.001)
+
+
+class WakeUp(unittest.TestCase):
+    def test_one_more_wait_cycle_is_one_period(self):
+        before = equations.enable_to_done_us(0.005)
+        with mock.patch.object(equations, "WAIT_CYCLES", equations.WAIT_CYCLES + 1):
+            after = equations.enable_to_done_us(0.005)
+        self.assertAlmostEqual(after - before, equations.CLOCK_PERIOD_US, places=12)
+
+    def test_enable_to_done(self):
+        # first sample 195 ns later, then one more synchroniser stage, the gate, 4 wait cycles and 18 bit cycles
+        self.assertAlmostEqual(equations.enable_to_done_us(0.005), 0.195 + 24 * 0.2, places=12)
+        self.assertAlmostEqual(equations.enable_to_done_us(0.150), 0.050 + 24 * 0.2, places=12)
+        with self.assertRaises(ValueError):
+            equations.enable_to_done_us(0.2)
+
+    def test_linear_settling(self):
+        self.assertAlmostEqual(equations.settling_us(1.0, 1.0, 1e6, 0.01), 0.01 * math.log(500), places=9)
+
+    def test_slewing_then_settling(self):
+        expected = (1.0 - 0.1) / 10 + 0.01 * math.log(0.1 / 0.002)
+        self.assertAlmostEqual(equations.settling_us(1.0, 1.0, 10.0, 0.01), expected, places=9)
+        self.assertAlmostEqual(equations.settling_us(-1.0, 1.0, 10.0, 0.01), expected, places=9)
+
+    def test_constants_follow_the_logic(self):
+        text = (ROOT / "rtl/capo_null_cal.sv").read_text()
+        self.assertEqual(int(re.search(r"WAIT_CYCLES\s*=\s*(\d+)", text).group(1)), equations.WAIT_CYCLES)
+        self.assertEqual(int(re.search(r"NBITS\s*=\s*(\d+)", text).group(1)), equations.NBITS)
+
+    def test_deck_timing(self):
+        phase, vdiff = bench.deck_timing()
+        self.assertAlmostEqual(phase, 0.004, places=9)
+        self.assertAlmostEqual(vdiff, 0.04)
+
+    def test_garbled_deck_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "channel.sp"
+            path.write_text("title\nvclk clk 0 dc 0\n")
+            with self.assertRaises(spice.SimulationError):
+                bench.deck_timing(path)
+
+
+class Gain(unittest.TestCase):
+    def test_finite_gain(self):
+        self.assertAlmostEqual(equations.closed_loop_gain(ideal(a0_low=1e12, a0_high=1e12), 0.03), 16, places=6)
+        self.assertAlmostEqual(equations.closed_loop_gain(ideal(a0_low=1700, a0_high=1700), 0.03), 16 / 1.01,
+                               places=9)
+
+    def test_gain_follows_out(self):
+        corner = ideal(a0_low=1000, a0_high=10000)
+        self.assertLess(equations.closed_loop_gain(corner, 0.0), equations.closed_loop_gain(corner, 0.06))
+        self.assertAlmostEqual(equations.open_loop_gain(corner, 0.68), 10 ** 3.5, places=6)
+
+
+class GainDraws(unittest.TestCase):
+    def test_ratio_spread(self):
+        corner = ideal(a0_low=1e12, a0_high=1e12, network_gain_sigma=0.01)
+        errors = equations.draw_gain_errors(corner, 20000, 3, [0.0, 0.06])
+        self.assertEqual(errors.shape, (20000, 2))
+        self.assertAlmostEqual(numpy.std(errors[:, 0]), 1.0, delta=0.03)
+        self.assertAlmostEqual(numpy.mean(errors[:, 1]), 0.0, delta=0.03)
+
+    def test_finite_gain_alone(self):
+        corner = ideal(a0_low=1700, a0_high=1700, network_gain_sigma=0.0)
+        errors = equations.draw_gain_errors(corner, 10, 3, [0.03])
+        self.assertTrue(numpy.allclose(errors, 100 * (1 / 1.01 - 1)))
+
+
+class Noise(unittest.TestCase):
+    def test_network_alone(self):
+        corner = ideal(opamp_noise_nv=0.0)
+        kelvin = 110 + equations.KELVIN
+        expected = 1e9 * math.sqrt(8 * equations.BOLTZMANN * kelvin * 8000 * 17 / 16)
+        self.assertAlmostEqual(equations.input_noise_nv(corner, 110), expected, places=6)
+        self.assertAlmostEqual(expected, 18.9, delta=0.1)
+
+    def test_opamp_alone(self):
+        corner = ideal(unit_ohm=0.0, opamp_noise_nv=32.0)
+        self.assertAlmostEqual(equations.input_noise_nv(corner), 34.0, places=6)
+
+
+class Draws(unittest.TestCase):
+    def test_yield_of_a_clean_search(self):
+        drawn = equations.draw_calibrations(ideal(offset_sigma_mv=1.0), 1000, 1, 0.0)
+        self.assertEqual(equations.yield_pct(drawn["opamp_mv"], 0.6), 100.0)
+        self.assertAlmostEqual(numpy.std(drawn["untrimmed_mv"]), 1.0, delta=0.07)
+
+    def test_offsets_beyond_the_range_lose_yield(self):
+        # code 0 leaves offset - 32 steps + the centring step, code 63 offset + 31 steps + it, against 0.6 mV
+        sigma, step = 1.89, NOMINAL.step_mv
+        high, low = 0.6 + 31 * step, 0.6 + 32 * step
+
+        def tail(edge):
+            return 50 * math.erfc(edge / sigma / math.sqrt(2))
+
+        drawn = equations.draw_calibrations(ideal(offset_sigma_mv=sigma), 100000, 1, 0.0)
+        self.assertAlmostEqual(100 - equations.yield_pct(drawn["opamp_mv"], 0.6), tail(high) + tail(low), delta=0.03)
+
+    def test_a_coarse_step_loses_yield(self):
+        drawn = equations.draw_calibrations(ideal(step_mv=1.0, half_mv=1.0), 1000, 1, 0.0)
+        self.assertLess(equations.yield_pct(drawn["opamp_mv"], 0.6), 70.0)
+
+    def test_fixed_seed_repeats(self):
+        first = equations.draw_calibrations(NOMINAL, 200, 5, 0.03)["opamp_mv"]
+        second = equations.draw_calibrations(NOMINAL, 200, 5, 0.03)["opamp_mv"]
+        self.assertTrue(numpy.array_equal(first, second))
+
+
+class BlockReadings(unittest.TestCase):
+    def test_step_response(self):
+        times = numpy.arange(0, 3e-6, 0.1e-9)
+        start, slew, tau, step = 1e-6, 20e6, 5e-9, 0.6
+        knee = slew * tau
+        ramp_end = start + (step - knee) / slew
+        out = numpy.where(times < start, 0.2,
+                          numpy.where(times < ramp_end, 0.2 + slew * (times - start),
+                                      0.2 + step - knee * numpy.exp(-(times - ramp_end) / tau)))
+        found = blocks.step_response(list(times), list(out), 1.0)
+        self.assertAlmostEqual(found["slew_v_per_us"], 20.0, delta=0.4)
+        self.assertAlmostEqual(found["tau_us"], 0.005, delta=0.0002)
+
+    def test_flat_response_fails(self):
+        times = list(numpy.arange(0, 3e-6, 1e-9))
+        with self.assertRaises(spice.SimulationError):
+            blocks.step_response(times, [0.2] * len(times), 1.0)
+
+    def test_garbled_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "table.txt"
+            path.write_text("time v(out)\n" + "0 0.2\n" * 5 + "x 0.3\n" * 10)
+            with self.assertRaises(spice.SimulationError):
+                blocks.read_columns(path, ("v(out)",))
+            path.write_text("time v(ref)\n" + "0 0.2\n" * 20)
+            with self.assertRaises(spice.SimulationError):
+                blocks.read_columns(path, ("v(out)",))
+
+    def test_latch_estimate(self):
+        self.assertAlmostEqual(blocks.latch_offset_sigma_mv(), math.sqrt(2) * 10.9 / math.sqrt(8 * 0.8), places=6)
+
+
+class Decks(unittest.TestCase):
+    def corner(self, folder, header_text):
+        header = pathlib.Path(folder) / "header.spice"
+        netlist = pathlib.Path(folder) / "cells.spice"
+        header.write_text(header_text)
+        netlist.write_text(".subckt opamp_core a b\nr1 a b 1\n.ends\n")
+        return spice.Corner(header, netlist, folder, "tt", 1.8, 27.0, {"vcm": 0.4, "vref": 0.2})
+
+    def test_flatten_drops_the_cells_it_is_given(self):
+        lines = spice.flatten(ROOT / "spice/opamp.spice", {"opamp_core"})
+        text = "\n".join(lines).lower()
+        self.assertIn(".subckt opamp ", text)
+        self.assertNotIn(".subckt opamp_core", text)
+        self.assertNotIn(".include", text)
+
+    def test_mismatch_header(self):
+        with tempfile.TemporaryDirectory() as folder:
+            corner = self.corner(folder, "* tt\n.param MC_MM_SWITCH=0\n.option seed=1 reltol=1e-4\n")
+            text = spice.mismatch_header(corner, 17).read_text()
+            self.assertIn(".param MC_MM_SWITCH=1", text)
+            self.assertIn(".option seed=17 reltol=1e-4", text)
+            deck = spice.assemble("model/decks/offset_sample.sp", corner, seed=17)
+            self.assertIn("header_seed17.spice", deck)
+            self.assertNotIn(".subckt opamp_core", deck.lower())
+
+    def test_header_without_a_seed_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            corner = self.corner(folder, "* tt\n.param MC_MM_SWITCH=0\n")
+            with self.assertRaises(spice.SimulationError):
+                spice.mismatch_header(corner, 3)
+
+    def test_missing_environment_fails(self):
+        with self.assertRaises(spice.SimulationError):
+            spice.Corner.from_environment({"SIGNOFF_HEADER": "x"})
+
+    def test_figures(self):
+        figures = spice.parse_figures("a0_db = 70.5\nnoise\npm_deg = 6.8e+01\nlabel = text\n")
+        self.assertEqual(figures, {"a0_db": 70.5, "pm_deg": 68.0})
+        with self.assertRaises(spice.SimulationError):
+            spice.parse_figures("a0_db = nan\n")
+
+
+if __name__ == "__main__":
+    unittest.main()
