@@ -17,6 +17,8 @@ if reached
   echo "gain = $&gain_v"
   echo "gain_min = $&gain_min_v"
   echo "gain_max = $&gain_max_v"
+  let pins_mid = (pins_low + pins_high) / 2
+  wrdata gain_sweep.txt step_gain vs pins_mid
 else
   echo "closed_loop_gain: the sweep never reaches 60 mV at the pins"
 end

@@ -17,6 +17,7 @@ let ti = iy / (1 - iy)
 let loop_gain = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
 let loop_db = db(loop_gain)
 let loop_deg = 180 / pi * cph(loop_gain)
+wrdata loop_sweep.txt loop_db loop_deg
 meas ac fc when loop_db=0 fall=1
 meas ac phase_fc find loop_deg at=fc
 meas ac t0_db find loop_db at=1e3
