@@ -94,6 +94,8 @@ def main():
         "half_mv": parameters.half_mv,
         "unit_sigma_pct": 100 * parameters.unit_sigma,
         "start_error_mv": parameters.start_error_mv,
+        "cm_slope": parameters.cm_slope,
+        "trim_range_mv": extra["range_mv"],
         "a0_low_db": 20 * numpy.log10(parameters.a0_low),
         "a0_high_db": 20 * numpy.log10(parameters.a0_high),
         "gbw_mhz": 1e-6 * parameters.gbw_hz,

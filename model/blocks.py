@@ -21,17 +21,22 @@ LATCH_NOISE_MV = 0.5
 
 def settle(corner):
     figures, _ = spice.run(corner, "model/decks/settle_dc.sp", "settle_nominal",
-                           needs=("offset_code0_mv", "offset_code31_mv", "offset_code32_mv", "offset_code63_mv",
-                                  "out_code32_mv", "offset_half_mv"))
-    step = (figures["offset_code63_mv"] - figures["offset_code0_mv"]) / 63
-    if step <= 0:
-        raise spice.SimulationError(f"the trim moves the offset the wrong way ({step:.4g} mV a code)")
+                           needs=("offset_reset_mv", "out_reset_mv", "cm_slope"))
     return {
-        "step_mv": step,
-        "half_mv": figures["offset_half_mv"] - figures["offset_code32_mv"],
-        "start_error_mv": figures["out_code32_mv"] - equations.SETTLE_GAIN * figures["offset_code32_mv"],
-        "nominal_offset_mv": figures["offset_code32_mv"],
+        "start_error_mv": figures["out_reset_mv"] - equations.SETTLE_GAIN * figures["offset_reset_mv"],
+        "nominal_offset_mv": figures["offset_reset_mv"],
+        "cm_slope": figures["cm_slope"],
     }
+
+
+def trim(corner):
+    """Step and centring cell from the trim bench, in normal mode with OUT mid-range, so no code clips OUT."""
+    figures, _ = spice.run(corner, "benches/trim.sp", "trim",
+                           needs=("trim_step_mv", "half_step_mv", "trim_range_mv"))
+    if figures["trim_step_mv"] <= 0:
+        raise spice.SimulationError("the trim step is not positive")
+    return {"step_mv": figures["trim_step_mv"], "half_mv": figures["half_step_mv"],
+            "range_mv": figures["trim_range_mv"]}
 
 
 def offsets(corner, step_mv):
@@ -190,20 +195,22 @@ def channel(corner, vdiff=0.04):
 def corner_figures(corner):
     """Every block run at this corner, gathered into the model's parameters."""
     settled = settle(corner)
-    sampled = offsets(corner, settled["step_mv"])
+    trimmed = trim(corner)
+    sampled = offsets(corner, trimmed["step_mv"])
     looped = loop(corner)
     stepped = handover(corner)
     networked = network(corner)
     parameters = equations.Corner(
         name=corner.name, temp_c=corner.temp, vdd=corner.vdd, vref=corner.params["vref"],
         offset_mean_mv=sampled["offset_mean_mv"], offset_sigma_mv=sampled["offset_sigma_mv"],
-        step_mv=settled["step_mv"], half_mv=settled["half_mv"], unit_sigma=sampled["unit_sigma"],
-        start_error_mv=settled["start_error_mv"],
+        step_mv=trimmed["step_mv"], half_mv=trimmed["half_mv"], unit_sigma=sampled["unit_sigma"],
+        start_error_mv=settled["start_error_mv"], cm_slope=settled["cm_slope"],
         a0_low=looped["a0_low"], a0_high=looped["a0_high"], out_high=looped["out_high"], gbw_hz=looped["gbw_hz"],
         slew_v_per_us=stepped["slew_v_per_us"], tau_us=stepped["tau_us"],
         opamp_noise_nv=noise(corner), unit_ohm=networked["unit_ohm"],
         network_offset_sigma_mv=networked["network_offset_sigma_mv"],
         network_gain_sigma=networked["network_gain_sigma"],
         latch_offset_sigma_mv=latch_offset_sigma_mv(), latch_noise_mv=LATCH_NOISE_MV)
-    extra = {"pm_deg": looped["pm_deg"], "fc_mhz": looped["fc_mhz"], "nominal_offset_mv": settled["nominal_offset_mv"]}
+    extra = {"pm_deg": looped["pm_deg"], "fc_mhz": looped["fc_mhz"], "nominal_offset_mv": settled["nominal_offset_mv"],
+             "range_mv": trimmed["range_mv"]}
     return parameters, extra

@@ -25,6 +25,8 @@ GAIN = R2_UNITS / R1_UNITS
 SETTLE_GAIN = 1 + R2_UNITS
 
 SETTLE_BAND = 0.002
+# P = (16 INP + REF)/17 and INP carries half of the difference
+P_SHARE = GAIN / (GAIN + 1) / 2
 
 
 @dataclasses.dataclass
@@ -41,6 +43,7 @@ class Corner:
     half_mv: float                 # what the cell that DONE turns on adds
     unit_sigma: float              # relative mismatch of one dac unit current, from the msb transition
     start_error_mv: float          # OUT - REF - 33 m in the settle phase (D), from the switch and the network
+    cm_slope: float                # dm/dP, the offset's change with the op-amp's input common mode
     a0_low: float                  # open-loop gain with OUT at REF, V/V
     a0_high: float                 # with OUT at the top of its range
     out_high: float                # OUT where a0_high was read, V
@@ -142,8 +145,13 @@ def search(offset_mv, corner, rng, units_error=None, latch_offset_mv=None, latch
 
 
 def normal_mode_offset_mv(trimmed_mv, corner, vpins):
-    """The op-amp offset read in normal mode: the finite gain adds -(OUT - REF)/A0 to the settle-phase residual."""
-    return trimmed_mv - 1e3 * GAIN * vpins / open_loop_gain(corner, corner.vref + GAIN * vpins)
+    """The op-amp offset read in normal mode, against the settle phase at OUT = REF with the inputs shorted.
+
+    The finite gain adds -(OUT - REF)/A0, and P sits 8/17 vpins higher, which adds the common-mode slope times that.
+    """
+    finite_gain = GAIN * vpins / open_loop_gain(corner, corner.vref + GAIN * vpins)
+    common_mode = corner.cm_slope * P_SHARE * vpins
+    return trimmed_mv + 1e3 * (common_mode - finite_gain)
 
 
 def open_loop_gain(corner, out_v):
@@ -176,10 +184,13 @@ def yield_pct(values, limit):
 # gain
 
 def closed_loop_gain(corner, vpins, ratio_error=0.0):
-    """Incremental gain at the pins: 16 (1 + ratio error) / (1 + 17 / A0(OUT))."""
+    """Incremental gain at the pins: (G + 17 c 8/17) / (1 + 17 / A0(OUT)), with G = 16 (1 + ratio error).
+
+    OUT - REF = G vpins + 17 m, and m moves by -dOUT/A0 and by c dP, where P rises 8/17 of vpins.
+    """
     ideal = GAIN * (1 + ratio_error)
     a0 = open_loop_gain(corner, corner.vref + GAIN * vpins)
-    return ideal / (1 + (ideal + 1) / a0)
+    return (ideal + (GAIN + 1) * corner.cm_slope * P_SHARE) / (1 + (ideal + 1) / a0)
 
 
 def gain_error_pct(corner, vpins, ratio_error=0.0):

@@ -16,7 +16,7 @@ from model import bench, blocks, equations, spice  # noqa: E402
 
 NOMINAL = equations.Corner(
     name="tt", temp_c=27, vdd=1.8, vref=0.2, offset_mean_mv=0.0, offset_sigma_mv=1.8, step_mv=0.18, half_mv=0.18,
-    unit_sigma=0.0, start_error_mv=0.0, a0_low=3000.0, a0_high=3000.0, out_high=1.16, gbw_hz=70e6,
+    unit_sigma=0.0, start_error_mv=0.0, cm_slope=0.0, a0_low=3000.0, a0_high=3000.0, out_high=1.16, gbw_hz=70e6,
     slew_v_per_us=30.0, tau_us=0.03, opamp_noise_nv=30.0, unit_ohm=4000.0, network_offset_sigma_mv=0.05,
     network_gain_sigma=0.002, latch_offset_sigma_mv=0.0, latch_noise_mv=0.0)
 
@@ -116,6 +116,18 @@ class Gain(unittest.TestCase):
         self.assertAlmostEqual(equations.closed_loop_gain(ideal(a0_low=1e12, a0_high=1e12), 0.03), 16, places=6)
         self.assertAlmostEqual(equations.closed_loop_gain(ideal(a0_low=1700, a0_high=1700), 0.03), 16 / 1.01,
                                places=9)
+
+    def test_common_mode_slope(self):
+        # P rises 8/17 of the input, so a slope c adds 8 c to the gain
+        corner = ideal(a0_low=1e12, a0_high=1e12, cm_slope=0.025)
+        self.assertAlmostEqual(equations.closed_loop_gain(corner, 0.03), 16.2, places=6)
+        shifted = equations.normal_mode_offset_mv(numpy.array([0.0]), corner, 0.034)
+        self.assertAlmostEqual(float(shifted[0]), 1e3 * 0.025 * 8 / 17 * 0.034, places=6)
+
+    def test_finite_gain_lowers_the_normal_mode_offset(self):
+        corner = ideal(a0_low=2000, a0_high=2000)
+        shifted = equations.normal_mode_offset_mv(numpy.array([0.1]), corner, 0.05)
+        self.assertAlmostEqual(float(shifted[0]), 0.1 - 1e3 * 16 * 0.05 / 2000, places=9)
 
     def test_gain_follows_out(self):
         corner = ideal(a0_low=1000, a0_high=10000)

@@ -1,4 +1,4 @@
-capo-null model block: op-amp offset and trim in the settle phase of the search
+capo-null model block: op-amp offset in the settle phase of the search, and its common-mode slope
 
 .param vdd=1.8 vcm=0.4 vref=0.2 vdiff=0.04
 .include spice/channel.spice
@@ -7,8 +7,9 @@ vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
 ren en_s en 100
 
-vinp sp 0 {vcm+vdiff/2}
-vinn sn 0 {vcm-vdiff/2}
+.param vcm_shift=0
+vinp sp 0 {vcm+vcm_shift+vdiff/2}
+vinn sn 0 {vcm+vcm_shift-vdiff/2}
 rsp sp inp 1k
 rsn sn inn 1k
 vref ref_s 0 {vref}
@@ -20,59 +21,31 @@ rcal cal_s cal 100
 vlow lo_s 0 0
 rlow lo_s lo 100
 
-.param code=32 half=0
-vt5 t5_s 0 {vdd*(floor(code/32)-2*floor(code/64))}
-vt4 t4_s 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vt3 t3_s 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt2 t2_s 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt1 t1_s 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt0 t0_s 0 {vdd*(code-2*floor(code/2))}
-vhalf half_s 0 {vdd*half}
-rt5 t5_s t5 100
-rt4 t4_s t4 100
-rt3 t3_s t3 100
-rt2 t2_s t2 100
-rt1 t1_s t1 100
-rt0 t0_s t0 100
-rhalf half_s half_n 100
+* reset code 100000
+vhigh hi_s 0 {vdd}
+rhigh hi_s hi 100
 
-xch vdd 0 en inp inn ref out cmp t5 t4 t3 t2 t1 t0 half_n cal lo lo channel
+xch vdd 0 en inp inn ref out cmp hi lo lo lo lo lo lo cal lo lo channel
 cl out 0 2p
 
 .control
 set num_threads=1
 save out ref xch.p xch.m
+op
+let offset_reset = 1e3 * (v(xch.m) - v(xch.p))
+let out_reset = 1e3 * (v(out) - v(ref))
+let p_reset = v(xch.p)
+echo "offset_reset_mv = $&offset_reset"
+echo "out_reset_mv = $&out_reset"
+set offset_text = "$&offset_reset"
+set p_text = "$&p_reset"
 
-alterparam code=0
+* the common mode 20 mV higher moves P by 16/17 of it
+alterparam vcm_shift=0.02
 reset
 op
-let offset_code0 = 1e3 * (v(xch.m) - v(xch.p))
-echo "offset_code0_mv = $&offset_code0"
-
-alterparam code=31
-reset
-op
-let offset_code31 = 1e3 * (v(xch.m) - v(xch.p))
-echo "offset_code31_mv = $&offset_code31"
-
-alterparam code=63
-reset
-op
-let offset_code63 = 1e3 * (v(xch.m) - v(xch.p))
-echo "offset_code63_mv = $&offset_code63"
-
-alterparam code=32
-reset
-op
-let offset_code32 = 1e3 * (v(xch.m) - v(xch.p))
-let out_code32 = 1e3 * (v(out) - v(ref))
-echo "offset_code32_mv = $&offset_code32"
-echo "out_code32_mv = $&out_code32"
-
-alterparam half=1
-reset
-op
-let offset_half = 1e3 * (v(xch.m) - v(xch.p))
-echo "offset_half_mv = $&offset_half"
+let offset_shift = 1e3 * (v(xch.m) - v(xch.p))
+let cm_slope = (offset_shift - $offset_text) * 1e-3 / (v(xch.p) - $p_text)
+echo "cm_slope = $&cm_slope"
 .endc
 .end
