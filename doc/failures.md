@@ -65,3 +65,11 @@ Three changes were tried beside the resizing above, with the gain read on the lo
 ## The search misread a small residual after a large negative one
 
 With the 50/3 pair, 8 of 20 mismatch runs at ff_hot (samples 1 to 10 at 0 and 40 mV) trimmed to +0.7 to +1.4 mV, and one run in 30 at tt did at 0 mV. In the settle phase OUT sits at REF + 33 Vres, so a residual of -2 mV or more parks OUT within 0.1 V of ground, and the amplify phase takes it to about 60 mV. There the second stage is in triode with a gain below 1, and the first stage winds Y up with nothing to oppose it. When the next trial code had a small positive residual, OUT had not left the floor by the end of its 200 ns settle cycle (0.15 V against 0.22 V), so the latch read the residual as negative and kept a bit that should have been cleared. A planted pair mismatch reproduced it on the nominal circuit. The second stage at 360/1.2, 300/1 or 300/1.5 on 12 units narrowed the failing window but did not close it, an ungated output clamp ruined the gain at OUT = REF, and an ideal reset of OUT to REF in the second half of each decide cycle did not help because the wound-up state is inside the op-amp. The first channel had the same systematic offset at ff_hot and no such runs. Bisecting the changes showed that the 50/2 pair, with its higher gm1, narrows the failures, but with the trim unit enlarged by 18 % (step 0.238 mV at ff_hot) the 30-sample run still found two samples at ff_hot at +0.80 and +0.86 mV. The second stage is now 300/1.5 on 12 units, which takes a third of the gate capacitance off Y. The 30-sample run of the final circuit (doc/mismatch.md, extracted core) is clean at tt and ss_cold over 0, 40 and 60 mV, but 3 of 30 samples at ff_hot still trim to +0.63 to +0.78 mV at 40 mV. The case stays open in signoff/pending. A second stage wide enough to stay saturated at OUT = REF loads Y, and the systematic offset of -1.9 mV at ff_hot, which comes from the same second stage, puts the typical code beside the failing case. Nulling that offset, or limiting how far Y winds up while OUT is at the floor, are the next things to try.
+
+## The model's trim step read low at ff_hot
+
+The first model took the trim step from the offset at codes 0 and 63 in the settle phase, where OUT sits at REF + 33 times the residual. At the end codes the residual is near 5 mV, so OUT ran into the floor near ground and the offset stopped following the code. The step read 0.165 mV at ff_hot against 0.238 mV on the trim bench, and 0.170 mV against 0.182 mV at tt. The model now takes the step and the centring cell from the trim bench, which holds OUT near 0.68 V in normal mode, and uses the settle phase only at the reset code.
+
+## The model's gain error ignored the common-mode slope of the offset
+
+With the open-loop gain alone, the model put the gain at ff_hot 2.6 % low, while the dc bench read 15.90 to 16.03. P rises by 8/17 of the input difference, and at ff_hot with the common mode at 0.3 V the op-amp's offset moves by 21 mV per volt of its input common mode (settle-phase block run). That adds about 0.17 to the gain and about 0.3 mV to the offset read at 40 mV, which the finite gain nearly cancels. The model now takes the slope from the settle-phase block run at two common modes.
