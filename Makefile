@@ -9,6 +9,7 @@ include mk/tables.mk
 include mk/logic.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/datasheet.mk
 
 .PHONY: all venv netlists check-netlists unit sim crossings mismatch test clean
 
@@ -38,6 +39,7 @@ unit: | venv
 	$(PYTHON) tests/test_signoff_results.py
 	$(PYTHON) tests/test_model.py
 	$(PYTHON) tests/test_logic_bench.py
+	$(PYTHON) tests/test_datasheet.py
 
 sim: logic layout-gds | venv
 	$(SIGNOFF) sim signoff/capo_null.toml channel --corner $(CORNER) --samples 0 --out build/sim
