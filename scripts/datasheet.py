@@ -720,8 +720,8 @@ def render(run, data, figures_folder, model_record):
     lines += ["", "## Channel offset after trim", "",
               "The search nulls the op-amp offset with the taps shorted and OUT at REF, so the mismatch of the "
               "network's units stays in the channel and is not trimmed. The channel offset below includes it and is "
-              f"referred to the op-amp input like the rows above. It comes from the model only, from the same record "
-              f"of {model_record['draws']} draws.", ""]
+              "referred to the input pins, as (OUT - REF)/16 with no voltage between them. It comes from the model "
+              f"only, from the same record of {model_record['draws']} draws.", ""]
     lines += table(("Figure (model)", *yield_runs.CORNERS),
                    [(words, *(cell(model[name][corner]) for corner in yield_runs.CORNERS))
                     for name, words in yield_runs.COLUMNS
@@ -729,7 +729,7 @@ def render(run, data, figures_folder, model_record):
     if data["model"]:
         lines += ["", f"The model bench of {run.label} drew {cell(next(iter(data['model'].values()))['draws'])} "
                   "calibrations at each of its corners.", ""]
-        lines += table(("Corner", "Network offset, sigma (mV)", "Channel offset, sigma (mV)",
+        lines += table(("Corner", "Network offset at the pins, sigma (mV)", "Channel offset, sigma (mV)",
                         "Channel offset, worst (mV)", "Calibration yield (%)"),
                        [(where, cell(figures["network_offset_sigma_mv"]), cell(figures["channel_offset_sigma_mv"]),
                          cell(figures["channel_offset_worst_mv"]), cell(figures["cal_yield_pct"]))
@@ -781,8 +781,8 @@ def render(run, data, figures_folder, model_record):
     lines += ["", "## Logic", "",
               "The logic bench runs the RTL in Icarus around behavioural models of the op-amp and latch, with a case "
               "for every trim code, power-up with EN high and EN dropped in the middle of a search. The reset test "
-              "runs on the RTL and on the Yosys netlist of kit cells and fails on any unknown output. The stock "
-              f"OpenROAD flow places and routes the logic on sky130hd. The figures come from {run.label}.", ""]
+              "runs on the RTL and on the Yosys netlist of kit cells and fails on any unknown output. The flow rows "
+              f"come from the stock OpenROAD flow on sky130hd. The figures come from {run.label}.", ""]
     rows = []
     for row in data["logic_rows"]:
         status = run.status(row)
