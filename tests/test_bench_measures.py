@@ -40,12 +40,14 @@ def run(case, header=(), swap=None, **params):
     text = (CASES / f"{case}.sp").read_text()
     if swap:
         text = text.replace(*swap)
+    # the measurements write their sweeps to the working folder, so the deck runs in its own with absolute includes
+    text = text.replace(".include benches/", f".include {ROOT}/benches/")
     lines = text.split("\n")
     deck = [lines[0], *header, *(f".param {name}={value}" for name, value in params.items()), *lines[1:]]
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / f"{case}.sp"
         path.write_text("\n".join(deck))
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=300)
     log = result.stdout + result.stderr
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log)}
     return figures, log
