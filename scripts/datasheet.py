@@ -78,7 +78,7 @@ def read_toml(path):
 
 
 def log_figures(path, names=()):
-    """Lines "name = number" of a bench's log; the last line of a name counts, and every name in names must be there."""
+    """Lines "name = number" of a bench's log, the last of each name, which must include every name in names."""
     figures = {}
     for line in read_text(path).splitlines():
         match = FIGURE_LINE.fullmatch(line)
@@ -115,7 +115,7 @@ def read_loop_sweep(path):
 
 
 def read_pending(path):
-    """Keys and reasons of the pending list; a list that does not exist holds nothing."""
+    """Keys and reasons of the pending list, none when the list does not exist."""
     path = pathlib.Path(path)
     if not path.exists():
         return {}
@@ -204,7 +204,7 @@ def git(folder, *arguments):
 # summaries
 
 def margin(value, low=None, high=None):
-    """Distance inside the nearer limit; negative outside."""
+    """Distance inside the nearer limit, negative outside."""
     margins = [value - low] if low is not None else []
     margins += [high - value] if high is not None else []
     if not margins:
@@ -305,7 +305,7 @@ class Run:
         return self.statuses[about]
 
     def measured(self, row):
-        """Whether the run has values for the row; a row that is met or missed must have them."""
+        """Whether the run has values for the row. A row that is met or missed must have them."""
         entries = self.entries(row)
         status = self.status(row)["status"]
         if not entries and not status.startswith("not measured"):
@@ -336,7 +336,7 @@ def open_run(folder):
 
 
 def row_summary(run, row):
-    """Least, typical, greatest and worst of a row; the typical value falls back on the bench's own run at tt."""
+    """Least, typical, greatest and worst of a row. Without a typical point the bench's own run at tt gives it."""
     limits = run.rows[row]
     summary = spread(run.entries(row), limits.get("min"), limits.get("max"))
     if summary["typ"] is None:

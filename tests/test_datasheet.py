@@ -104,7 +104,7 @@ name = "noise"
 deck = "benches/noise.sp"
 """
 
-# gain: ff_hot is nearest its limit; phase margin: ff_hot too; offset: ff_hot sample 1 is outside
+# gain and phase margin are nearest their limits at ff_hot, and offset sample 1 there is outside
 VALUES = """row,where,value,unit,netlist
 offset,tt sample 1,-0.2,mV,schematic
 offset,tt sample 2,0.1,mV,schematic
@@ -139,7 +139,7 @@ capo_null:spec:offset         unmet at ff_hot: the search misreads a small resid
 capo_null:spec:logic_bench    not built yet: the logic bench
 """
 
-# (untrimmed, trimmed) of each sample; trimmed equals the values above
+# untrimmed and trimmed offset of each sample, the trimmed ones as in VALUES
 SAMPLES = {"tt": [(1.5, -0.2), (-2.5, 0.1)], "ss_cold": [(0.5, 0.3), (3.0, -0.1)], "ff_hot": [(-4.0, 0.7), (-1.0, 0.2)]}
 
 
@@ -216,7 +216,7 @@ class Summaries(unittest.TestCase):
         for order in (entries, entries[::-1]):
             self.assertEqual(datasheet.worst(order, low=60), ("ff_hot", 65.0))
             self.assertEqual(datasheet.worst(order, high=80), ("tt", 70.0))
-        # two-sided: the upper limit is nearer for 0.5 than the lower one for -0.45
+        # 0.5 lies nearer the upper limit than -0.45 lies to the lower one
         offsets = [("a", -0.45), ("b", 0.5)]
         for order in (offsets, offsets[::-1]):
             self.assertEqual(datasheet.worst(order, -0.6, 0.6), ("b", 0.5))
