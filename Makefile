@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include mk/tables.mk
 include mk/logic.mk
 include mk/layout.mk
+include mk/flow.mk
 
 .PHONY: all venv netlists check-netlists unit sim crossings mismatch test clean
 
@@ -20,7 +21,7 @@ venv: $(VENV)/bin/python
 
 tables synth: | venv
 
-all: tables logic synth layout-gds
+all: tables logic synth flow layout-gds
 
 netlists: | venv
 	$(PYTHON) scripts/gen_network.py
@@ -41,7 +42,7 @@ sim: logic layout-gds | venv
 	$(PYTHON) scripts/plot_channel.py build/sim/spec/channel/$(CORNER)/channel.txt build/sim/channel_$(CORNER).png
 
 # long runs kept out of CI, each on two cores
-crossings: logic synth layout-gds | venv
+crossings: logic flow layout-gds | venv
 	$(PYTHON) scripts/crossings.py
 
 mismatch: logic layout-gds | venv

@@ -1,0 +1,33 @@
+export DESIGN_NAME     = capo_null_cal
+export DESIGN_NICKNAME = capo_null_cal
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/capo_null_cal.sv
+export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# timing corners, each with the kit's own liberty
+# ss at -40 C is slower than ss at 100 C in this kit
+KIT_LIB_DIR           = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN  = 0.2
+
+# CLK keeps running while the channel sleeps, so the ungated part of the tree
+# toggles in power-down. The default tree of clkbuf_16 with latency-balancing
+# delay buffers made the powerdown bench read 6.6 uA at ff_hot, so the tree
+# is built of clkbuf_2 without balancing, and hold repair covers the skew.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -buf_list sky130_fd_sc_hd__clkbuf_2 -no_insertion_delay
+
+# floorplan
+export CORE_UTILIZATION  = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 4
+export PLACE_DENSITY     = 0.6
+
+# hooks
+export POST_CTS_TCL          = $(PROJECT_ROOT)/flow/rename_clock_nets.tcl
+export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/write_cell_netlist.tcl

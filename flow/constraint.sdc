@@ -1,0 +1,39 @@
+current_design capo_null_cal
+
+set clock_period 200.0
+set output_budget 20.0
+
+# clock on CLK
+create_clock -name clk -period $clock_period [get_ports {pins_in[1]}]
+set_clock_uncertainty -setup 0.25 [get_clocks clk]
+set_clock_transition 2.0 [get_clocks clk]
+
+# EN reaches only the clears of the synchroniser, which takes it at any time
+set_false_path -from [get_ports {pins_in[2]}]
+
+# CMP comes from the latch, which STROBE starts in the decide cycle. The SR
+# latch holds it through the next edge, so it moves no sooner than STROBE's
+# own clock-to-output and the latch's decision after an edge.
+set_input_delay -max 60.0 -clock clk [get_ports {pins_in[0]}]
+set_input_delay -min 2.0 -clock clk [get_ports {pins_in[0]}]
+
+# outputs to the analog buffers within 20 ns of the edge that launches them
+set rise_outputs [get_ports {pins_out[10] pins_out[9] pins_out[8] pins_out[6] pins_out[5] pins_out[4] pins_out[3] pins_out[2] pins_out[1] pins_out[0]}]
+set_output_delay -max [expr {$clock_period - $output_budget}] -clock clk $rise_outputs
+set_output_delay -min 0.0 -clock clk $rise_outputs
+
+# AMP falls at the falling edge in the decide cycle, so it is held to both edges
+set amp [get_ports {pins_out[7]}]
+set_output_delay -max [expr {$clock_period / 2 - $output_budget}] -clock clk $amp
+set_output_delay -min 0.0 -clock clk -add_delay $amp
+set_output_delay -max [expr {$clock_period / 2 - $output_budget}] -clock clk -clock_fall -add_delay $amp
+set_output_delay -min 0.0 -clock clk -clock_fall -add_delay $amp
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
+set_load 0.01 [all_outputs]
+
+# on-chip variation, early and late, on cells and nets
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -late -net_delay 1.05
