@@ -2,7 +2,7 @@ capo-null powerdown bench: supply current in sleep, logic as kit cells with the 
 
 .param vdd=1.89 vcm=0.3 vref=0.2
 .include spice/channel.spice
-.include build/synth/capo_null_cal_gates.spice
+.include build/flow/capo_null_cal_gates.spice
 
 vdd vdd 0 {vdd}
 
