@@ -36,6 +36,7 @@ unit: | venv
 	$(PYTHON) tests/test_gmid_tables.py
 	$(PYTHON) tests/test_bench_measures.py
 	$(PYTHON) tests/test_signoff_results.py
+	$(PYTHON) tests/test_flow_report.py
 
 sim: logic layout-gds | venv
 	$(SIGNOFF) sim signoff/capo_null.toml channel --corner $(CORNER) --samples 0 --out build/sim
