@@ -16,9 +16,10 @@ export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN  = 0.2
 
 # CLK keeps running while the channel sleeps, so the ungated part of the tree
-# toggles in power-down. The default tree of clkbuf_16 with latency-balancing
-# delay buffers made the powerdown bench read 6.6 uA at ff_hot, so the tree
-# is built of clkbuf_2 without balancing, and hold repair covers the skew.
+# toggles in power-down. With the default tree of clkbuf_16 and latency-balancing
+# delay buffers, signoff sim of the powerdown bench read 6.6 uA at ff_hot
+# (0.85 uA with this one), so the tree is built of clkbuf_2 without balancing
+# and hold repair covers the skew.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
                   -buf_list sky130_fd_sc_hd__clkbuf_2 -no_insertion_delay
 

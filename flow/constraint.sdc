@@ -3,7 +3,7 @@ current_design capo_null_cal
 set clock_period 200.0
 set output_budget 20.0
 
-# clock on CLK
+# clock on CLK, with the 2 ns edges of the testbench source
 create_clock -name clk -period $clock_period [get_ports {pins_in[1]}]
 set_clock_uncertainty -setup 0.25 [get_clocks clk]
 set_clock_transition 2.0 [get_clocks clk]
@@ -11,9 +11,10 @@ set_clock_transition 2.0 [get_clocks clk]
 # EN reaches only the clears of the synchroniser, which takes it at any time
 set_false_path -from [get_ports {pins_in[2]}]
 
-# CMP comes from the latch, which STROBE starts in the decide cycle. The SR
-# latch holds it through the next edge, so it moves no sooner than STROBE's
-# own clock-to-output and the latch's decision after an edge.
+# CMP comes from the latch, which STROBE starts in the decide cycle. The late
+# value leaves STROBE its 20 ns output budget and the latch 40 ns to resolve.
+# The SR latch holds CMP through the next edge, so it moves no sooner than
+# STROBE's own clock-to-output and the latch's decision after an edge.
 set_input_delay -max 60.0 -clock clk [get_ports {pins_in[0]}]
 set_input_delay -min 2.0 -clock clk [get_ports {pins_in[0]}]
 
