@@ -10,6 +10,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/model.mk
 include mk/datasheet.mk
+include mk/flow.mk
 
 .PHONY: all venv netlists check-netlists unit sim crossings mismatch test clean
 
@@ -22,7 +23,7 @@ venv: $(VENV)/bin/python
 
 tables synth: | venv
 
-all: tables logic synth layout-gds
+all: tables logic flow layout-gds
 
 netlists: | venv
 	$(PYTHON) scripts/gen_network.py
@@ -40,13 +41,14 @@ unit: | venv
 	$(PYTHON) tests/test_model.py
 	$(PYTHON) tests/test_logic_bench.py
 	$(PYTHON) tests/test_datasheet.py
+	$(PYTHON) tests/test_flow_report.py
 
 sim: logic layout-gds | venv
 	$(SIGNOFF) sim signoff/capo_null.toml channel --corner $(CORNER) --samples 0 --out build/sim
 	$(PYTHON) scripts/plot_channel.py build/sim/spec/channel/$(CORNER)/channel.txt build/sim/channel_$(CORNER).png
 
 # long runs kept out of CI, each on two cores
-crossings: logic synth layout-gds | venv
+crossings: logic flow layout-gds | venv
 	$(PYTHON) scripts/crossings.py
 
 mismatch: logic layout-gds | venv
