@@ -97,3 +97,8 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - serious
      - Partly fixed. The 50/2 pair and a 300/1.5 second stage on 12 units recover fast enough at tt and ss_cold, where 30 samples at 0, 40 and 60 mV lie between -0.43 and +0.15 mV. At ff_hot 3 of 30 samples at 40 mV still trim to +0.63 to +0.78 mV, because the -1.9 mV systematic offset there puts the typical code beside the failing case. The offset row stands in signoff/pending at ff_hot. The row offset_input_ends passes on its ten samples, and the failures beyond them are in doc/mismatch.md.
      - Offset row and offset_input_ends on the channel bench; the 30-sample run of make mismatch (doc/mismatch.md); the design failures hold the reproduction with a planted pair mismatch.
+   * - F1
+     - Found while taking the logic through the stock OpenROAD flow. CLK runs through sleep, and the stock clock tree put twelve clkbuf_16 and balancing buffers ahead of the clock gate, so the routed logic drew 6.6 uA in the powerdown bench at ff_hot against the limit of 5 uA.
+     - serious
+     - The tree is built from clkbuf_2 without insertion-delay balancing, and the flow's hold repair covers the skew. The routed netlist draws 0.85 uA at ff_hot, and setup and hold slack stay positive at the slow and fast corners.
+     - Powerdown bench, which holds the netlist that the flow placed and routed; the flow bench (rows flow_violations, flow_derate and the four slack rows).

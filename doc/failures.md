@@ -73,3 +73,7 @@ The first model took the trim step from the offset at codes 0 and 63 in the sett
 ## The model's gain error ignored the common-mode slope of the offset
 
 With the open-loop gain alone, the model put the gain at ff_hot 2.6 % low, while the dc bench read 15.90 to 16.03. P rises by 8/17 of the input difference, and at ff_hot with the common mode at 0.3 V the op-amp's offset moves by 21 mV per volt of its input common mode (settle-phase block run). That adds about 0.17 to the gain and about 0.3 mV to the offset read at 40 mV, which the finite gain nearly cancels. The model now takes the slope from the settle-phase block run at two common modes.
+
+## The routed clock tree drew current in power-down
+
+The first netlist through the stock OpenROAD flow drew 6.6 uA in the powerdown bench at ff_hot, against 0.60 uA for the plain synthesis and the limit of 5 uA. CLK keeps running while the channel sleeps, so every buffer ahead of the clock gate switches in sleep, and the stock tree placed twelve clkbuf_16 and balancing delay buffers there. The flow now builds the tree from clkbuf_2 without insertion-delay balancing, and hold repair covers the skew. The routed netlist draws 0.85 uA, and both corners keep positive setup and hold slack (`signoff sim signoff/capo_null.toml powerdown --corner ff_hot` and the flow bench, 2026-12-25, commit 7d6cbea).
