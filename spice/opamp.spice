@@ -2,7 +2,7 @@
 
 .include opamp_core.spice
 
-.subckt opamp VDD VSS EN PB INP INN OUT X Y
+.subckt opamp VDD VSS EN PB CAL INP INN OUT X Y
 
 * enable buffer
 xinv_p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.25, an l=0.15 pfet leaks 0.1 uA/um at 110 C
@@ -39,5 +39,17 @@ xl12 OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58
 
 * power-down clamp on the second-stage gate
 xpd Y ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off when enabled, small leakage on y
+
+* anti-windup clamp, calibration only
+* with OUT near ground xm2 is in triode and the first stage winds y up, so the next settle cycle
+* of the search starts far from balance. xclamp takes current from y into OUT once OUT falls well
+* below REF, and its gate is held at ground outside calibration so that normal mode never sees it.
+xcalp CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ l=0.25 for low leakage
+xcaln CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static gate
+xcfeed CF PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
+xcon VG CALB CF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feeds the reference in calibration
+xcoff VG CALB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the clamp off in normal mode and power-down
+xcref VG VG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 uA/um, weak inversion, so the clamp falls e-fold for every 45 mV of OUT at ff_hot
+xclamp Y VG OUT VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the reference: 3.4 uA at OUT = 0, 0.4 uA at 0.1 V and 30 nA at REF (ff_hot); w=2 still left the search on one code at 0 mV
 
 .ends opamp
