@@ -65,3 +65,32 @@ Three changes were tried beside the resizing above, with the gain read on the lo
 ## The search misread a small residual after a large negative one
 
 With the 50/3 pair, 8 of 20 mismatch runs at ff_hot (samples 1 to 10 at 0 and 40 mV) trimmed to +0.7 to +1.4 mV, and one run in 30 at tt did at 0 mV. In the settle phase OUT sits at REF + 33 Vres, so a residual of -2 mV or more parks OUT within 0.1 V of ground, and the amplify phase takes it to about 60 mV. There the second stage is in triode with a gain below 1, and the first stage winds Y up with nothing to oppose it. When the next trial code had a small positive residual, OUT had not left the floor by the end of its 200 ns settle cycle (0.15 V against 0.22 V), so the latch read the residual as negative and kept a bit that should have been cleared. A planted pair mismatch reproduced it on the nominal circuit. The second stage at 360/1.2, 300/1 or 300/1.5 on 12 units narrowed the failing window but did not close it, an ungated output clamp ruined the gain at OUT = REF, and an ideal reset of OUT to REF in the second half of each decide cycle did not help because the wound-up state is inside the op-amp. The first channel had the same systematic offset at ff_hot and no such runs. Bisecting the changes showed that the 50/2 pair, with its higher gm1, narrows the failures, but with the trim unit enlarged by 18 % (step 0.238 mV at ff_hot) the 30-sample run still found two samples at ff_hot at +0.80 and +0.86 mV. The second stage is now 300/1.5 on 12 units, which takes a third of the gate capacitance off Y. The 30-sample run of the final circuit (doc/mismatch.md, extracted core) is clean at tt and ss_cold over 0, 40 and 60 mV, but 3 of 30 samples at ff_hot still trim to +0.63 to +0.78 mV at 40 mV. The case stays open in signoff/pending. A second stage wide enough to stay saturated at OUT = REF loads Y, and the systematic offset of -1.9 mV at ff_hot, which comes from the same second stage, puts the typical code beside the failing case. Nulling that offset, or limiting how far Y winds up while OUT is at the floor, are the next things to try.
+
+## The second-stage gate wound up at the output floor at ff_hot
+
+The search of the previous note still misread trials at ff_hot. A hand-edited copy of the channel bench deck, with a voltage source in series with the op-amp's non-inverting input, swept the total op-amp offset of the nominal circuit from -5.6 to -1.3 mV in steps of 0.1 mV (ff_hot, 40 mV at the pins, ngspice 45 run outside signoff on the circuit of commit a04b30a, 2026-12-25, extracted core). The trimmed offset stayed on one code for total offsets between -3.9 and -3.3 mV and rose to +0.72 mV. In those runs the trial before the misread one left OUT below 0.06 V for its amplify and decide cycles, Y rose by about 25 mV, and the next settle cycle ended with OUT at 0.14 V where 0.22 V was due. A behavioural current source of 1 mS that held Y below a fixed 0.425 to 0.44 V, placed in the same deck for this test only, removed the whole window. The winding up of Y, not the output floor itself, is therefore the cause.
+
+The op-amp now carries an anti-windup clamp while CAL is high. xclamp (nfet_01v8, 5/1) runs from Y to OUT with its gate on a diode-connected nfet_01v8 of 10/1 that one bias unit feeds. Its source is OUT and its body is VSS, so its current falls e-fold for every 45 mV that OUT rises at ff_hot: 3.4 uA with OUT at ground, 0.4 uA at 0.1 V and 30 nA at REF. It takes the first stage's current away from Y before the second stage leaves saturation, and it lifts the settle phase's floor. Outside calibration its gate is held at ground, so the benches that run in normal mode do not see it.
+
+| Clamp | Gated by | Trimmed offset in the window (nominal, ff_hot) | Outcome |
+|---|---|---|---|
+| none | | up to +0.72 mV at 40 mV | one code kept for 0.6 mV of offset |
+| 1/1 | CAL | +0.42 mV at 40 mV | one code kept for 0.3 mV of offset |
+| 2/1 | CAL | clean at 40 mV, +0.31 mV at 0 mV | one code kept at 0 mV |
+| 5/1 | AMP | +0.31 mV at 0 and 40 mV | Y still winds up in the settle cycle |
+| 5/1 | CAL | -0.23 to +0.03 mV at 0, 40 and 60 mV | kept |
+
+The table comes from the same hand-edited decks. The rows below come from `signoff sim signoff/capo_null.toml BENCH` runs of 2026-12-25 on the circuit of commit a644462, with the op-amp core extracted from its layout and the other blocks as schematics.
+
+| Run | Result |
+|---|---|
+| channel, ff_hot, 30 samples, 0, 40 and 60 mV | -0.347 to +0.150 mV, means -0.13, -0.11 and -0.08 mV (-0.13 to +0.78 mV before) |
+| channel, tt and ss_cold, 10 samples, 40 mV | -0.21 to -0.09 mV and -0.27 to -0.07 mV |
+| channel, nominal, both ends of the common mode at each corner run above | -0.47 to -0.02 mV, the worst at ff_hot, 0.5 V and 60 mV |
+| loop, every corner, 0 and 60 mV, both ends of the common mode | 66.2 to 81.1 degrees |
+| dc, every corner and both ends of the common mode | 15.900 to 15.937 |
+| trim, ff_hot | 0.238 mV a step |
+| noise, tt at 110 C | 39.1 nV/rtHz |
+| powerdown, ff_hot | 0.598 uA |
+
+The phase margin at ff_hot, 0.5 V and 60 mV moved from 66.29 to 66.25 degrees with the clamp's off-state capacitance, and the gain, trim step, noise and power-down figures did not change. Two effects remain. The 30 nA that the clamp still carries at OUT = REF is nulled by the search as if it were offset and is gone in normal mode, which moves the trimmed offset at ff_hot by about -0.2 mV. A device matched to xclamp from X to REF would cancel that current at OUT = REF, and it was not tried. The untrimmed offset is read in the wait phase with CAL high, so the clamp also lifts OUT there, and below about -1.5 mV the reading at ff_hot falls short of the true offset (-2.3 mV read for -3.3 mV in the sweep above, against -3.1 mV without the clamp). The mismatch record was made before the clamp and has not been run again.
