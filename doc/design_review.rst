@@ -95,5 +95,5 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - S1
      - Found while closing D1 and D2. After a trial code with a residual of -2 mV or more, the settle phase parks OUT near ground and the second stage is in triode, so the op-amp does not leave the floor within the next 200 ns settle cycle, and a small positive residual of the next trial is read as negative. The bit is kept and the trimmed offset lands two or three steps high.
      - serious
-     - Fixed by an anti-windup clamp in the op-amp, active only while CAL is high. An nfet_01v8 of 5/1 from Y to OUT, with its gate on a diode of 10/1 fed by one bias unit, takes the first stage's current away from Y once OUT falls well below REF (3.4 uA with OUT at ground, 0.4 uA at 0.1 V and 30 nA at REF, ff_hot). An ideal clamp on Y removed the failure first, which showed that the cause is the winding up of Y. Over 30 samples at ff_hot the trimmed offset now lies between -0.35 and +0.15 mV at 0, 40 and 60 mV. The 30 nA at REF moves the trimmed offset at ff_hot by about -0.2 mV, and the untrimmed offset read in the wait phase falls short of the true one below about -1.5 mV there.
+     - Fixed by an anti-windup clamp in the op-amp, active only while CAL is high. An nfet_01v8 of 5/1 from Y to OUT, with its gate on a diode of 10/1 fed by one bias unit, takes the first stage's current away from Y once OUT falls well below REF (3.4 uA with OUT at ground, 0.4 uA at 0.1 V and 30 nA at REF, ff_hot). An ideal clamp on Y removed the failure first, which showed that the cause is the winding up of Y. Over 30 samples at ff_hot the trimmed offset now lies between -0.35 and +0.15 mV at 0, 40 and 60 mV. The 30 nA at REF moves the trimmed offset at ff_hot by about -0.2 mV, and the untrimmed offset read in the wait phase falls short of the true one below about -1 mV there.
      - Offset row and offset_input_ends on the channel bench (``signoff sim`` with 30 samples at ff_hot and 0, 40 and 60 mV, and 10 samples at tt and ss_cold, on the circuit of commit a644462). The design failures hold the offset sweep with a series source that maps the failing window, and the clamp sizes that were tried.

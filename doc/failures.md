@@ -93,4 +93,4 @@ The table comes from the same hand-edited decks. The rows below come from `signo
 | noise, tt at 110 C | 39.1 nV/rtHz |
 | powerdown, ff_hot | 0.598 uA |
 
-The phase margin at ff_hot, 0.5 V and 60 mV moved from 66.29 to 66.25 degrees with the clamp's off-state capacitance, and the gain, trim step, noise and power-down figures did not change. Two effects remain. The 30 nA that the clamp still carries at OUT = REF is nulled by the search as if it were offset and is gone in normal mode, which moves the trimmed offset at ff_hot by about -0.2 mV. A device matched to xclamp from X to REF would cancel that current at OUT = REF, and it was not tried. The untrimmed offset is read in the wait phase with CAL high, so the clamp also lifts OUT there, and below about -1.5 mV the reading at ff_hot falls short of the true offset (-2.3 mV read for -3.3 mV in the sweep above, against -3.1 mV without the clamp). The mismatch record was made before the clamp and has not been run again.
+The phase margin at ff_hot, 0.5 V and 60 mV moved from 66.29 to 66.25 degrees with the clamp's off-state capacitance, and the gain, trim step, noise and power-down figures did not change. Two effects remain. The 30 nA that the clamp still carries at OUT = REF is nulled by the search as if it were offset and is gone in normal mode, which moves the trimmed offset at ff_hot by about -0.2 mV. A device matched to xclamp from X to REF would cancel that current at OUT = REF, and it was not tried. The untrimmed offset is read in the wait phase with CAL high, so the clamp also lifts OUT there, and at ff_hot the reading falls short of the true offset once that is below about -1 mV (-1.69 mV read for the nominal -2.26 mV, and -2.3 mV for -3.3 mV in the sweep above, against -3.1 mV without the clamp). The mismatch record was made before the clamp and has not been run again.
