@@ -19,14 +19,23 @@ LATCH_AVT_MV_UM = 10.9
 LATCH_NOISE_MV = 0.5
 
 
-def settle(corner):
-    figures, _ = spice.run(corner, "model/decks/settle_dc.sp", "settle_nominal",
-                           needs=("offset_reset_mv", "out_reset_mv", "cm_slope"))
+def settle(corner, code):
+    figures, _ = spice.run(corner, "model/decks/settle_dc.sp", "settle_nominal", params={"code": code},
+                           needs=("offset_balanced_mv", "out_balanced_mv", "cm_slope"))
     return {
-        "start_error_mv": figures["out_reset_mv"] - equations.SETTLE_GAIN * figures["offset_reset_mv"],
-        "nominal_offset_mv": figures["offset_reset_mv"],
+        "start_error_mv": figures["out_balanced_mv"] - equations.SETTLE_GAIN * figures["offset_balanced_mv"],
         "cm_slope": figures["cm_slope"],
     }
+
+
+def nominal_offset(corner):
+    figures, _ = spice.run(corner, "model/decks/offset_sample.sp", "offset_nominal", needs=("offset_code32_mv",))
+    return figures["offset_code32_mv"]
+
+
+def balancing_code(offset_mv, step_mv):
+    """The code whose residual is nearest zero when a higher code raises the residual by one step."""
+    return min(max(equations.RESET_CODE - round(offset_mv / step_mv), 0), 2 ** equations.NBITS - 1)
 
 
 def trim(corner):
@@ -123,8 +132,8 @@ def step_response(times, out, start_us, band_fractions=(0.02, 0.002)):
     return {"slew_v_per_us": slew, "tau_us": tau, "step_v": step}
 
 
-def handover(corner):
-    _, folder = spice.run(corner, "model/decks/handover.sp", "handover", params={"vdiff": 0.04},
+def handover(corner, code):
+    _, folder = spice.run(corner, "model/decks/handover.sp", "handover", params={"vdiff": 0.04, "code": code},
                           needs=("handover_written",))
     table = read_columns(folder / "handover.txt", ("v(out)",))
     return step_response(table["time"], table["v(out)"], 1.0)
@@ -194,11 +203,13 @@ def channel(corner, vdiff=0.04):
 
 def corner_figures(corner):
     """Every block run at this corner, gathered into the model's parameters."""
-    settled = settle(corner)
     trimmed = trim(corner)
+    nominal = nominal_offset(corner)
+    balanced = balancing_code(nominal, trimmed["step_mv"])
+    settled = settle(corner, balanced)
     sampled = offsets(corner, trimmed["step_mv"])
     looped = loop(corner)
-    stepped = handover(corner)
+    stepped = handover(corner, balanced)
     networked = network(corner)
     parameters = equations.Corner(
         name=corner.name, temp_c=corner.temp, vdd=corner.vdd, vref=corner.params["vref"],
@@ -211,6 +222,6 @@ def corner_figures(corner):
         network_offset_sigma_mv=networked["network_offset_sigma_mv"],
         network_gain_sigma=networked["network_gain_sigma"],
         latch_offset_sigma_mv=latch_offset_sigma_mv(), latch_noise_mv=LATCH_NOISE_MV)
-    extra = {"pm_deg": looped["pm_deg"], "fc_mhz": looped["fc_mhz"], "nominal_offset_mv": settled["nominal_offset_mv"],
+    extra = {"pm_deg": looped["pm_deg"], "fc_mhz": looped["fc_mhz"], "nominal_offset_mv": nominal,
              "range_mv": trimmed["range_mv"]}
     return parameters, extra

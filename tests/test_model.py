@@ -217,6 +217,13 @@ class BlockReadings(unittest.TestCase):
             with self.assertRaises(spice.SimulationError):
                 blocks.read_columns(path, ("v(out)",))
 
+    def test_balancing_code(self):
+        # a residual of -1 mV at the reset code needs five codes up with a 0.2 mV step, and +1 mV five down
+        self.assertEqual(blocks.balancing_code(-1.0, 0.2), 37)
+        self.assertEqual(blocks.balancing_code(1.0, 0.2), 27)
+        self.assertEqual(blocks.balancing_code(-20.0, 0.2), 63)
+        self.assertEqual(blocks.balancing_code(20.0, 0.2), 0)
+
     def test_latch_estimate(self):
         self.assertAlmostEqual(blocks.latch_offset_sigma_mv(), math.sqrt(2) * 10.9 / math.sqrt(8 * 0.8), places=6)
 

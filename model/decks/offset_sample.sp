@@ -1,6 +1,6 @@
-capo-null model block: untrimmed op-amp offset of one mismatch sample, settle phase at the reset code
+capo-null model block: untrimmed op-amp offset of one mismatch sample, normal mode at the reset code
 
-.param vdd=1.8 vcm=0.4 vref=0.2 vdiff=0.04
+.param vdd=1.8 vcm=0.4 vref=0.2 vdiff=0
 .include spice/channel.spice
 
 vdd vdd 0 {vdd}
@@ -14,9 +14,8 @@ rsn sn inn 1k
 vref ref_s 0 {vref}
 rref ref_s ref 10
 
-* settle phase: inputs shorted, loop closed
-vcal cal_s 0 {vdd}
-rcal cal_s cal 100
+* normal mode with no input, so OUT rests near REF as in the settle phase; CAL stays low because the
+* search's anti-windup clamp would pull OUT up and shorten a large negative offset
 vlow lo_s 0 0
 rlow lo_s lo 100
 
@@ -31,7 +30,7 @@ rt2 lsb_s t2 100
 rt1 lsb_s t1 100
 rt0 lsb_s t0 100
 
-xch vdd 0 en inp inn ref out cmp t5 t4 t3 t2 t1 t0 lo cal lo lo channel
+xch vdd 0 en inp inn ref out cmp t5 t4 t3 t2 t1 t0 lo lo lo lo channel
 cl out 0 2p
 
 .control

@@ -1,4 +1,4 @@
-capo-null model block: op-amp offset in the settle phase of the search, and its common-mode slope
+capo-null model block: start error of the settle phase and the offset's common-mode slope
 
 .param vdd=1.8 vcm=0.4 vref=0.2 vdiff=0.04
 .include spice/channel.spice
@@ -21,24 +21,35 @@ rcal cal_s cal 100
 vlow lo_s 0 0
 rlow lo_s lo 100
 
-* reset code 100000
-vhigh hi_s 0 {vdd}
-rhigh hi_s hi 100
+* a code near balance, so that OUT stays near REF and the anti-windup clamp stays off
+.param code=32
+vt5 t5_s 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vt4 t4_s 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vt3 t3_s 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt2 t2_s 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt1 t1_s 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt0 t0_s 0 {vdd*(code-2*floor(code/2))}
+rt5 t5_s t5 100
+rt4 t4_s t4 100
+rt3 t3_s t3 100
+rt2 t2_s t2 100
+rt1 t1_s t1 100
+rt0 t0_s t0 100
 
-xch vdd 0 en inp inn ref out cmp hi lo lo lo lo lo lo cal lo lo channel
+xch vdd 0 en inp inn ref out cmp t5 t4 t3 t2 t1 t0 lo cal lo lo channel
 cl out 0 2p
 
 .control
 set num_threads=1
 save out ref xch.p xch.m
 op
-let offset_reset = 1e3 * (v(xch.m) - v(xch.p))
-let out_reset = 1e3 * (v(out) - v(ref))
-let p_reset = v(xch.p)
-echo "offset_reset_mv = $&offset_reset"
-echo "out_reset_mv = $&out_reset"
-set offset_text = "$&offset_reset"
-set p_text = "$&p_reset"
+let offset_balanced = 1e3 * (v(xch.m) - v(xch.p))
+let out_balanced = 1e3 * (v(out) - v(ref))
+let p_balanced = v(xch.p)
+echo "offset_balanced_mv = $&offset_balanced"
+echo "out_balanced_mv = $&out_balanced"
+set offset_text = "$&offset_balanced"
+set p_text = "$&p_balanced"
 
 * the common mode 20 mV higher moves P by 16/17 of it
 alterparam vcm_shift=0.02
