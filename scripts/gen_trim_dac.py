@@ -4,12 +4,12 @@ import pathlib
 
 UNIT = "sky130_fd_pr__nfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 LEG = "sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-DIODE = "sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58"
+DIODE = "sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58"
 STEER = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 INV_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26"
 INV_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 LEG_UNITS = 2
-DIODE_UNITS = 27
+DIODE_UNITS = 48
 BITS = 6
 # one trim step: half a step centres the search's residual, the other half centres the
 # finite-gain term -(OUT - REF)/A0 over the 0 to 60 mV input range
@@ -32,8 +32,10 @@ def netlist():
         *inverter("ienb", "ENB", "EN"),
         f"xclamp NG ENB VSS VSS {INV_N} $ holds the unit gates low in power-down",
         "",
-        "* bias leg, two pb units into a diode of w/l 270, 1350 times a dac unit",
+        "* bias leg, two pb units into a diode of w/l 480, 2400 times a dac unit",
         "* the diode carries far more than a unit so that the 7 pF of unit gates on ng settles inside the four-cycle wait",
+        "* its short length against the units' l=10 lets the unit current fall against the bias current as the",
+        "* corner goes from ss_cold to ff_hot, so the step grows 1.19 times there, where an l=1 diode gave 1.62",
     ]
     for i in range(LEG_UNITS):
         lines.append(f"xleg{i + 1} NG PB VDD VDD {LEG} $ bias unit")
