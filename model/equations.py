@@ -25,8 +25,7 @@ GAIN = R2_UNITS / R1_UNITS
 SETTLE_GAIN = 1 + R2_UNITS
 
 SETTLE_BAND = 0.002
-# P = (16 INP + REF)/17 and INP carries half of the difference
-P_SHARE = GAIN / (GAIN + 1) / 2
+SOURCE_OHM = 1e3
 
 
 @dataclasses.dataclass
@@ -144,13 +143,21 @@ def search(offset_mv, corner, rng, units_error=None, latch_offset_mv=None, latch
     return code, trimmed
 
 
+def p_share(corner):
+    """How far P moves for a volt between the pins: P = (16 INP + REF)/17, and the pins' common mode follows P
+    through the 1 kOhm sources, so P moves (8/17) (R1 + Rs)/(R1 + Rs/17) of it.
+    """
+    r1 = R1_UNITS * corner.unit_ohm
+    return GAIN / (GAIN + 1) / 2 * (r1 + SOURCE_OHM) / (r1 + SOURCE_OHM / (GAIN + 1))
+
+
 def normal_mode_offset_mv(trimmed_mv, corner, vpins):
     """The op-amp offset read in normal mode, against the settle phase at OUT = REF with the inputs shorted.
 
-    The finite gain adds -(OUT - REF)/A0, and P sits 8/17 vpins higher, which adds the common-mode slope times that.
+    The finite gain adds -(OUT - REF)/A0, and P sits higher with the input, which adds the common-mode slope times that.
     """
     finite_gain = GAIN * vpins / open_loop_gain(corner, corner.vref + GAIN * vpins)
-    common_mode = corner.cm_slope * P_SHARE * vpins
+    common_mode = corner.cm_slope * p_share(corner) * vpins
     return trimmed_mv + 1e3 * (common_mode - finite_gain)
 
 
@@ -184,13 +191,13 @@ def yield_pct(values, limit):
 # gain
 
 def closed_loop_gain(corner, vpins, ratio_error=0.0):
-    """Incremental gain at the pins: (G + 17 c 8/17) / (1 + 17 / A0(OUT)), with G = 16 (1 + ratio error).
+    """Incremental gain at the pins: (G + 17 c s) / (1 + 17 / A0(OUT)), with G = 16 (1 + ratio error).
 
-    OUT - REF = G vpins + 17 m, and m moves by -dOUT/A0 and by c dP, where P rises 8/17 of vpins.
+    OUT - REF = G vpins + 17 m, and m moves by -dOUT/A0 and by c dP, where P rises s = p_share of vpins.
     """
     ideal = GAIN * (1 + ratio_error)
     a0 = open_loop_gain(corner, corner.vref + GAIN * vpins)
-    return (ideal + (GAIN + 1) * corner.cm_slope * P_SHARE) / (1 + (ideal + 1) / a0)
+    return (ideal + (GAIN + 1) * corner.cm_slope * p_share(corner)) / (1 + (ideal + 1) / a0)
 
 
 def gain_error_pct(corner, vpins, ratio_error=0.0):

@@ -118,11 +118,18 @@ class Gain(unittest.TestCase):
                                places=9)
 
     def test_common_mode_slope(self):
-        # P rises 8/17 of the input, so a slope c adds 8 c to the gain
-        corner = ideal(a0_low=1e12, a0_high=1e12, cm_slope=0.025)
-        self.assertAlmostEqual(equations.closed_loop_gain(corner, 0.03), 16.2, places=6)
-        shifted = equations.normal_mode_offset_mv(numpy.array([0.0]), corner, 0.034)
-        self.assertAlmostEqual(float(shifted[0]), 1e3 * 0.025 * 8 / 17 * 0.034, places=6)
+        # with no source P rises 8/17 of the input, so a slope c adds 8 c to the gain
+        with mock.patch.object(equations, "SOURCE_OHM", 0.0):
+            corner = ideal(a0_low=1e12, a0_high=1e12, cm_slope=0.025)
+            self.assertAlmostEqual(equations.closed_loop_gain(corner, 0.03), 16.2, places=6)
+            shifted = equations.normal_mode_offset_mv(numpy.array([0.0]), corner, 0.034)
+            self.assertAlmostEqual(float(shifted[0]), 1e3 * 0.025 * 8 / 17 * 0.034, places=6)
+
+    def test_p_share_with_the_sources(self):
+        # R1 of 8 kOhm and 1 kOhm sources: (8/17) 9000 / (8000 + 1000/17), 0.5255, near the 0.531 read on the
+        # transistor channel at ff_hot
+        self.assertAlmostEqual(equations.p_share(NOMINAL), 8 / 17 * 9000 / (8000 + 1000 / 17), places=12)
+        self.assertAlmostEqual(equations.p_share(NOMINAL), 0.5255, delta=0.0005)
 
     def test_finite_gain_lowers_the_normal_mode_offset(self):
         corner = ideal(a0_low=2000, a0_high=2000)

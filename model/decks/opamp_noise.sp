@@ -18,7 +18,7 @@ vhigh hi_s 0 {vdd}
 rhigh hi_s hi 100 noisy=0
 
 xbias vdd 0 en pb bias
-xop vdd 0 en pb in out out x y opamp
+xop vdd 0 en pb lo in out out x y opamp
 xdac vdd 0 en pb hi lo lo lo lo lo lo x y trim_dac
 cl out 0 2p
 

@@ -51,8 +51,8 @@ echo "out_balanced_mv = $&out_balanced"
 set offset_text = "$&offset_balanced"
 set p_text = "$&p_balanced"
 
-* the common mode 20 mV higher moves P by 16/17 of it
-alterparam vcm_shift=0.02
+* the common mode 4 mV higher, about what 8 mV at the pins moves P, because the slope bends at 0.3 V
+alterparam vcm_shift=0.004
 reset
 op
 let offset_shift = 1e3 * (v(xch.m) - v(xch.p))

@@ -101,7 +101,7 @@ The first model took the trim step from the offset at codes 0 and 63 in the sett
 
 ## The model's gain error ignored the common-mode slope of the offset
 
-With the open-loop gain alone, the model put the gain at ff_hot 2.6 % low, while the dc bench read 15.90 to 16.03. P rises by 8/17 of the input difference, and at ff_hot with the common mode at 0.3 V the op-amp's offset moves by 21 mV per volt of its input common mode (settle-phase block run). That adds about 0.17 to the gain and about 0.3 mV to the offset read at 40 mV, which the finite gain nearly cancels. The model now takes the slope from the settle-phase block run at two common modes.
+With the open-loop gain alone, the model put the gain at ff_hot 2.6 % low, while the dc bench read 15.90 to 16.03. P rises with the input, and at ff_hot with the common mode at 0.3 V the op-amp's offset moves by about 24 mV per volt of its input common mode, which adds to the gain and offsets the finite-gain term of the offset read at 40 mV. A probe of the transistor channel at ff_hot (normal mode, trim code 42, 3.5 mV between the pins, ngspice with the model bench's corner header, 2026-12-25) gave an incremental gain of 15.953, with P rising 0.531 of the pins' voltage rather than 8/17, because the pins' common mode follows P through the 1 kOhm sources, and with the slope 0.0215 over a 20 mV common-mode step but 0.0245 over 4 mV. The model now takes the slope over a 4 mV step at a balancing code and P's share from R1 and the source, (8/17) (R1 + Rs)/(R1 + Rs/17), which puts its gain at ff_hot within about 0.3 % of the dc bench.
 
 ## The routed clock tree drew current in power-down
 
