@@ -22,9 +22,9 @@ COLUMNS = (
     ("channel_offset_worst_mv", "Channel offset with the network, worst (mV)"),
     ("gain_error_worst_pct", "Gain error over 0 to 60 mV, worst (%)"),
     ("gain_yield_pct", "Gain within 1 % over 0 to 60 mV (%)"),
-    ("untrimmed_mean_mv", "Untrimmed offset, mean (mV)"),
-    ("untrimmed_sigma_mv", "Untrimmed offset, sigma (mV)"),
-    ("step_mv", "Trim step (mV)"),
+    ("untrimmed_mean_mv", "Untrimmed offset of the block runs, mean (mV)"),
+    ("untrimmed_sigma_mv", "Untrimmed offset of the block runs, sigma (mV)"),
+    ("step_mv", "Trim step of the trim bench (mV)"),
     ("wakeup_us", "Model wake-up (us)"),
     ("channel_wakeup_us", "Transistor wake-up (us)"),
     ("wakeup_error_pct", "Wake-up error (%)"),
@@ -64,9 +64,12 @@ def render(results, draws, command, run):
              "# Model yield", "",
              f"The model bench ran at each corner with {draws} draws (`{command}`). Its parameters come from block "
              "runs at the same corner, with the op-amp core extracted from its layout and the other blocks as "
-             "schematics. The draws are the model's, not transistor runs. The model has no wind-up of the "
-             "second stage at the output floor, so it does not show the slow recovery of the search at ff_hot "
-             "that the transistor mismatch runs find.", ""]
+             "schematics: the untrimmed offset from 24 mismatch samples of the channel in normal mode at the reset "
+             "code, the step from the trim bench, and the gains, slew and settling from the loop bench and a "
+             "hand-over step. The draws are the model's, not transistor runs. Each decision of the model's search "
+             "reads (33 + K) times the residual, plus the start error, the latch's offset and noise, against zero, "
+             "so the model does not contain the wind-up of the second stage at the output floor that the search's "
+             "anti-windup clamp removes from the circuit.", ""]
     failed = [corner for corner, value in results.items() if isinstance(value, str)]
     header = "| Figure | " + " | ".join(CORNERS) + " |"
     lines += [header, "|---" * (len(CORNERS) + 1) + "|"]

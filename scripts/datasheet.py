@@ -690,7 +690,10 @@ def render(run, data, figures_folder, model_record):
               "The op-amp offset is V(M) - V(P) in the channel bench, referred to the op-amp input. Before trim it "
               "is read over the last 200 ns of the wait phase of the first enable, with the reset code 100000 "
               "applied, and after trim in normal mode after DONE. Each sample is a mismatch draw of every device "
-              f"with a fixed seed, so a rerun repeats it. The samples come from {run.label} ({DECK_SOURCE}).", ""]
+              f"with a fixed seed, so a rerun repeats it. The samples come from {run.label} ({DECK_SOURCE}). "
+              "The search's anti-windup clamp is on in the wait phase and lifts OUT when it falls well below REF, "
+              "so at ff_hot the reading before trim falls short of the true offset once that is below about -1 mV. "
+              "The model's table below gives the untrimmed offset read in normal mode.", ""]
     rows = []
     for where in sorted(data["offsets"], key=lambda w: offset_order(run, w, data["default_vdiff"])):
         samples = data["offsets"][where]
@@ -707,9 +710,9 @@ def render(run, data, figures_folder, model_record):
               f"*{data['plots']['offsets'][1]}*", "",
               f"The model draws {model_record['draws']} calibrations at each corner (`{model_record['command']}`, "
               f"{model_record['date']}, commit {model_record['commit']}). Its parameters come from block runs at "
-              "the same corner, and its draws are the model's, not transistor runs. The model has no wind-up of "
-              "the second stage at the output floor, so it does not show the slow recovery of the search at ff_hot "
-              "that the transistor samples find.", ""]
+              "the same corner, and its draws are the model's, not transistor runs. The untrimmed offset in "
+              "that table comes from 24 mismatch samples of the channel in normal mode at the reset code (block "
+              "runs on transistors), and the trimmed offset from the model's draws.", ""]
     model = model_record["figures"]
     lines += table(("Figure (model)", *yield_runs.CORNERS),
                    [(words, *(cell(model[name][corner]) for corner in yield_runs.CORNERS))
