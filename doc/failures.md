@@ -95,6 +95,10 @@ The table comes from the same hand-edited decks. The rows below come from `signo
 
 The phase margin at ff_hot, 0.5 V and 60 mV moved from 66.29 to 66.25 degrees with the clamp's off-state capacitance, and the gain, trim step, noise and power-down figures did not change. Two effects remain. The 30 nA that the clamp still carries at OUT = REF is nulled by the search as if it were offset and is gone in normal mode, which moves the trimmed offset at ff_hot by about -0.2 mV. A device matched to xclamp from X to REF would cancel that current at OUT = REF, and it was not tried. The untrimmed offset is read in the wait phase with CAL high, so the clamp also lifts OUT there, and at ff_hot the reading falls short of the true offset once that is below about -1 mV (-1.69 mV read for the nominal -2.26 mV, and -2.3 mV for -3.3 mV in the sweep above, against -3.1 mV without the clamp). The mismatch record was made before the clamp and has not been run again.
 
+## The trim range fell short of the plan at ss_cold
+
+With a fixed share of the bias current in each unit, the trim step grew 1.62 times from ss_cold to ff_hot (0.147 to 0.238 mV on the trim bench), so a unit that kept the step within 0.25 mV at ff_hot left a range of 4.56 mV each way at ss_cold against the plan's 5.3 mV. The DAC's bias diode had l=1 against the units' l=10. Trim-bench runs of diodes of other lengths, with the same total w/l of 270, gave a growth of 1.84 at l=4, 1.48 at l=2 and 1.20 at l=0.5 (the unit current then falls against the bias current as the corner goes from ss_cold to ff_hot). The diode is now 48 copies of 5/0.5 (w/l 480), which sets the step at 0.197 mV at ss_cold, 0.207 mV at tt and 0.233 mV at ff_hot, and the range at 6.05 to 6.10 mV each way at ss_cold over both ends of the common mode (`signoff sim signoff/capo_null.toml trim --at vcm=0.3,0.5`, 2026-12-25, commit 6d32105). The crossing corners give steps of 0.198 to 0.217 mV and ranges of 6.1 to 6.7 mV.
+
 ## The model's trim step read low at ff_hot
 
 The first model took the trim step from the offset at codes 0 and 63 in the settle phase, where OUT sits at REF + 33 times the residual. At the end codes the residual is near 5 mV, so OUT ran into the floor near ground and the offset stopped following the code. The step read 0.165 mV at ff_hot against 0.238 mV on the trim bench, and 0.170 mV against 0.182 mV at tt. The model now takes the step and the centring cell from the trim bench, which holds OUT near 0.68 V in normal mode, and uses the settle phase only at the reset code.
