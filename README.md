@@ -18,6 +18,8 @@ capo-null is a gain-16 difference amplifier in SKY130 for the thermal-diode sens
 
 Every resistor of the network is one res_high_po unit of about 4 kOhm, so R2/R1 is exactly 16 in units. The op-amp is a two-stage Miller design with a pfet_01v8_lvt input pair (50/2, n-well on its common source), nfet_01v8_lvt mirror loads (80/4) and an nfet_01v8_lvt common-source second stage (300/1.5 at 60 uA). The wide loads hold their gate near 0.46 V at ff, 110 C, where the lvt threshold of the pair falls to 0.2 V, so the pair keeps about 0.32 V of source-drain voltage with a 0.3 V common mode. The wide second stage stays saturated with OUT at REF. The Miller capacitor (cap_mim_m3_1, 10 x 10 um, bottom plate on OUT) carries a res_high_po nulling resistor of 3.5 kOhm (1.41 x 14 um) above 1/gm2, which places the zero in the left half plane. A feed-forward capacitor of about 250 fF (11 x 11 um) across each R2 cancels the lag of the distributed R2 line and of the pair's gate at the loop crossover of 4 to 5 MHz.
 
+During the search a small anti-windup clamp in the op-amp (an nfet_01v8 of 5/1 from the second stage's gate Y to OUT) takes current away from Y once OUT falls well below REF. Without it, a trial with a large negative residual parked OUT at the floor, Y wound up, and the next settle cycle started far from balance, so the latch could misread a small positive residual at ff_hot. The clamp's gate is held at ground whenever CAL is low, so normal mode never sees it. The trim DAC's units (nfet_01v8, 2/10) copy a bias diode of 48 devices of 5/0.5. The short diode lets the unit current fall against the bias current from ss_cold to ff_hot, so the trim step grows only 1.19 times over the corners and a 6-bit code keeps both a step of at most 0.25 mV at ff_hot and a range of about 6 mV each way at ss_cold.
+
 The op-amp core (pair, loads, Cc and Rz) is drawn by layout/opamp_core.py as common-centroid arrays with dummies, and every bench simulates its extracted netlist. The other blocks are schematics with junction areas and estimated wire loads between blocks.
 
 ![op-amp core layout](doc/opamp_core_layout.png)
@@ -69,18 +71,29 @@ These commands serve a fresh clone:
 make tables
 make sim CORNER=tt
 make layout
+make model CORNER=tt
+make yield
+make logic
+make flow
+make datasheet
 make test
 ```
 
-`make tables` writes the gm/ID tables of doc/gmid_tables.md. `make sim CORNER=tt` builds the logic and the core's layout and runs the channel bench at one corner. The pins carry 40 mV from 1 kOhm sources before EN rises. The channel enables, calibrates, sleeps and enables again, and settles into 2 pF. The run leaves build/sim/channel_tt.png with OUT, CAL, AMP, STROBE and the TRIM code. doc/channel_tt.png is that plot from the run of 2026-12-25 at tt, with the extracted op-amp core: both searches end at code 33, the channel sleeps at 7.2 us, and the second enable runs a whole search again before OUT settles at 0.767 V (REF + 16 times the 35.6 mV that reach the pins).
+`make tables` writes the gm/ID tables of doc/gmid_tables.md. `make sim CORNER=tt` builds the logic and the core's layout and runs the channel bench at one corner. The pins carry 40 mV from 1 kOhm sources before EN rises. The channel enables, calibrates, sleeps and enables again, and settles into 2 pF. The run leaves build/sim/channel_tt.png with OUT, CAL, AMP, STROBE and the TRIM code.
 
 `make layout` draws the core to build/layout/opamp_core.gds, has signoff extract it with Magic and compare it with netgen (build/extracted/opamp_core.spice), and redraws doc/opamp_core_layout.png.
 
-`make test` builds everything from source (gm/ID tables, logic, synthesis to kit cells, the generated netlists), runs the project's own unit tests, and then runs `signoff run` on each configuration in signoff/. CI runs `.ci/run`, which installs what the project uses and calls `make test`.
+`make model CORNER=tt` runs the model bench at one corner (`signoff sim signoff/capo_null.toml model`). It simulates the blocks at that corner through signoff's header and netlist, with the core extracted: 24 mismatch samples of the untrimmed offset and the DAC's msb transition, the trim bench, the loop bench at both ends of the output range, the settle phase's start error and the offset's common-mode slope, a hand-over step for slew and settling, the op-amp's noise and 100 network samples. From these the model computes the wake-up, draws 1000 calibrations and prints the calibration yield, the trimmed op-amp offset, the channel offset with the network's mismatch, the gain error over 0 to 60 mV and the input noise. It also runs the transistor channel at the same corner, and model.wakeup_error_pct compares the two wake-ups. `make yield` runs the same bench at every corner with 100,000 draws and writes doc/model_yield.md with the run that made it.
 
-Two longer runs stay outside CI, and each writes its record with the date and commit of the run. `make crossings` runs the bias, dc, loop, powerdown, noise and channel benches at the crossings of the specification's ranges (crossings/crossings.toml) and at both ends of the common mode, and writes doc/crossings.md. `make mismatch SAMPLES=30` runs the channel bench on 30 mismatch samples at each sign-off corner and writes doc/mismatch.md with the untrimmed and trimmed offsets.
+`make logic` builds the d_cosim model of the logic and runs the logic bench: a self-checking SystemVerilog testbench in Icarus around behavioural models of the op-amp and latch (one case for each trim code and more), and the reset test from the unknown state on the RTL and on the Yosys netlist. `make flow` takes the logic through the stock OpenROAD flow on sky130hd (flow/run.sh) and converts the routed netlist with its buffers to SPICE for the powerdown bench.
 
-The project needs the `signoff` command, which is installed on the design machines, with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Yosys and the sky130A kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row that is not met yet and every part that is not built yet.
+`make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ from a `signoff run` of the channel (RUN, by default build/signoff/capo_null, which it runs first if it has no report) and from doc/model_yield.md.
+
+`make test` builds everything from source (gm/ID tables, logic, the flow, the generated netlists, the core's layout), runs the project's own unit tests, and then runs `signoff run` on each configuration in signoff/. CI runs `.ci/run`, which installs what the project uses and calls `make test`.
+
+Three longer runs stay outside CI, and each writes its record with the date and commit of the run: `make yield` above, and the two below. `make crossings` runs the bias, dc, loop, powerdown, noise and channel benches at the crossings of the specification's ranges (crossings/crossings.toml) and at both ends of the common mode, and writes doc/crossings.md. `make mismatch SAMPLES=30` runs the channel bench on 30 mismatch samples at each sign-off corner and writes doc/mismatch.md with the untrimmed and trimmed offsets.
+
+The project needs the `signoff` command, which is installed on the design machines, with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Yosys, Magic, netgen, KLayout, OpenROAD with the stock OpenROAD flow under $FLOW_HOME, and the sky130A kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row that is not met yet and every part that is not built yet.
 
 ## Pins
 
@@ -113,12 +126,14 @@ EN passes through a two-flop synchroniser on the free-running CLK. The synchroni
 |---|---|
 | spice/ | one subcircuit a block: bias, opamp_core, opamp, trim_dac, latch, switches, network, and the parents channel and capo_null |
 | rtl/capo_null_cal.sv | calibration logic |
-| benches/ | ngspice decks of the sign-off rows, their measurement scripts in benches/measure, and the channel bench's post-processor |
+| benches/ | ngspice decks of the sign-off rows, their measurement scripts in benches/measure, the channel bench's post-processor, and the logic testbench and reset test in benches/logic with their runner |
+| model/ | the Python model of errors, noise and wake-up, its block decks, its command bench and the long yield runs |
+| flow/ | the design configuration, constraints and run script of the logic through the stock OpenROAD flow |
 | layout/ | the core's layout script and its plot |
 | crossings/ | the configuration of the crossing corners, outside CI |
-| scripts/ | gm/ID tables, netlist generators, synthesis, plotting, the crossing and mismatch runs |
+| scripts/ | gm/ID tables, netlist generators, synthesis, the flow's figures, plotting, the crossing and mismatch runs, and the datasheet |
 | signoff/ | the channel's configuration (kind models) and the drawn core's (kind analog), their locked limits and the pending list |
-| doc/ | gm/ID tables, design review, design failures, crossing and mismatch records, plots |
+| doc/ | datasheet, gm/ID tables, design review, design failures, crossing, mismatch and model-yield records, plots |
 | tests/ | unit tests, test decks in tests/cases, and the planted faults in tests/faults |
 
 spice/network.spice and spice/trim_dac.spice are generated by scripts/gen_network.py and scripts/gen_trim_dac.py and committed; `make check-netlists` fails when either is stale.
