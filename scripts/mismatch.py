@@ -121,7 +121,9 @@ def write_doc(by_corner, ends_by_corner, samples, stamp, row):
              f"{row['samples']} samples of the offset row and adds one nominal run. Sample k is drawn with "
              "ngspice seed k, so a rerun repeats it. The untrimmed offset is V(M) - V(P) over the last 200 ns "
              "of the wait phase of the first enable, with the reset code 100000 applied, and the trimmed offset "
-             "is V(M) - V(P) in normal mode after DONE. Both are referred to the op-amp input. "
+             "is V(M) - V(P) in normal mode after DONE. Both are referred to the op-amp input. The search's "
+             "anti-windup clamp is on in the wait phase and lifts OUT when it falls well below REF, so at ff_hot "
+             "the untrimmed reading falls short of the true offset once that is below about -1 mV. "
              f"The offset row asks for {row['min']:g} to {row['max']:g} mV after trimming on every sample.", "",
              "| Corner | Samples | Failed | Seeds | Untrimmed mean (mV) | Untrimmed sigma (mV) | "
              "Untrimmed worst (mV) | Trimmed mean (mV) | Trimmed sigma (mV) | Trimmed worst (mV) |",
