@@ -95,8 +95,8 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - S1
      - Found while closing D1 and D2. After a trial code with a residual of -2 mV or more, the settle phase parks OUT near ground and the second stage is in triode, so the op-amp does not leave the floor within the next 200 ns settle cycle, and a small positive residual of the next trial is read as negative. The bit is kept and the trimmed offset lands two or three steps high.
      - serious
-     - Fixed by an anti-windup clamp in the op-amp, active only while CAL is high. An nfet_01v8 of 5/1 from Y to OUT, with its gate on a diode of 10/1 fed by one bias unit, takes the first stage's current away from Y once OUT falls well below REF (3.4 uA with OUT at ground, 0.4 uA at 0.1 V and 30 nA at REF, ff_hot). An ideal clamp on Y removed the failure first, which showed that the cause is the winding up of Y. Over 30 samples at ff_hot the trimmed offset now lies between -0.35 and +0.15 mV at 0, 40 and 60 mV. The 30 nA at REF moves the trimmed offset at ff_hot by about -0.2 mV, and the untrimmed offset read in the wait phase falls short of the true one below about -1 mV there.
-     - Offset row and offset_input_ends on the channel bench (``signoff sim`` with 30 samples at ff_hot and 0, 40 and 60 mV, and 10 samples at tt and ss_cold, on the circuit of commit a644462). The design failures hold the offset sweep with a series source that maps the failing window, and the clamp sizes that were tried.
+     - Fixed by an anti-windup clamp in the op-amp, active only while CAL is high. An nfet_01v8 of 5/1 from Y to OUT, with its gate on a diode of 10/1 fed by one bias unit, takes the first stage's current away from Y once OUT falls well below REF (3.4 uA with OUT at ground, 0.4 uA at 0.1 V and 30 nA at REF, ff_hot). An ideal clamp on Y removed the failure first, which showed that the cause is the winding up of Y. With the clamp and the trim DAC's bias diode of l=0.5 (see the design failures), the 30-sample run of make mismatch (doc/mismatch.md, commit af33bc3) gives -0.33 to +0.17 mV at ff_hot and -0.43 to +0.14 mV over all three corners at 0, 40 and 60 mV. The 30 nA that the clamp carries at OUT = REF moves the trimmed offset at ff_hot by about -0.2 mV, and the untrimmed offset read in the wait phase falls short of the true one below about -1 mV there, so the datasheet takes the untrimmed offset from the model bench's normal-mode block runs.
+     - Offset row and offset_input_ends on the channel bench (10 samples at every corner in CI); the 30-sample run of make mismatch at 0, 40 and 60 mV. The design failures hold the offset sweep with a series source that maps the failing window, and the clamp sizes that were tried.
    * - F1
      - Found while taking the logic through the stock OpenROAD flow. CLK runs through sleep, and the stock clock tree put twelve clkbuf_16 and balancing buffers ahead of the clock gate, so the routed logic drew 6.6 uA in the powerdown bench at ff_hot against the limit of 5 uA.
      - serious

@@ -64,7 +64,7 @@ Three changes were tried beside the resizing above, with the gain read on the lo
 
 ## The search misread a small residual after a large negative one
 
-With the 50/3 pair, 8 of 20 mismatch runs at ff_hot (samples 1 to 10 at 0 and 40 mV) trimmed to +0.7 to +1.4 mV, and one run in 30 at tt did at 0 mV. In the settle phase OUT sits at REF + 33 Vres, so a residual of -2 mV or more parks OUT within 0.1 V of ground, and the amplify phase takes it to about 60 mV. There the second stage is in triode with a gain below 1, and the first stage winds Y up with nothing to oppose it. When the next trial code had a small positive residual, OUT had not left the floor by the end of its 200 ns settle cycle (0.15 V against 0.22 V), so the latch read the residual as negative and kept a bit that should have been cleared. A planted pair mismatch reproduced it on the nominal circuit. The second stage at 360/1.2, 300/1 or 300/1.5 on 12 units narrowed the failing window but did not close it, an ungated output clamp ruined the gain at OUT = REF, and an ideal reset of OUT to REF in the second half of each decide cycle did not help because the wound-up state is inside the op-amp. The first channel had the same systematic offset at ff_hot and no such runs. Bisecting the changes showed that the 50/2 pair, with its higher gm1, narrows the failures, but with the trim unit enlarged by 18 % (step 0.238 mV at ff_hot) the 30-sample run still found two samples at ff_hot at +0.80 and +0.86 mV. The second stage is now 300/1.5 on 12 units, which takes a third of the gate capacitance off Y. The 30-sample run of the final circuit (doc/mismatch.md, extracted core) is clean at tt and ss_cold over 0, 40 and 60 mV, but 3 of 30 samples at ff_hot still trim to +0.63 to +0.78 mV at 40 mV. The case stays open in signoff/pending. A second stage wide enough to stay saturated at OUT = REF loads Y, and the systematic offset of -1.9 mV at ff_hot, which comes from the same second stage, puts the typical code beside the failing case. Nulling that offset, or limiting how far Y winds up while OUT is at the floor, are the next things to try.
+With the 50/3 pair, 8 of 20 mismatch runs at ff_hot (samples 1 to 10 at 0 and 40 mV) trimmed to +0.7 to +1.4 mV, and one run in 30 at tt did at 0 mV. In the settle phase OUT sits at REF + 33 Vres, so a residual of -2 mV or more parks OUT within 0.1 V of ground, and the amplify phase takes it to about 60 mV. There the second stage is in triode with a gain below 1, and the first stage winds Y up with nothing to oppose it. When the next trial code had a small positive residual, OUT had not left the floor by the end of its 200 ns settle cycle (0.15 V against 0.22 V), so the latch read the residual as negative and kept a bit that should have been cleared. A planted pair mismatch reproduced it on the nominal circuit. The second stage at 360/1.2, 300/1 or 300/1.5 on 12 units narrowed the failing window but did not close it, an ungated output clamp ruined the gain at OUT = REF, and an ideal reset of OUT to REF in the second half of each decide cycle did not help because the wound-up state is inside the op-amp. The first channel had the same systematic offset at ff_hot and no such runs. Bisecting the changes showed that the 50/2 pair, with its higher gm1, narrows the failures, but with the trim unit enlarged by 18 % (step 0.238 mV at ff_hot) the 30-sample run still found two samples at ff_hot at +0.80 and +0.86 mV. The second stage is now 300/1.5 on 12 units, which takes a third of the gate capacitance off Y. The 30-sample run of the final circuit (doc/mismatch.md, extracted core) is clean at tt and ss_cold over 0, 40 and 60 mV, but 3 of 30 samples at ff_hot still trim to +0.63 to +0.78 mV at 40 mV. The case stayed open until the clamp of the next note. A second stage wide enough to stay saturated at OUT = REF loads Y, and the systematic offset of -1.9 mV at ff_hot, which comes from the same second stage, puts the typical code beside the failing case. Nulling that offset, or limiting how far Y winds up while OUT is at the floor, are the next things to try.
 
 ## The second-stage gate wound up at the output floor at ff_hot
 
@@ -93,7 +93,7 @@ The table comes from the same hand-edited decks. The rows below come from `signo
 | noise, tt at 110 C | 39.1 nV/rtHz |
 | powerdown, ff_hot | 0.598 uA |
 
-The phase margin at ff_hot, 0.5 V and 60 mV moved from 66.29 to 66.25 degrees with the clamp's off-state capacitance, and the gain, trim step, noise and power-down figures did not change. Two effects remain. The 30 nA that the clamp still carries at OUT = REF is nulled by the search as if it were offset and is gone in normal mode, which moves the trimmed offset at ff_hot by about -0.2 mV. A device matched to xclamp from X to REF would cancel that current at OUT = REF, and it was not tried. The untrimmed offset is read in the wait phase with CAL high, so the clamp also lifts OUT there, and at ff_hot the reading falls short of the true offset once that is below about -1 mV (-1.69 mV read for the nominal -2.26 mV, and -2.3 mV for -3.3 mV in the sweep above, against -3.1 mV without the clamp). The mismatch record was made before the clamp and has not been run again.
+The phase margin at ff_hot, 0.5 V and 60 mV moved from 66.29 to 66.25 degrees with the clamp's off-state capacitance, and the gain, trim step, noise and power-down figures did not change. Two effects remain. The 30 nA that the clamp still carries at OUT = REF is nulled by the search as if it were offset and is gone in normal mode, which moves the trimmed offset at ff_hot by about -0.2 mV. A device matched to xclamp from X to REF would cancel that current at OUT = REF, and it was not tried. The untrimmed offset is read in the wait phase with CAL high, so the clamp also lifts OUT there, and at ff_hot the reading falls short of the true offset once that is below about -1 mV (-1.69 mV read for the nominal -2.26 mV, and -2.3 mV for -3.3 mV in the sweep above, against -3.1 mV without the clamp). The 30-sample run of the circuit with the clamp and the DAC bias of the next note (doc/mismatch.md, commit af33bc3) gives -0.43 to +0.17 mV over the three corners at 0, 40 and 60 mV.
 
 ## The trim range fell short of the plan at ss_cold
 
