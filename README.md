@@ -26,42 +26,42 @@ The op-amp core (pair, loads, Cc and Rz) is drawn by layout/opamp_core.py as com
 
 ## Results
 
-The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/table.md in the CI run of 2026-12-25 (`.ci/run` in a fresh clone, commit 142fd37). The op-amp core is simulated from its extracted layout in every bench, and the other blocks from their schematics with junction areas and estimated wire loads between blocks. signoff labels every row "on the schematic" because most blocks are schematics. The noise figure is an estimate from .noise in normal mode, and it includes the network, whose res_high_po units make their own thermal noise in this kit. The last seven rows are the project's own: the locked rows again at the ends of the input and common-mode ranges, and the plan's bound on the trim step. The same run gave SIGNOFF PASS for signoff/opamp_core.toml (phase margin 68.4 to 74.5 degrees on the extracted core, zero DRC errors, LVS match).
+The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/table.md in the CI run of 2026-12-25 (`.ci/run` in a fresh clone with an empty HOME, commit c00ebeb), which ended in SIGNOFF PASS. The op-amp core is simulated from its extracted layout in every bench, and the other blocks from their schematics with junction areas and estimated wire loads between blocks. signoff labels every transistor row "on the schematic" because most blocks are schematics. The noise figure is an estimate from .noise in normal mode, and it includes the network, whose res_high_po units make their own thermal noise in this kit. The model rows come from the model bench, which takes its parameters from block runs at the same corner. The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow on sky130hd with the slow and fast corners timed separately. The last seven rows are the project's own: the locked rows again at the ends of the input and common-mode ranges, and the plan's bound on the trim step. The same run gave SIGNOFF PASS for signoff/opamp_core.toml (phase margin 68.4 to 74.4 degrees on the extracted core, zero DRC errors, LVS match), and every planted fault was caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Op-amp input-referred offset after calibration | at least -0.6, at most 0.6 | 0.7762 | mV | ff_hot sample 4 | -0.3376 | 0.7762 | missed on the schematic |
-| Wake-up, enable to output within 0.2% of its final value (extracted core) | at most 6 | 5.2271 | us | ss_cold | 5.1261 | 5.2271 | met on the schematic |
-| Closed-loop gain at the input pins | at least 15.84, at most 16.16 | 15.915 | V/V | tt | 15.915 | 15.937 | met on the schematic |
-| Phase margin of the gain-16 loop with 2 pF (extracted core) | at least 60 | 68.426 | deg | ff_hot | 68.426 | 74.491 | met on the schematic |
+| Op-amp input-referred offset after calibration | at least -0.6, at most 0.6 | -0.31295 | mV | ss_cold sample 7 | -0.31295 | 0.092535 | met on the schematic |
+| Wake-up, enable to output within 0.2% of its final value (extracted core) | at most 6 | 5.2271 | us | ss_cold | 5.1263 | 5.2271 | met on the schematic |
+| Closed-loop gain at the input pins | at least 15.84, at most 16.16 | 15.915 | V/V | tt | 15.915 | 15.94 | met on the schematic |
+| Phase margin of the gain-16 loop with 2 pF (extracted core) | at least 60 | 68.374 | deg | ff_hot | 68.374 | 74.399 | met on the schematic |
 | Active supply current | at most 550 | 119.77 | uA | tt | 119.77 | 119.77 | met on the schematic |
-| Power-down supply current, logic held in reset with CLK running, input source excluded | at most 5 | 0.5984 | uA | ff_hot | 0.5984 | 0.5984 | met on the schematic |
-| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage (typical) | at least -16.6, at most 16.6 | -2.6579 | mV | tt | -2.6579 | -2.6579 | met on the schematic |
-| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage | at least -16.6, at most 16.6 | -3.7048 | mV | ss_cold | -3.7048 | 1.2564 | met on the schematic |
+| Power-down supply current, logic held in reset with CLK running, input source excluded | at most 5 | 0.84885 | uA | ff_hot | 0.84885 | 0.84885 | met on the schematic |
+| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage (typical) | at least -16.6, at most 16.6 | -1.5316 | mV | tt | -1.5316 | -1.5316 | met on the schematic |
+| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage | at least -16.6, at most 16.6 | -3.6634 | mV | ff_hot | -3.6634 | -1.5316 | met on the schematic |
 | Bias start-up from the zero-current state, enable to within 2% of the final current | at most 1 | 0.12327 | us | ss_cold | 0.069915 | 0.12327 | met on the schematic |
-| Model wake-up time against the transistors at the same corner | at least -15, at most 15 |  | % |  |  |  | not measured |
-| Failures of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Offset cases that the logic bench checks, one for each trim code at least | at least 64 |  |  |  |  |  | not measured |
-| Outputs of the logic that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| DRC and routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| On-chip variation derate applied in the flow's timing | at least 5 |  | % |  |  |  | not measured |
-| Setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| Model wake-up time against the transistors at the same corner | at least -15, at most 15 | -0.49641 | % | ff_hot | -0.49641 | 0.27716 | met on the schematic |
+| Failures of the self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Offset cases that the logic bench checks, one for each trim code at least | at least 64 | 105 |  | tt | 105 | 105 | met |
+| Outputs of the logic that are unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| DRC and routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
+| Setup slack at the slow corner | at least 0 | 16.351 | ns | tt | 16.351 | 16.351 | met |
+| Hold slack at the slow corner | at least 0 | 0.6973 | ns | tt | 0.6973 | 0.6973 | met |
+| Setup slack at the fast corner | at least 0 | 18.734 | ns | tt | 18.734 | 18.734 | met |
+| Hold slack at the fast corner | at least 0 | 0.2086 | ns | tt | 0.2086 | 0.2086 | met |
 | Input noise at 10 kHz with the network, estimated from .noise | at most 50 | 39.059 | nV/rtHz | tt temp=110 | 39.059 | 39.059 | met on the schematic (stretch) |
-| Calibration yield within 0.6 mV over 1000 model draws | at least 99 |  | % |  |  |  | not measured (stretch) |
-| Op-amp offset after calibration with 0 and 60 mV at the pins | at least -0.6, at most 0.6 | -0.42861 | mV | tt vdiff=0.06 sample 10 | -0.42861 | 0.10883 | met on the schematic |
-| Op-amp offset after calibration at both ends of the input and common-mode ranges | at least -0.6, at most 0.6 | -0.34027 | mV | ss_cold vcm=0.3 vdiff=0.06 | -0.34027 | 0.097724 | met on the schematic |
-| Wake-up at both ends of the input and common-mode ranges (extracted core) | at most 6 | 5.1815 | us | ss_cold vcm=0.3 vdiff=0.06 | 5.095 | 5.1815 | met on the schematic |
-| Output error after wake-up at both ends of the input and common-mode ranges | at least -16.6, at most 16.6 | -5.7846 | mV | ss_cold vcm=0.3 vdiff=0.06 | -5.7846 | 1.6618 | met on the schematic |
-| Closed-loop gain over 0 to 60 mV at the pins, common mode at both ends | at least 15.84, at most 16.16 | 15.9 | V/V | ff_hot vcm=0.5 | 15.9 | 15.937 | met on the schematic |
-| Phase margin with OUT at both ends of its range and the common mode at both ends (extracted core) | at least 60 | 66.288 | deg | ff_hot vcm=0.5 vdiff=0.06 | 66.288 | 81.16 | met on the schematic |
-| Mean trim step of the op-amp offset, op-amp input-referred | at most 0.25 | 0.23815 | mV | ff_hot | 0.23815 | 0.23815 | met on the schematic |
+| Calibration yield within 0.6 mV over 1000 model draws | at least 99 | 99.9 | % | ff_hot | 99.9 | 100 | met on the schematic (stretch) |
+| Op-amp offset after calibration with 0 and 60 mV at the pins | at least -0.6, at most 0.6 | -0.36774 | mV | tt vdiff=0.06 sample 7 | -0.36774 | 0.084886 | met on the schematic |
+| Op-amp offset after calibration at both ends of the input and common-mode ranges | at least -0.6, at most 0.6 | -0.33043 | mV | tt vcm=0.5 vdiff=0.06 | -0.33043 | 0.014018 | met on the schematic |
+| Wake-up at both ends of the input and common-mode ranges (extracted core) | at most 6 | 5.1818 | us | ss_cold vcm=0.3 vdiff=0.06 | 5.0849 | 5.1818 | met on the schematic |
+| Output error after wake-up at both ends of the input and common-mode ranges | at least -16.6, at most 16.6 | -5.6171 | mV | tt vcm=0.5 vdiff=0.06 | -5.6171 | 0.23847 | met on the schematic |
+| Closed-loop gain over 0 to 60 mV at the pins, common mode at both ends | at least 15.84, at most 16.16 | 15.9 | V/V | ff_hot vcm=0.5 | 15.9 | 15.94 | met on the schematic |
+| Phase margin with OUT at both ends of its range and the common mode at both ends (extracted core) | at least 60 | 66.251 | deg | ff_hot vcm=0.5 vdiff=0.06 | 66.251 | 80.965 | met on the schematic |
+| Mean trim step of the op-amp offset, op-amp input-referred | at most 0.25 | 0.23295 | mV | ff_hot | 0.23295 | 0.23295 | met on the schematic |
 
-The offset row misses at ff_hot. After a residual of -2 mV or more, the settle phase leaves OUT near ground, and the op-amp does not leave that floor within the next settle cycle, so a small positive residual of the next trial can be read as negative. The 30-sample run (doc/mismatch.md) finds 3 of 30 samples at ff_hot between +0.63 and +0.78 mV, and none outside at tt and ss_cold. The row stands in signoff/pending, and doc/failures.md records the attempts.
+The 30-sample run of make mismatch (doc/mismatch.md, commit af33bc3, the same circuit) finds the trimmed offset between -0.43 and +0.17 mV at every corner with 0, 40 and 60 mV at the pins. The crossings of the specification's ranges are in doc/crossings.md, and the model's 100,000-draw records in doc/model_yield.md. The datasheet (doc/datasheet.md) is generated from the CI run above.
 
-Beside the table, `signoff sim` runs of 2026-12-25 on the extracted core give an open-loop gain (loop bench, a0_db) of 58.9 to 70.3 dB at ff_hot, 68.6 to 71.7 dB at tt and 69.9 to 71.8 dB at ss_cold over the output and common-mode ranges. They also give a trim step (trim bench) of 0.182 mV at tt, 0.147 mV at ss_cold and 0.238 mV at ff_hot, and a trim range of 4.56 mV each way at ss_cold. The crossings of the ranges are in doc/crossings.md.
+Beside the table, the model bench of that run gives an open-loop gain (loop bench, a0_db with OUT at REF) of 59.1 dB at ff_hot, 69.4 dB at tt and 70.3 dB at ss_cold, against the plan's 76 dB, which stays in signoff/pending. The trim step is 0.207 mV at tt, 0.197 mV at ss_cold and 0.233 mV at ff_hot, and the range at ss_cold is 6.10 mV each way. The model also shows the cost of that open-loop gain. With the network's ratio mismatch (0.18 % at one sigma, from 100 network samples at each corner), 0.6 % of its 1000 draws at tt, 0.5 % at ss_cold and 4.4 % at ff_hot fall outside the 1 % gain limit somewhere over 0 to 60 mV, although the gain row, which the specification states on the nominal circuit, is met. This stands in signoff/pending as gain_yield.
 
 ## Use
 
