@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
+The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. F1 was found while taking the logic through the OpenROAD flow, and M1 and M2 while building the model. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
