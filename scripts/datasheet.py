@@ -740,6 +740,16 @@ def render(run, data, figures_folder, model_record):
     else:
         lines += ["", f"{run.label} has no model bench, so the model's figures of that run are not given."]
 
+    lines += ["", "## Gain with the network's mismatch", "",
+              "The gain row is judged on the nominal circuit. The model adds the network's ratio mismatch, drawn "
+              "from the spread of 100 network samples at each corner, to the open-loop gain and the offset's "
+              "common-mode slope of the block runs, and reads the incremental gain at 13 points over 0 to 60 mV "
+              f"at the pins. The figures come from the same record of {model_record['draws']} draws.", ""]
+    lines += table(("Figure (model)", *yield_runs.CORNERS),
+                   [(words, *(cell(model[name][corner]) for corner in yield_runs.CORNERS))
+                    for name, words in yield_runs.COLUMNS
+                    if name in ("gain_error_worst_pct", "gain_yield_pct")])
+
     lines += ["", "## Calibration", "",
               "EN passes through a two-flop synchroniser on the free-running CLK. The synchronised enable opens the "
               "kit clock gate for the rest of the logic and, while low, clears those flip-flops. After four wait "
