@@ -256,6 +256,13 @@ def table(header, rows):
     return lines
 
 
+def model_table(model, names):
+    """Lines of the model's figures by corner, in the order of the yield record."""
+    return table(("Figure (model)", *yield_runs.CORNERS),
+                 [(words, *(cell(model[name][corner]) for corner in yield_runs.CORNERS))
+                  for name, words in yield_runs.COLUMNS if name in names])
+
+
 # the run
 
 @dataclasses.dataclass
@@ -714,21 +721,15 @@ def render(run, data, figures_folder, model_record):
               "that table comes from 24 mismatch samples of the channel in normal mode at the reset code (block "
               "runs on transistors), and the trimmed offset from the model's draws.", ""]
     model = model_record["figures"]
-    lines += table(("Figure (model)", *yield_runs.CORNERS),
-                   [(words, *(cell(model[name][corner]) for corner in yield_runs.CORNERS))
-                    for name, words in yield_runs.COLUMNS
-                    if name in ("untrimmed_mean_mv", "untrimmed_sigma_mv", "trimmed_mean_mv", "trimmed_sigma_mv",
-                                "trimmed_worst_mv", "cal_yield_pct", "step_mv")])
+    lines += model_table(model, ("untrimmed_mean_mv", "untrimmed_sigma_mv", "trimmed_mean_mv", "trimmed_sigma_mv",
+                                 "trimmed_worst_mv", "cal_yield_pct", "step_mv"))
 
     lines += ["", "## Channel offset after trim", "",
               "The search nulls the op-amp offset with the taps shorted and OUT at REF, so the mismatch of the "
               "network's units stays in the channel and is not trimmed. The channel offset below includes it and is "
               "referred to the input pins, as (OUT - REF)/16 with no voltage between them. It comes from the model "
               f"only, from the same record of {model_record['draws']} draws.", ""]
-    lines += table(("Figure (model)", *yield_runs.CORNERS),
-                   [(words, *(cell(model[name][corner]) for corner in yield_runs.CORNERS))
-                    for name, words in yield_runs.COLUMNS
-                    if name in ("channel_offset_sigma_mv", "channel_offset_worst_mv")])
+    lines += model_table(model, ("channel_offset_sigma_mv", "channel_offset_worst_mv"))
     if data["model"]:
         lines += ["", f"The model bench of {run.label} drew {cell(next(iter(data['model'].values()))['draws'])} "
                   "calibrations at each of its corners.", ""]
@@ -745,10 +746,7 @@ def render(run, data, figures_folder, model_record):
               "from the spread of 100 network samples at each corner, to the open-loop gain and the offset's "
               "common-mode slope of the block runs, and reads the incremental gain at 13 points over 0 to 60 mV "
               f"at the pins. The figures come from the same record of {model_record['draws']} draws.", ""]
-    lines += table(("Figure (model)", *yield_runs.CORNERS),
-                   [(words, *(cell(model[name][corner]) for corner in yield_runs.CORNERS))
-                    for name, words in yield_runs.COLUMNS
-                    if name in ("gain_error_worst_pct", "gain_yield_pct")])
+    lines += model_table(model, ("gain_error_worst_pct", "gain_yield_pct"))
 
     lines += ["", "## Calibration", "",
               "EN passes through a two-flop synchroniser on the free-running CLK. The synchronised enable opens the "
