@@ -56,7 +56,7 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - No planted circuit fault moved a figure of the model.
      - moderate
      - The Cc-area slip is aimed at the loop bench and at the GBW and settling that the model takes from its block runs. It is a patch to the layout script's size table and the schematic (tests/faults/cc_quarter.patch), so the extracted core carries it.
-     - [[fault]] cc_quarter on phase_margin: 51.3 to 55.1 degrees with the patch. The model bench with the patch applied to a copy (``signoff sim signoff/capo_null.toml model --corner ff_hot,tt``, 2026-12-25, commit 6ffdffa with the patch, extracted core) moves the GBW from 67.6 to 98.3 MHz at ff_hot and from 72.3 to 116.5 MHz at tt, the settling time constant of the hand-over step from 13.5 to 43.9 ns at ff_hot (28.2 ns at tt either way), the model's wake-up from 5.101 to 5.255 us at ff_hot and from 5.178 to 5.172 us at tt, and the model's loop phase margin from 67.5 to 47.0 degrees at ff_hot. The transistor wake-up moves with it (5.126 to 5.217 us at ff_hot), so model_agreement still holds (+0.73 %) and no second fault entry is needed.
+     - [[fault]] cc_quarter on phase_margin: 51.3 to 55.1 degrees with the patch. The model bench with the patch applied to a copy (``signoff sim signoff/capo_null.toml model --corner ff_hot,tt``, 2026-12-25, commit 48ec435 with the patch, extracted core) moves the GBW from 67.6 to 98.3 MHz at ff_hot and from 72.3 to 116.5 MHz at tt, the settling time constant of the hand-over step from 13.5 to 43.9 ns at ff_hot (28.2 ns at tt either way), the model's wake-up from 5.101 to 5.255 us at ff_hot and from 5.178 to 5.172 us at tt, and the model's loop phase margin from 67.5 to 47.0 degrees at ff_hot. The transistor wake-up moves with it (5.126 to 5.217 us at ff_hot), so model_agreement still holds (+0.73 %) and no second fault entry is needed.
    * - C1
      - The clock gate stops the clock that a synchronous reset from the synchronised EN would need, so sleep never resets the sequencer and a later enable finds DONE high or resumes a search.
      - serious
