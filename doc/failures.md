@@ -99,6 +99,18 @@ The phase margin at ff_hot, 0.5 V and 60 mV moved from 66.29 to 66.25 degrees wi
 
 With a fixed share of the bias current in each unit, the trim step grew 1.62 times from ss_cold to ff_hot (0.147 to 0.238 mV on the trim bench), so a unit that kept the step within 0.25 mV at ff_hot left a range of 4.56 mV each way at ss_cold against the plan's 5.3 mV. The DAC's bias diode had l=1 against the units' l=10. Trim-bench runs of diodes of other lengths, with the same total w/l of 270, gave a growth of 1.84 at l=4, 1.48 at l=2 and 1.20 at l=0.5 (the unit current then falls against the bias current as the corner goes from ss_cold to ff_hot). The diode is now 48 copies of 5/0.5 (w/l 480), which sets the step at 0.197 mV at ss_cold, 0.207 mV at tt and 0.233 mV at ff_hot, and the range at 6.05 to 6.10 mV each way at ss_cold over both ends of the common mode (`signoff sim signoff/capo_null.toml trim --at vcm=0.3,0.5`, 2026-12-25, commit 6d32105). The crossing corners give steps of 0.198 to 0.217 mV and ranges of 6.1 to 6.7 mV.
 
+## The gain leaves its limit over the network's mismatch
+
+The model bench shows that the network's ratio mismatch of 0.18 % at one sigma (units of 2.85/34), on top of the finite-gain error of 0.5 to 0.7 %, puts 0.6 % of its draws at tt and 4.4 % at ff_hot outside the 1 % gain limit somewhere over 0 to 60 mV (1000 draws, CI run of commit c00ebeb). The gain row itself is judged on the nominal circuit and is met. Units of 5.73/68 have four times the area and the same resistance, which halves the ratio mismatch, but they also carry four times the substrate capacitance. Three attempts were made with them (`signoff sim signoff/capo_null.toml loop` and `model` on scratch copies of commit 77c5d30, and `.ci/run` in a fresh clone of commit 0dce2ac, 2026-12-25).
+
+| Feed-forward capacitors | Phase margin | Hand-over time constant, ff_hot | Outcome |
+|---|---|---|---|
+| 11 x 11 um, as before | 53.6 degrees at ff_hot and 60 mV, 55.3 at tt | | fails the phase margin |
+| 18 x 18 um | 70.0 degrees or more, loop crossover 7 to 10 MHz | 42 ns, wake-up 5.29 us | not kept |
+| 15 x 15 um | 80.7 to 100.8 degrees, crossover 4.3 to 6.1 MHz | 25 ns, wake-up 5.25 us | every row met in CI, but not kept |
+
+With 15 x 15 um the model put the ratio mismatch at 0.086 % and 99.9 % of its draws at ff_hot within the gain limit, and the CI run met all 26 spec items. Its planted fault cc_quarter was no longer caught: with Cc at a quarter of its area the phase margin stayed at 66.7 to 68.4 degrees. The large feed-forward capacitors set the loop crossover nearly alone, the loop gain runs close to 0 dB over a wide band, and the crossover jumps from 4 to 9 MHz between 15 x 15 and 18 x 18 um, so the compensation no longer depended on Cc in a way that a bench could see. That change was reverted, and the network keeps its units of 2.85/34 with capacitors of 11 x 11 um. The gain yield stays in signoff/pending. A network of wider units needs its lag cancelled without a lead that hides the Miller capacitor, for example by splitting R2 into sections with their own small capacitors, or the plan's open-loop gain of 76 dB.
+
 ## The model's trim step read low at ff_hot
 
 The first model took the trim step from the offset at codes 0 and 63 in the settle phase, where OUT sits at REF + 33 times the residual. At the end codes the residual is near 5 mV, so OUT ran into the floor near ground and the offset stopped following the code. The step read 0.165 mV at ff_hot against 0.238 mV on the trim bench, and 0.170 mV against 0.182 mV at tt. The model now takes the step and the centring cell from the trim bench, which holds OUT near 0.68 V in normal mode, and uses the settle phase only at the reset code.
