@@ -105,7 +105,7 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - M1
      - Found while building the model. The network's ratio R2/R1 has a mismatch of 0.18 % at one sigma (100 network samples at each corner), and the finite open-loop gain already takes 0.5 to 0.7 % off the gain, so the model's draws put 0.6 % of parts at tt, 0.5 % at ss_cold and 4.4 % at ff_hot outside the 1 % gain limit somewhere over 0 to 60 mV. The gain row is judged on the nominal circuit and is met (15.900 to 15.940), so no bench of CI sees this.
      - serious
-     - Not fixed. It needs the plan's open-loop gain of 76 dB (a0_target, unmet) or a network of larger units, whose substrate capacitance would have to be compensated again on the loop bench. Both stand as later work, and the figure stands in signoff/pending as gain_yield.
+     - Not fixed. Network units of 5.73/68 halve the ratio mismatch and bring the model's yield at ff_hot to 99.9 %, but their substrate capacitance needs feed-forward capacitors so large (15 x 15 um) that they set the loop crossover without the Miller capacitor, and the planted Cc fault was no longer caught. The three attempts are in the design failures. A network of wider units with its lag cancelled in sections, or the plan's open-loop gain of 76 dB (a0_target, unmet), stands as later work, and the figure stands in signoff/pending as gain_yield.
      - Model bench in CI (model.gain_yield_pct and model.gain_error_worst_pct at each corner, 1000 draws); doc/model_yield.md (100,000 draws, make yield, which gives 0.55 % at tt, 0.29 % at ss_cold and 3.42 % at ff_hot outside).
    * - M2
      - Found while building the model. The model's search does not contain the 30 nA that the anti-windup clamp carries at OUT = REF, so at ff_hot it puts the mean trimmed offset at +0.08 mV where the transistor channel reads -0.22 mV (nominal, 40 mV). At tt and ss_cold the two agree within 0.06 mV.

@@ -61,7 +61,7 @@ The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/tab
 
 The 30-sample run of make mismatch (doc/mismatch.md, commit af33bc3, the same circuit) finds the trimmed offset between -0.43 and +0.17 mV at every corner with 0, 40 and 60 mV at the pins. The crossings of the specification's ranges are in doc/crossings.md, and the model's 100,000-draw records in doc/model_yield.md. `signoff run --release` on both configurations at commit 6ffdffa, in the same clone, gave the same table and SIGNOFF PASS for both, and the datasheet (doc/datasheet.md) is generated from that run.
 
-Beside the table, the model bench of that run gives an open-loop gain (loop bench, a0_db with OUT at REF) of 59.1 dB at ff_hot, 69.4 dB at tt and 70.3 dB at ss_cold, against the plan's 76 dB, which stays in signoff/pending. The trim step is 0.207 mV at tt, 0.197 mV at ss_cold and 0.233 mV at ff_hot, and the range at ss_cold is 6.10 mV each way. The model also shows the cost of that open-loop gain. With the network's ratio mismatch (0.18 % at one sigma, from 100 network samples at each corner), 0.6 % of its 1000 draws at tt, 0.5 % at ss_cold and 4.4 % at ff_hot fall outside the 1 % gain limit somewhere over 0 to 60 mV, although the gain row, which the specification states on the nominal circuit, is met. This stands in signoff/pending as gain_yield.
+Beside the table, the model bench of that run gives an open-loop gain (loop bench, a0_db with OUT at REF) of 59.1 dB at ff_hot, 69.4 dB at tt and 70.3 dB at ss_cold, against the plan's 76 dB, which stays in signoff/pending. The trim step is 0.207 mV at tt, 0.197 mV at ss_cold and 0.233 mV at ff_hot, and the range at ss_cold is 6.10 mV each way. The model also shows the cost of that open-loop gain. With the network's ratio mismatch (0.18 % at one sigma, from 100 network samples at each corner), 0.6 % of its 1000 draws at tt, 0.5 % at ss_cold and 4.4 % at ff_hot fall outside the 1 % gain limit somewhere over 0 to 60 mV, although the gain row, which the specification states on the nominal circuit, is met. This stands in signoff/pending as gain_yield, and doc/failures.md records three attempts with a network of wider units.
 
 ## Use
 
