@@ -18,7 +18,7 @@ class BenchError(Exception):
     pass
 
 
-def read_table(path):
+def read_table(path, columns=COLUMNS):
     try:
         lines = pathlib.Path(path).read_text().split("\n")
     except OSError as error:
@@ -27,7 +27,7 @@ def read_table(path):
     if not rows:
         raise BenchError(f"{path} is empty")
     header = [name.lower() for name in rows[0]]
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise BenchError(f"{path} lacks the columns {', '.join(missing)}")
     table = {name: [] for name in header}

@@ -48,7 +48,7 @@ def deck_timing(path=CHANNEL_DECK):
 def pins_voltage(vdiff, corner):
     """The 1 kOhm sources drop Rs/R1 of what reaches the pins, because FB follows P."""
     r1 = equations.R1_UNITS * corner.unit_ohm
-    return vdiff * r1 / (r1 + 1e3)
+    return vdiff * r1 / (r1 + equations.SOURCE_OHM)
 
 
 def report(figures):

@@ -8,6 +8,9 @@ import sys
 
 from model import equations, spice
 
+sys.path.insert(0, str(spice.ROOT / "benches"))
+import channel_post  # noqa: E402
+
 OFFSET_SAMPLES = 24
 OFFSET_SEEDS = range(101, 101 + OFFSET_SAMPLES)
 NETWORK_SAMPLES = 100
@@ -81,19 +84,12 @@ def loop(corner):
     }
 
 
-def read_columns(path, names):
-    rows = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
-    if len(rows) < 10:
-        raise spice.SimulationError(f"{path} holds too few rows")
-    header = [name.lower() for name in rows[0]]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise spice.SimulationError(f"{path} lacks {', '.join(missing)}")
+def read_waveform(path, columns):
+    """A wrdata table with its header, read as the channel bench reads its own."""
     try:
-        values = [[float(field) for field in row] for row in rows[1:]]
-    except ValueError:
-        raise spice.SimulationError(f"{path} holds a field that is not a number")
-    return {name: [row[header.index(name)] for row in values] for name in ["time"] + list(names)}
+        return channel_post.read_table(path, ("time", *columns))
+    except channel_post.BenchError as error:
+        raise spice.SimulationError(str(error))
 
 
 def step_response(times, out, start_us, band_fractions=(0.02, 0.002)):
@@ -135,7 +131,7 @@ def step_response(times, out, start_us, band_fractions=(0.02, 0.002)):
 def handover(corner, code):
     _, folder = spice.run(corner, "model/decks/handover.sp", "handover", params={"vdiff": 0.04, "code": code},
                           needs=("handover_written",))
-    table = read_columns(folder / "handover.txt", ("v(out)",))
+    table = read_waveform(folder / "handover.txt", ("v(out)",))
     return step_response(table["time"], table["v(out)"], 1.0)
 
 
@@ -192,8 +188,6 @@ def latch_offset_sigma_mv(netlist=spice.ROOT / "spice/latch.spice"):
 
 
 def channel(corner, vdiff=0.04):
-    sys.path.insert(0, str(spice.ROOT / "benches"))
-    import channel_post
     _, folder = spice.run(corner, "benches/channel.sp", "channel", params={"vdiff": vdiff}, minutes=30)
     try:
         return channel_post.figures(channel_post.read_table(folder / "channel.txt"), corner.vdd)

@@ -3,7 +3,6 @@
 import argparse
 import datetime
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -31,15 +30,6 @@ COLUMNS = (
 )
 
 
-def read_log(path):
-    figures = {}
-    for line in pathlib.Path(path).read_text().splitlines():
-        match = re.fullmatch(rf"(\w+) = ({signoff_results.NUMBER})", line.strip())
-        if match:
-            figures[match.group(1)] = signoff_results.number(match.group(2), str(path))
-    return figures
-
-
 def collect(folder, draws):
     """Figures of each corner's run, or the reason that it has none."""
     results = {}
@@ -48,7 +38,7 @@ def collect(folder, draws):
         if len(logs) != 1:
             results[corner] = f"{len(logs)} run folders instead of one"
             continue
-        figures = read_log(logs[0])
+        figures = signoff_results.read_figures(logs[0].read_text(), str(logs[0]))
         missing = [name for name, _ in COLUMNS if name not in figures]
         if missing:
             results[corner] = f"the run printed no {', '.join(missing)} (see {logs[0].relative_to(ROOT)})"

@@ -46,7 +46,6 @@ PRINTED = (
     ("channel", "second_done_us", "Enable to DONE", "us"),
     ("trim", "trim_range_mv", "Trim range each way from the reset code, op-amp input-referred", "mV"),
 )
-FIGURE_LINE = re.compile(rf"\s*(\w+)\s*=\s*({results.NUMBER})\s*")
 SAMPLE_WHERE = re.compile(r"(.*) sample (\d+)")
 
 
@@ -79,11 +78,7 @@ def read_toml(path):
 
 def log_figures(path, names=()):
     """Lines "name = number" of a bench's log, the last of each name, which must include every name in names."""
-    figures = {}
-    for line in read_text(path).splitlines():
-        match = FIGURE_LINE.fullmatch(line)
-        if match:
-            figures[match.group(1)] = results.number(match.group(2), str(path))
+    figures = results.read_figures(read_text(path), str(path))
     missing = [name for name in names if name not in figures]
     if missing:
         raise DatasheetError(f"{path} prints no {', '.join(missing)}")

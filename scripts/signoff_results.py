@@ -11,6 +11,7 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER}))?(?:\(sigma {NUMBER}\))?$")
+FIGURE_LINE = re.compile(rf"\s*(\w+)\s*=\s*({NUMBER})\s*")
 
 
 class ResultError(Exception):
@@ -90,6 +91,16 @@ def read_printed(text, bench):
             figures[match.group(1)] = (low, high)
         runs[where] = figures if figures else rest.strip()
     return runs
+
+
+def read_figures(text, where):
+    """The last value of each line "name = number" that a bench printed; other lines are left alone."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.fullmatch(line)
+        if match:
+            figures[match.group(1)] = number(match.group(2), where)
+    return figures
 
 
 def read_post_log(path):

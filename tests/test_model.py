@@ -219,10 +219,10 @@ class BlockReadings(unittest.TestCase):
             path = pathlib.Path(folder) / "table.txt"
             path.write_text("time v(out)\n" + "0 0.2\n" * 5 + "x 0.3\n" * 10)
             with self.assertRaises(spice.SimulationError):
-                blocks.read_columns(path, ("v(out)",))
+                blocks.read_waveform(path, ("v(out)",))
             path.write_text("time v(ref)\n" + "0 0.2\n" * 20)
             with self.assertRaises(spice.SimulationError):
-                blocks.read_columns(path, ("v(out)",))
+                blocks.read_waveform(path, ("v(out)",))
 
     def test_balancing_code(self):
         # a residual of -1 mV at the reset code needs five codes up with a 0.2 mV step, and +1 mV five down

@@ -89,6 +89,15 @@ class Readers(unittest.TestCase):
                 results.read_post_log(self.path / "post.log")
 
 
+    def test_figures(self):
+        text = "a0_db               =  6.434466e+01\nnoise at 10 kHz\na0_db = 64.3447\npm_deg = 68.4\nlabel = text\n"
+        self.assertEqual(results.read_figures(text, "run.log"), {"a0_db": 64.3447, "pm_deg": 68.4})
+        self.assertEqual(results.read_figures("gain = 16.1\ngain = 15.9\n", "run.log"), {"gain": 15.9})
+        self.assertEqual(results.read_figures("gain = 15.9\ngain = 16.1\n", "run.log"), {"gain": 16.1})
+        with self.assertRaises(results.ResultError):
+            results.read_figures("gain = 1e999\n", "run.log")
+
+
 class Crossings(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()

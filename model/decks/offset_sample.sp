@@ -20,15 +20,7 @@ vlow lo_s 0 0
 rlow lo_s lo 100
 
 * the msb alone (code 32) against the five lower bits (code 31)
-.param msb=1
-vt5 t5_s 0 {vdd*msb}
-vlsb lsb_s 0 {vdd*(1-msb)}
-rt5 t5_s t5 100
-rt4 lsb_s t4 100
-rt3 lsb_s t3 100
-rt2 lsb_s t2 100
-rt1 lsb_s t1 100
-rt0 lsb_s t0 100
+.include benches/trim_word.inc
 
 xch vdd 0 en inp inn ref out cmp t5 t4 t3 t2 t1 t0 lo lo lo lo channel
 cl out 0 2p
@@ -40,7 +32,7 @@ op
 let offset_code32 = 1e3 * (v(xch.m) - v(xch.p))
 echo "offset_code32_mv = $&offset_code32"
 
-alterparam msb=0
+alterparam code=31
 reset
 op
 let offset_code31 = 1e3 * (v(xch.m) - v(xch.p))

@@ -22,19 +22,7 @@ vlow lo_s 0 0
 rlow lo_s lo 100
 
 * a code near balance, so that OUT stays near REF and the anti-windup clamp stays off
-.param code=32
-vt5 t5_s 0 {vdd*(floor(code/32)-2*floor(code/64))}
-vt4 t4_s 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vt3 t3_s 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt2 t2_s 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt1 t1_s 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt0 t0_s 0 {vdd*(code-2*floor(code/2))}
-rt5 t5_s t5 100
-rt4 t4_s t4 100
-rt3 t3_s t3 100
-rt2 t2_s t2 100
-rt1 t1_s t1 100
-rt0 t0_s t0 100
+.include benches/trim_word.inc
 
 xch vdd 0 en inp inn ref out cmp t5 t4 t3 t2 t1 t0 lo cal lo lo channel
 cl out 0 2p
