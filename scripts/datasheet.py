@@ -5,6 +5,7 @@ import argparse
 import dataclasses
 import datetime
 import fnmatch
+import hashlib
 import json
 import os
 import pathlib
@@ -315,6 +316,23 @@ class Run:
         return bool(entries)
 
 
+def check_inputs(report, checkout, report_path):
+    """The datasheet names the checkout's commit, so every committed input of the run must still be as it was."""
+    inputs = report.get("inputs")
+    if not isinstance(inputs, dict) or not inputs:
+        raise DatasheetError(f"{report_path} lists no inputs, so the run cannot be tied to a commit")
+    changed = []
+    for name, digest in inputs.items():
+        if name.startswith("build/"):
+            continue
+        path = checkout / name
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    if changed:
+        raise DatasheetError(f"{checkout} has changed since the run ({', '.join(changed)}), so its commit is not "
+                             "the run's")
+
+
 def open_run(folder):
     folder = pathlib.Path(folder).resolve()
     report_path = folder / "report.json"
@@ -329,6 +347,7 @@ def open_run(folder):
     if not isinstance(report.get("checks", {}).get("spec", {}).get("items"), list):
         raise DatasheetError(f"{report_path} has no spec check with items")
     checkout = pathlib.Path(git(folder, "rev-parse", "--show-toplevel"))
+    check_inputs(report, checkout, report_path)
     date = datetime.date.fromtimestamp(report_path.stat().st_mtime).isoformat()
     return Run(folder=folder, checkout=checkout, commit=results.describe_run(folder), date=date,
                verdict=f"SIGNOFF {verdict}", report=report, config=read_config(checkout),

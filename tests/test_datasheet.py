@@ -1,6 +1,7 @@
 """Known-answer tests of the datasheet generator on a small hand-made run."""
 
 import contextlib
+import hashlib
 import io
 import json
 import pathlib
@@ -130,7 +131,11 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | Failures of the logic bench | at most 0 |  |  |  |  |  | not measured |
 """
 
-REPORT = {"name": "capo_null", "verdict": "OPEN", "checks": {"spec": {"status": "open", "items": [
+CHANNEL_DECK = "* channel\n.param vdd=1.8 vcm=0.4 vref=0.2 vdiff=0.04\n"
+
+REPORT = {"name": "capo_null", "verdict": "OPEN",
+          "inputs": {"benches/channel.sp": hashlib.sha256(CHANNEL_DECK.encode()).hexdigest(), "build/x.gds": "0"},
+          "checks": {"spec": {"status": "open", "items": [
     {"name": "offset", "status": "fail", "text": "0.7 mV at ff_hot sample 1", "pending": "unmet at ff_hot"},
     {"name": "logic_bench", "status": "fail", "text": "there is no [[bench]] named logic yet"}]}}}
 
@@ -171,7 +176,7 @@ def make_run(base):
         "signoff/capo_null.toml": CONFIG,
         "signoff/capo_null.limits.toml": LIMITS,
         "signoff/pending": PENDING,
-        "benches/channel.sp": "* channel\n.param vdd=1.8 vcm=0.4 vref=0.2 vdiff=0.04\n",
+        "benches/channel.sp": CHANNEL_DECK,
         "model_yield.md": yield_record(),
         "run/report.json": json.dumps(REPORT),
         "run/spec/values.csv": VALUES,
@@ -383,6 +388,9 @@ class Document(unittest.TestCase):
         }
         report = dict(REPORT, verdict="PARTIAL")
         cases["run/report.json "] = json.dumps(report)
+        cases["run/report.json  "] = json.dumps({key: value for key, value in REPORT.items() if key != "inputs"})
+        # an input changed after the run, so the checkout's commit would be named wrongly
+        cases["benches/channel.sp"] = CHANNEL_DECK.replace("vdiff=0.04", "vdiff=0.05")
         for name, text in cases.items():
             with self.subTest(name=name):
                 make_run(self.base)
