@@ -111,6 +111,10 @@ The model bench shows that the network's ratio mismatch of 0.18 % at one sigma (
 
 With 15 x 15 um the model put the ratio mismatch at 0.086 % and 99.9 % of its draws at ff_hot within the gain limit, and the CI run met all 26 spec items. Its planted fault cc_quarter was no longer caught: with Cc at a quarter of its area the phase margin stayed at 66.7 to 68.4 degrees. The large feed-forward capacitors set the loop crossover nearly alone, the loop gain runs close to 0 dB over a wide band, and the crossover jumps from 4 to 9 MHz between 15 x 15 and 18 x 18 um, so the compensation no longer depended on Cc in a way that a bench could see. That change was reverted, and the network keeps its units of 2.85/34 with capacitors of 11 x 11 um. The gain yield stays in signoff/pending. A network of wider units needs its lag cancelled without a lead that hides the Miller capacitor, for example by splitting R2 into sections with their own small capacitors, or the plan's open-loop gain of 76 dB.
 
+## The model's untrimmed offset read short beside the clamp
+
+The model first read the untrimmed offset of its mismatch samples in the settle phase, with CAL high. Once the anti-windup clamp was added, a sample with a large negative offset sets OUT well below REF there, the clamp lifts it, and the reading falls short in the same way as the channel bench's wait-phase reading does. The model now reads the untrimmed offset in normal mode with no input, where OUT rests near REF + 17 times the offset and the clamp is off. It reads the settle phase's start error and the offset's common-mode slope at a code near balance, found from that reading and the trim step. The first run after the change also failed because the op-amp noise deck had not been given the new CAL port. The model bench stopped with an error, as it should.
+
 ## The model's trim step read low at ff_hot
 
 The first model took the trim step from the offset at codes 0 and 63 in the settle phase, where OUT sits at REF + 33 times the residual. At the end codes the residual is near 5 mV, so OUT ran into the floor near ground and the offset stopped following the code. The step read 0.165 mV at ff_hot against 0.238 mV on the trim bench, and 0.170 mV against 0.182 mV at tt. The model now takes the step and the centring cell from the trim bench, which holds OUT near 0.68 V in normal mode, and uses the settle phase only at the reset code.
