@@ -26,7 +26,7 @@ The op-amp core (pair, loads, Cc and Rz) is drawn by layout/opamp_core.py as com
 
 ## Results
 
-The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/table.md in the CI run of 2026-12-25 (`.ci/run` in a fresh clone with an empty HOME, commit c00ebeb), which ended in SIGNOFF PASS. The last CI run, at commit 1b92052 with the same circuit, wrote the same table and also ended in SIGNOFF PASS. The op-amp core is simulated from its extracted layout in every bench, and the other blocks from their schematics with junction areas and estimated wire loads between blocks. signoff labels every transistor row "on the schematic" because most blocks are schematics. The noise figure is an estimate from .noise in normal mode, and it includes the network, whose res_high_po units make their own thermal noise in this kit. The model rows come from the model bench, which takes its parameters from block runs at the same corner. The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow on sky130hd with the slow and fast corners timed separately. The last seven rows are the project's own: the locked rows again at the ends of the input and common-mode ranges, and the plan's bound on the trim step. The same run gave SIGNOFF PASS for signoff/opamp_core.toml (phase margin 68.4 to 74.4 degrees on the extracted core, zero DRC errors, LVS match), and every planted fault was caught.
+The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/table.md in the CI run of 2026-12-25 (`.ci/run` in a fresh clone with an empty HOME, commit c00ebeb), which ended in SIGNOFF PASS. The last CI run, at commit 9541134 with the same circuit, wrote the same table and also ended in SIGNOFF PASS. The op-amp core is simulated from its extracted layout in every bench, and the other blocks from their schematics with junction areas and estimated wire loads between blocks. signoff labels every transistor row "on the schematic" because most blocks are schematics. The noise figure is an estimate from .noise in normal mode, and it includes the network, whose res_high_po units make their own thermal noise in this kit. The model rows come from the model bench, which takes its parameters from block runs at the same corner. The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow on sky130hd with the slow and fast corners timed separately. The last seven rows are the project's own: the locked rows again at the ends of the input and common-mode ranges, and the plan's bound on the trim step. The same run gave SIGNOFF PASS for signoff/opamp_core.toml (phase margin 68.4 to 74.4 degrees on the extracted core, zero DRC errors, LVS match), and every planted fault was caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
