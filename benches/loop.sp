@@ -28,7 +28,7 @@ rlow lo_s lo 100
 
 * the channel with the loop opened at the inverting input
 xbias vdd 0 en pb bias
-xop vdd 0 en pb lo p mfwd out x y opamp
+xop vdd 0 en pb lo ref p mfwd out x y opamp
 xdac vdd 0 en pb t5 t4 t3 t2 t1 t0 half x y trim_dac
 xsw vdd 0 lo lo qp qn fb mret p switches
 xnet 0 inp inn qp qn p fb ref out network

@@ -9,7 +9,7 @@ import gdstk
 # a change here needs the same w, l, nf in spice/opamp_core.spice, with the ad, as, pd and ps that the script prints
 PAIR = dict(w=50.0, l=2.0, fingers=4, dummies=1)
 LOAD = dict(w=80.0, l=4.0, fingers=4, dummies=1)
-CC_SIDE = 10.0
+CC_SIDE = 12.0
 RZ_W = 1.41
 RZ_L = 14.0
 
@@ -182,15 +182,15 @@ def mos_array(y_top, device, drain, gate, source, pmos):
 
 # input pair in its n-well on TAIL, loads below it
 pair_width, pair_rows, pair_bottom = mos_array(
-    0.0, PAIR, {"A": "X", "B": "Y"}, {"A": "INN", "B": "INP"}, "TAIL", pmos=True)
+    0.0, PAIR, {"A": "FX", "B": "FY"}, {"A": "INN", "B": "INP"}, "TAIL", pmos=True)
 box("nwell", -1.0, pair_rows[1] - 1.0, pair_width + 1.0, pair_rows[0] + PAIR["w"] / PAIR["fingers"] + 1.0)
 load_width, _, load_bottom = mos_array(
-    pair_bottom - BLOCK_GAP, LOAD, {"A": "X", "B": "Y"}, {"A": "X", "B": "X"}, "VSS", pmos=False)
+    pair_bottom - BLOCK_GAP, LOAD, {"A": "FX", "B": "FY"}, {"A": "X", "B": "X"}, "VSS", pmos=False)
 
 # nulling resistor, one straight bar of res_high_po
 # heads and contact slots follow the kit's device generator, so that Magic extracts the standard device
 riser_x = {net: max(pair_width, load_width) + 1.5 + i * RISER_PITCH
-           for i, net in enumerate(["INN", "INP", "TAIL", "VSS", "X", "Y"])}
+           for i, net in enumerate(["INN", "INP", "TAIL", "VSS", "FX", "FY", "X", "Y"])}
 rz_x = riser_x["Y"] + 3.0
 rz_y = load_bottom + 2.0
 rz_head = 2.08

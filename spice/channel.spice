@@ -10,7 +10,7 @@
 .subckt channel VDD VSS EN INP INN REF OUT CMP T5 T4 T3 T2 T1 T0 HALF CAL AMP STROBE
 
 xbias VDD VSS EN PB bias
-xop VDD VSS EN PB CAL P M OUT X Y opamp
+xop VDD VSS EN PB CAL REF P M OUT X Y opamp
 xdac VDD VSS EN PB T5 T4 T3 T2 T1 T0 HALF X Y trim_dac
 xsw VDD VSS CAL AMP QP QN FB M P switches
 xnet VSS INP INN QP QN P FB REF OUT network

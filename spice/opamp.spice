@@ -2,7 +2,7 @@
 
 .include opamp_core.spice
 
-.subckt opamp VDD VSS EN PB CAL INP INN OUT X Y
+.subckt opamp VDD VSS EN PB CAL REF INP INN OUT X Y
 
 * enable buffer
 xinv_p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l=0.25, an l=0.15 pfet leaks 0.1 uA/um at 110 C
@@ -18,9 +18,24 @@ xt6 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58
 xt7 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 xt8 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 
-xcore VSS TAIL INP INN X Y OUT opamp_core
+xcore VSS TAIL INP INN X FX FY Y OUT opamp_core
 
-* second stage, same device type as the loads so that y rests at the mirror voltage
+* folded cascodes
+* the pair's drains sit on the folding nodes fx and fy, near 0.2 V, rather than on the mirror's
+* gate voltage, so the pair keeps about 0.45 V where an lvt threshold of 0.15 V (fs_hot) left it none
+xcx X VC FX VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.6 uA/um, weak inversion, least vdsat under y
+xcy Y VC FY VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xcx
+xtx X PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ near 6 uA; 64 um2, because its mismatch against xty adds straight to the offset
+xty Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xtx
+
+* cascode gate, one bias unit into a resistor over a replica of the cascodes
+* the folding nodes sit near the resistor's drop, which tracks the bias resistor: 0.17 V cold to 0.25 V hot
+xvcf VC PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
+xvcr VC VCK VSS sky130_fd_pr__res_high_po w=0.35 l=39 $ near 40 kOhm, the bias resistor's width
+xvcd VCK VCK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of xcx
+xvcoff VC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the cascodes off in power-down
+
+* second stage, its gate voltage keeps the cascode xcy saturated above the folding node fy
 xm2 OUT Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=1.5 nf=1 ad=87 as=87 pd=600.6 ps=600.6 $ 0.2 uA/um, near weak inversion, so it stays saturated down to OUT = REF at ff_hot; no wider, because its gate at y slows the recovery from the output floor in the search
 * second-stage load, 12 units of 5 uA
 * 60 uA rather than 120 uA raises gm/ID of the second stage and its gain at OUT = REF
@@ -51,5 +66,8 @@ xcon VG CALB CF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2
 xcoff VG CALB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the clamp off in normal mode and power-down
 xcref VG VG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 uA/um, weak inversion, so the clamp falls e-fold for every 45 mV of OUT at ff_hot
 xclamp Y VG OUT VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the reference: 3.4 uA at OUT = 0, 0.4 uA at 0.1 V and 30 nA at REF (ff_hot); w=2 still left the search on one code at 0 mV
+* xclamp still carries about 30 nA with OUT at REF, which the search would null as offset and normal
+* mode would then show (-0.2 mV at fs_hot). xclampx takes the same current from x, so the two cancel there.
+xclampx X VG REF VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xclamp
 
 .ends opamp

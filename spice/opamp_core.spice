@@ -1,18 +1,18 @@
 * capo-null op-amp core: input pair, mirror loads, miller compensation
 
-.subckt opamp_core VSS TAIL INP INN X Y OUT
+.subckt opamp_core VSS TAIL INP INN X FX FY Y OUT
 
 * input pair, n-well on the common source
 * wl 100 um2 keeps the pair's own offset sigma near 1.1 mV (10.9 mV um)
-xpa X INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=4 ad=18.125 as=7.25 pd=127.9 ps=51.16 $ 0.4 uA/um, gm/ID 10 at tt in the gm/ID tables; l=2 keeps gm1 high enough to leave the output floor within one search cycle
-xpb Y INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=4 ad=18.125 as=7.25 pd=127.9 ps=51.16 $ matched to xpa
+xpa FX INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=4 ad=18.125 as=7.25 pd=127.9 ps=51.16 $ 0.4 uA/um, gm/ID 10 at tt in the gm/ID tables; l=2 keeps gm1 high enough to leave the output floor within one search cycle
+xpb FY INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=4 ad=18.125 as=7.25 pd=127.9 ps=51.16 $ matched to xpa
 
-* mirror loads
-xna X X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=4 ad=29 as=11.6 pd=202.9 ps=81.16 $ 0.25 uA/um at l=4, gm/ID near 16 in the gm/ID tables; w/l 20 holds the gate near 0.46 V at ff_hot
-xnb Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=4 ad=29 as=11.6 pd=202.9 ps=81.16 $ matched to xna
+* mirror, gates on the cascoded diode node x, drains on the folding nodes
+xna FX X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=4 ad=29 as=11.6 pd=202.9 ps=81.16 $ 0.3 uA/um at l=4 with the pair and cascode currents, gm/ID near 16 in the gm/ID tables; l=4 for flicker and matching
+xnb FY X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=4 ad=29 as=11.6 pd=202.9 ps=81.16 $ matched to xna
 
 * miller compensation with a left-half-plane zero
 xrz Y ZC VSS sky130_fd_pr__res_high_po w=1.41 l=14 $ a standard kit width, near 3.5 kOhm, above 1/gm2 at every corner
-xcc ZC OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ bottom plate on OUT, near 0.2 pF, loop crossover 4 to 5 MHz
+xcc ZC OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ bottom plate on OUT, near 0.29 pF, loop crossover 4 to 6 MHz, below the poles of the folding nodes
 
 .ends opamp_core

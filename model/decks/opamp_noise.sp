@@ -12,13 +12,14 @@ ren en_s en 100
 
 * follower at the settle-phase operating point, trim at the reset code
 vin in 0 dc {vcm} ac 1
+vref ref 0 {vref}
 vlow lo_s 0 0
 rlow lo_s lo 100 noisy=0
 vhigh hi_s 0 {vdd}
 rhigh hi_s hi 100 noisy=0
 
 xbias vdd 0 en pb bias
-xop vdd 0 en pb lo in out out x y opamp
+xop vdd 0 en pb lo ref in out out x y opamp
 xdac vdd 0 en pb hi lo lo lo lo lo lo x y trim_dac
 cl out 0 2p
 
