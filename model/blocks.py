@@ -154,7 +154,7 @@ def network_deck(samples):
         lines += [f"alterparam vdiff={vdiff}", "reset", "op"]
         lines += [f'let e{index} = 1e3 * (v(p{index}) - v(fb{index}))' for index in range(samples)]
         lines += [f'echo "error{index}_{round(1e3 * vdiff)} = $&e{index}"' for index in range(samples)]
-    # every sample's inp to ref through R1 and R2 of one half, 34 units, in parallel on vinp
+    # every sample's inp to ref through R1 and R2 of one half, 34 unit resistances, in parallel on vinp
     lines += [f"let unit = {samples} * (v(inp) - v(ref)) / abs(i(vinp)) / 34", 'echo "unit_ohm = $&unit"',
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

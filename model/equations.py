@@ -17,7 +17,8 @@ NBITS = 6
 CYCLES_PER_BIT = 3
 RESET_CODE = 32
 
-# network, in unit resistors
+# network, in unit resistances
+# R1 holds eight units in series-parallel on each side, and its value is that of two
 R1_UNITS = 2
 R2_UNITS = 32
 GAIN = R2_UNITS / R1_UNITS

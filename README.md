@@ -16,7 +16,7 @@ capo-null is a gain-16 difference amplifier in SKY130 for the thermal-diode sens
  logic (5 MHz) -> EN, CLK, CMP in; TRIM, HALF, CAL, AMP, STROBE, DONE out
 ```
 
-Every resistor of the network is one res_high_po unit of about 4 kOhm, so R2/R1 is exactly 16 in units. The op-amp is a two-stage Miller design with a pfet_01v8_lvt input pair (50/2, n-well on its common source), nfet_01v8_lvt mirror loads (80/4) and an nfet_01v8_lvt common-source second stage (300/1.5 at 60 uA). The wide loads hold their gate near 0.46 V at ff, 110 C, where the lvt threshold of the pair falls to 0.2 V, so the pair keeps about 0.32 V of source-drain voltage with a 0.3 V common mode. The wide second stage stays saturated with OUT at REF. The Miller capacitor (cap_mim_m3_1, 10 x 10 um, bottom plate on OUT) carries a res_high_po nulling resistor of 3.5 kOhm (1.41 x 14 um) above 1/gm2, which places the zero in the left half plane. A feed-forward capacitor of about 250 fF (11 x 11 um) across each R2 cancels the lag of the distributed R2 line and of the pair's gate at the loop crossover of 4 to 5 MHz.
+The network is built from res_high_po units of 2.85/34 (about 4 kOhm). R2 is 32 units in series. Each half of R1 (R1o and R1i) is two strings of two units in parallel, which keeps the value of one unit and spreads R1's mismatch over eight units on each side. R2/R1 is therefore exactly 16 in units. The op-amp is a two-stage Miller design with a pfet_01v8_lvt input pair (50/2, n-well on its common source), nfet_01v8_lvt mirror loads (80/4) and an nfet_01v8_lvt common-source second stage (300/1.5 at 60 uA). The wide loads hold their gate near 0.46 V at ff, 110 C, where the lvt threshold of the pair falls to 0.2 V, so the pair keeps about 0.32 V of source-drain voltage with a 0.3 V common mode. The wide second stage stays saturated with OUT at REF. The Miller capacitor (cap_mim_m3_1, 10 x 10 um, bottom plate on OUT) carries a res_high_po nulling resistor of 3.5 kOhm (1.41 x 14 um) above 1/gm2, which places the zero in the left half plane. A feed-forward capacitor of about 250 fF (11 x 11 um) across each R2 cancels the lag of the distributed R2 line and of the pair's gate at the loop crossover of 4 to 5 MHz.
 
 During the search a small anti-windup clamp in the op-amp (an nfet_01v8 of 5/1 from the second stage's gate Y to OUT) takes current away from Y once OUT falls well below REF. Without it, a trial with a large negative residual parked OUT at the floor, Y wound up, and the next settle cycle started far from balance, so the latch could misread a small positive residual at ff_hot. The clamp's gate is held at ground whenever CAL is low, so normal mode never sees it. The trim DAC's units (nfet_01v8, 2/10) copy a bias diode of 48 devices of 5/0.5. The short diode lets the unit current fall against the bias current from ss_cold to ff_hot, so the trim step grows only 1.19 times over the corners and a 6-bit code keeps both a step of at most 0.25 mV at ff_hot and a range of about 6 mV each way at ss_cold (trim bench inside the model bench of the CI run of commit c00ebeb, schematic with the extracted core).
 
