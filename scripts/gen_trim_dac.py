@@ -11,8 +11,9 @@ INV_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1
 LEG_UNITS = 2
 DIODE_UNITS = 52
 BITS = 6
-# half a step, which centres the search's residual
-CENTRING_UNITS = 1
+# one trim step: half a step centres the residual of an ideal search, and the other half the
+# transient search's own decision offset, near -0.1 mV at every sign-off corner
+CENTRING_UNITS = 2
 
 
 def inverter(name, out, inp):

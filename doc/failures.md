@@ -126,3 +126,20 @@ With the open-loop gain alone, the model put the gain at ff_hot 2.6 % low, while
 ## The routed clock tree drew current in power-down
 
 The first netlist through the stock OpenROAD flow drew 6.6 uA in the powerdown bench at ff_hot, against 0.60 uA for the plain synthesis and the limit of 5 uA. CLK keeps running while the channel sleeps, so every buffer ahead of the clock gate switches in sleep, and the stock tree placed twelve clkbuf_16 and balancing delay buffers there. The flow now builds the tree from clkbuf_2 without insertion-delay balancing, and hold repair covers the skew. The routed netlist draws 0.85 uA, and both corners keep positive setup and hold slack (`signoff sim signoff/capo_null.toml powerdown --corner ff_hot` and the flow bench, 2026-12-25, commit 7d6cbea).
+
+## The input pair lost its headroom at fs_hot
+
+At fs (fast PMOS, slow NMOS), 1.71 V and 110 C with the common mode at 0.3 V the pair of the first release had 0.21 V across it against a saturation voltage of 0.25 V, and its output conductance rose to 39 uS against a transconductance of 150 uS. The pair's source sits at P + |VGS,p| and its drain at the mirror's gate voltage, so its margin is P + |Vtp| - VGS,n of the loads. The lvt threshold of the pair falls to 0.15 V there while the loads' gate stays at 0.48 V, so the margin was negative. Single-device runs at fs_hot (ngspice with the kit's fs models, 2026-12-25) showed why sizing alone cannot help: in strong inversion the pair's saturation voltage grows with its overdrive, so the margin does not depend on the pair's size, and the loads would need a W/L near 500 to pull their gate down by the missing 0.14 V. A forward body bias of 0.3 V on the loads in an isolated p-well lowered their gate by 0.07 V only, with 0.17 uA of junction current at 110 C. The loads and the second stage are the same device, so a lower gate voltage on X alone would have left Y, and with it the Y side of the pair, where it was.
+
+The first stage is now folded. The pair's drains go to the folding nodes FX and FY, which are the sources of two nfet_01v8_lvt cascodes of 10/1 and the drains of the mirror devices (80/4). The cascodes' gate VC comes from one bias unit through 40 kOhm of res_high_po onto a diode-connected replica of the cascodes, so FX and FY sit near the resistor's drop, 0.14 V at ss_cold and 0.20 to 0.25 V hot, and the pair keeps 0.45 V at fs_hot. Two pfet_01v8 sources of 16/4 feed the cascodes' drains, X (the mirror's gate) and Y (the second stage's gate). With the cascodes the two mirror devices see the same drain voltage whatever X and Y are, so the systematic offset of the first release (-2.3 mV at ff_hot, code 62 at fs_hot) is gone and the dc bench's search ends on code 31 at every corner. The open-loop gain rises to 87 to 95 dB over the output and common-mode ranges (loop bench, extracted core).
+
+Four things failed on the way, each on `signoff sim` runs of the loop, trim and channel benches (schematic first, then the extracted core):
+
+| Change | Result | Outcome |
+|---|---|---|
+| Cascode sources of 8/4 (3 uA), Cc of 10 x 10 um | phase margin 60.4 degrees at ff_hot with OUT at 1.16 V, because the folding nodes' pole (cascode gm over about 0.3 pF) sat near 25 MHz | sources of 16/4 (6 uA) |
+| sources of 16/4, Cc of 10 x 10 um | 62.0 degrees worst | Cc of 12 x 12 um: 71.7 degrees on the schematic, 66.6 on the extracted core, whose wiring adds 68 fF to each folding node |
+| trim DAC unchanged | step 0.245 mV at fs_hot against the row's 0.25 mV, 8 % larger than before at every corner | the DAC's bias diode of 52 copies in place of 48: 0.201 to 0.227 mV |
+| anti-windup clamp alone | trimmed offset -0.31 mV at fs_hot (nominal), because the clamp's leakage at OUT = REF is nulled by the search as offset and gone in normal mode | a device matched to the clamp from X to REF cancels it at OUT = REF: -0.09 mV |
+
+The centring cell stays at one trim step, but for another reason. With the open-loop gain near 90 dB the finite-gain term is below 0.03 mV. A series source at the op-amp's input, swept in a copy of the channel bench's deck (nominal circuit, 2026-12-25, ngspice outside signoff), showed that the transient search decides as if its comparator threshold sat near -0.1 mV of residual at tt, ss_cold and ff_hot (wrap points between -0.16 and -0.07 mV), while the ideal dc search of the dc bench ends within half a step of zero. Half a step centres the ideal residual and the other half this decision offset. Its cause was not found.
