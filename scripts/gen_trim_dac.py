@@ -9,7 +9,7 @@ STEER = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.
 INV_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26"
 INV_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 LEG_UNITS = 2
-DIODE_UNITS = 52
+DIODE_UNITS = 50
 BITS = 6
 # one trim step: half a step centres the residual of an ideal search, and the other half the
 # transient search's own decision offset, near -0.1 mV at every sign-off corner
@@ -32,7 +32,7 @@ def netlist():
         *inverter("ienb", "ENB", "EN"),
         f"xclamp NG ENB VSS VSS {INV_N} $ holds the unit gates low in power-down",
         "",
-        "* bias leg, two pb units into a diode of w/l 520, 2600 times a dac unit",
+        "* bias leg, two pb units into a diode of w/l 500, 2500 times a dac unit",
         "* the diode carries far more than a unit so that the 7 pF of unit gates on ng settles inside the four-cycle wait",
         "* its short length against the units' l=10 lets the unit current fall against the bias current as the",
         "* corner goes from ss_cold to ff_hot, so the step grows about 1.13 times there, where an l=1 diode gave 1.62",

@@ -139,7 +139,7 @@ Four things failed on the way, each on `signoff sim` runs of the loop, trim and 
 |---|---|---|
 | Cascode sources of 8/4 (3 uA), Cc of 10 x 10 um | phase margin 60.4 degrees at ff_hot with OUT at 1.16 V, because the folding nodes' pole (cascode gm over about 0.3 pF) sat near 25 MHz | sources of 16/4 (6 uA) |
 | sources of 16/4, Cc of 10 x 10 um | 62.0 degrees worst | Cc of 12 x 12 um: 71.7 degrees on the schematic, 66.6 on the extracted core, whose wiring adds 68 fF to each folding node |
-| trim DAC unchanged | step 0.245 mV at fs_hot against the row's 0.25 mV, 8 % larger than before at every corner | the DAC's bias diode of 52 copies in place of 48: 0.201 to 0.227 mV |
+| trim DAC unchanged | step 0.245 mV at fs_hot against the row's 0.25 mV, 8 % larger than before at every corner | the DAC's bias diode of 50 copies in place of 48: 0.207 to 0.235 mV, and a range of 6.43 mV each way at ss_cold, 3.4 times the untrimmed sigma of 1.86 mV that the model's block runs give |
 | anti-windup clamp alone | trimmed offset -0.31 mV at fs_hot (nominal), because the clamp's leakage at OUT = REF is nulled by the search as offset and gone in normal mode | a device matched to the clamp from X to REF cancels it at OUT = REF: -0.09 mV |
 
 The centring cell stays at one trim step, but for another reason. With the open-loop gain near 90 dB the finite-gain term is below 0.03 mV. A series source at the op-amp's input, swept in a copy of the channel bench's deck (nominal circuit, 2026-12-25, ngspice outside signoff), showed that the transient search decides as if its comparator threshold sat near -0.1 mV of residual at tt, ss_cold and ff_hot (wrap points between -0.16 and -0.07 mV), while the ideal dc search of the dc bench ends within half a step of zero. Half a step centres the ideal residual and the other half this decision offset. Its cause was not found.
