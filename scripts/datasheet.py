@@ -587,7 +587,7 @@ DIAGRAM = """\
                               \\-- R2 || Cf -----------------------+
 
  bias ----------> op-amp tail, second-stage load, trim DAC leg
- trim DAC ------> first-stage load nodes X and Y (TRIM[5:0], HALF)
+ trim DAC ------> first-stage nodes X and Y (TRIM[5:0], HALF)
  latch ---------> StrongARM compares OUT with REF, SR latch holds CMP
  logic (5 MHz) -> EN, CLK, CMP in; TRIM, HALF, CAL, AMP, STROBE, DONE out
 ```"""
@@ -596,7 +596,7 @@ BLOCKS = [
     ("Bias", "Beta multiplier with res_high_po, a start-up branch and power-down clamps"),
     ("Op-amp", "pfet_01v8_lvt input pair with its n-well on the common source, nfet_01v8_lvt mirror loads and "
                "common-source second stage, Miller capacitor (cap_mim_m3_1) with a res_high_po nulling resistor"),
-    ("Trim DAC", "6-bit binary current DAC into the first-stage load nodes, and a centring cell of one step"),
+    ("Trim DAC", "6-bit binary current DAC into the first-stage nodes X and Y, and a centring cell of one step"),
     ("Latch", "PMOS-input StrongARM with an SR latch that is reset while EN is low"),
     ("Switches", "Transmission gates S_sh, S_fb and S_cm with their drivers and non-overlap"),
     ("Network", "res_high_po units of about 4 kOhm, R2/R1 exactly 16 in units, a feed-forward capacitor across "
