@@ -42,6 +42,7 @@ unit: | venv
 	$(PYTHON) tests/test_logic_bench.py
 	$(PYTHON) tests/test_datasheet.py
 	$(PYTHON) tests/test_flow_report.py
+	$(PYTHON) tests/test_logic_presets.py
 
 sim: logic layout-gds | venv
 	$(SIGNOFF) sim signoff/capo_null.toml channel --corner $(CORNER) --samples 0 --out build/sim

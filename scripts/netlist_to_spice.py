@@ -2,7 +2,7 @@
 """Write a gate netlist of capo_null_cal as a SPICE subcircuit.
 
 Usage:
-    netlist_to_spice.py NETLIST.json KIT_CELLS.spice OUT.spice
+    netlist_to_spice.py NETLIST.json KIT_CELLS.spice OUT.spice [--states STATES.txt]
 
 NETLIST.json is the Yosys JSON of module capo_null_cal mapped to
 sky130_fd_sc_hd cells, from the plain synthesis or from the placed and routed
@@ -12,8 +12,15 @@ device (fill and tap), which are left out. The output holds
 .subckt capo_null_cal_gates with the port list below; each kit cell gets its
 pins in the kit's order, VPB on VPWR and VNB on VGND. Constant nets (none are
 expected after hilomap) go to the rails. Node names are plain SPICE names.
+
+With --states, the output also holds .subckt capo_null_cal_gates_preset, the
+same cells with .ic lines on the storage nodes of every flip-flop. STATES.txt
+comes from scripts/logic_states.py and gives each flip-flop's Q in each named
+state, taken with CLK low; its states are numbered from 1 in the order of the
+file, and the preset subcircuit takes state=N and vpwr (the supply voltage).
 """
 
+import argparse
 import json
 import re
 import sys
@@ -42,12 +49,29 @@ SUBCKT_PORTS = ["VPWR", "VGND", "EN", "CLK", "CMP",
                 "HALF", "CAL", "AMP", "STROBE", "DONE"]
 RAIL = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 
+PRESET = SUBCKT + "_preset"
+# storage nodes of the kit flip-flops that hold their state while CLK is low,
+# each with its level for Q = 1: the slave latch of a rising-edge flip-flop,
+# and both latches of a falling-edge one, whose slave is then open
+STORAGE = {
+    "sky130_fd_sc_hd__dfrtp_1": [("a_1108_47#", 1), ("a_1283_21#", 0)],
+    "sky130_fd_sc_hd__dfstp_1": [("a_1032_413#", 1), ("a_1182_261#", 0)],
+    "sky130_fd_sc_hd__dfrtn_1": [("a_761_289#", 1), ("a_543_47#", 0),
+                                 ("a_1108_47#", 1), ("a_1283_21#", 0)],
+}
+# the clock gate's latch is open while CLK is low, so it follows its enable
+OPEN_WHILE_CLOCK_LOW = {"sky130_fd_sc_hd__dlclkp_1"}
+# flip-flops and latches of the kit; the dlygate and dlymetal cells are delays
+SEQUENTIAL = re.compile(r"sky130_fd_sc_hd__(s?df|edf|s?dl(?!y))")
 
-def kit_pin_orders(path):
+
+def read_kit(path):
     """Map cell name -> list of pins, from the .subckt lines (with + lines),
-    and give the set of cells whose subcircuit holds no device."""
+    give the set of cells whose subcircuit holds no device, and map each cell
+    to the nodes of its devices."""
     orders = {}
     empty = set()
+    nodes = {}
     cur = None
     header = False
     with open(path) as f:
@@ -66,7 +90,8 @@ def kit_pin_orders(path):
                 cur = None
             elif cur is not None and words and words[0][0].upper() in "XMRCDQ":
                 empty.discard(cur)
-    return orders, empty
+                nodes.setdefault(cur, set()).update([w for w in words[1:] if "=" not in w][:-1])
+    return orders, empty, nodes
 
 
 def sanitize(name):
@@ -77,12 +102,70 @@ def sanitize(name):
     return name
 
 
+def read_states(path):
+    """State name -> {cell name: Q}, in the order of the file."""
+    states = {}
+    with open(path) as f:
+        for number, line in enumerate(f, 1):
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            if len(words) != 3 or words[2] not in ("0", "1"):
+                sys.exit(f"{path}:{number}: expected 'STATE CELL 0|1', got '{line.strip()}'")
+            state, cname, value = words
+            cells = states.setdefault(state, {})
+            if cname in cells:
+                sys.exit(f"{path}:{number}: {cname} is given twice in state {state}")
+            cells[cname] = int(value)
+    if not states:
+        sys.exit(f"{path} holds no state")
+    return states
+
+
+def preset_lines(module, labels, states, kit_nodes):
+    """The .ic lines that set every flip-flop to its Q in the chosen state."""
+    flops = {}
+    for cname, cell in sorted(module["cells"].items()):
+        ctype = cell["type"]
+        if not SEQUENTIAL.match(ctype) or ctype in OPEN_WHILE_CLOCK_LOW:
+            continue
+        if ctype not in STORAGE:
+            sys.exit(f"no storage nodes are known for {cname} of type {ctype}")
+        flops[cname] = ctype
+    for state, cells in states.items():
+        missing = sorted(set(flops) - set(cells))
+        unknown = sorted(set(cells) - set(flops))
+        if missing or unknown:
+            sys.exit(f"state {state}: no Q for {missing}, no flip-flop {unknown}")
+
+    lines = ["* " + ", ".join(f"state {n} {name}" for n, name in enumerate(states, 1))]
+    for cname, ctype in sorted(flops.items()):
+        for node, level in STORAGE[ctype]:
+            if node not in kit_nodes.get(ctype, ()):
+                sys.exit(f"kit SPICE of {ctype} has no node {node}")
+            high = [n for n, cells in enumerate(states.values(), 1) if cells[cname] == level]
+            if not high:
+                value = "0"
+            elif len(high) == len(states):
+                value = "{vpwr}"
+            else:
+                terms = " + ".join(f"(state == {n})" for n in high)
+                value = "{vpwr * " + (terms if len(high) == 1 else f"({terms})") + "}"
+            lines.append(f".ic v(X{labels[cname]}.{node})={value}")
+    return lines
+
+
 def main():
-    if len(sys.argv) != 4:
-        sys.exit(__doc__)
-    json_path, kit_path, out_path = sys.argv[1:]
+    parser = argparse.ArgumentParser(usage=__doc__)
+    parser.add_argument("netlist")
+    parser.add_argument("kit")
+    parser.add_argument("out")
+    parser.add_argument("--states")
+    args = parser.parse_args()
+    json_path, kit_path, out_path = args.netlist, args.kit, args.out
     module = json.load(open(json_path))["modules"][TOP]
-    orders, empty = kit_pin_orders(kit_path)
+    orders, empty, kit_nodes = read_kit(kit_path)
+    states = read_states(args.states) if args.states else None
 
     # Net naming: port names first, then public Yosys names, then n<bit>.
     names = {}
@@ -118,6 +201,7 @@ def main():
         return names.setdefault(bit, f"n{bit}")
 
     lines = []
+    labels = {}
     counts = {}
     for index, (cname, cell) in enumerate(sorted(module["cells"].items())):
         ctype = cell["type"]
@@ -145,7 +229,9 @@ def main():
             sys.exit(f"{cname}: pins {sorted(extra)} not in the kit subcircuit")
         label = sanitize(cname) if not cell.get("hide_name", 0) else f"c{index}"
         lines.append(f"X{label} {' '.join(pins)} {ctype}")
+        labels[cname] = label
         counts[ctype] = counts.get(ctype, 0) + 1
+    presets = preset_lines(module, labels, states, kit_nodes) if states else []
 
     with open(out_path, "w") as f:
         f.write(f"* Generated by scripts/netlist_to_spice.py from {json_path}, "
@@ -157,6 +243,11 @@ def main():
         f.write(f".subckt {SUBCKT} {' '.join(SUBCKT_PORTS)}\n")
         f.write("\n".join(lines) + "\n")
         f.write(f".ends {SUBCKT}\n")
+        if presets:
+            f.write(f"\n* the same cells, preset from {args.states}\n")
+            f.write(f".subckt {PRESET} {' '.join(SUBCKT_PORTS)} params: state=0 vpwr=0\n")
+            f.write("\n".join(lines + presets) + "\n")
+            f.write(f".ends {PRESET}\n")
 
 
 if __name__ == "__main__":
