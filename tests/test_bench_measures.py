@@ -231,12 +231,60 @@ class StartUp(unittest.TestCase):
 
 
 class SleepSupply(unittest.TestCase):
+    # run 1 holds the trim after DONE and run 2 is in a search; each level is
+    # taken before EN falls and in sleep
+    right = dict(held=0.6e-6, search=1.1e-6,
+                 done_held=1.89, cal_held=0, done_held_sleep=0, cal_held_sleep=0,
+                 done_search=0, cal_search=1.89, done_search_sleep=0, cal_search_sleep=0)
+
+    def measure(self, swap=None, **change):
+        return run("supply_known", swap=swap, **{**self.right, **change})
+
+    def assert_no_figure(self, figures, log):
+        for name in ("supply_ua", "supply_after_done_ua", "supply_mid_search_ua"):
+            self.assertNotIn(name, figures, log)
+
     def test_worst_in_both_orders(self):
-        for after_done, mid_search in ((0.6e-6, 1.1e-6), (1.1e-6, 0.6e-6)):
-            figures, log = run("supply_known", after_done=after_done, mid_search=mid_search)
+        for held, search in ((0.6e-6, 1.1e-6), (1.1e-6, 0.6e-6)):
+            figures, log = self.measure(held=held, search=search)
             self.assertAlmostEqual(figures["supply_ua"], 1.1, delta=0.005, msg=log)
-            self.assertAlmostEqual(figures["supply_after_done_ua"], after_done * 1e6, delta=0.005)
-            self.assertAlmostEqual(figures["supply_mid_search_ua"], mid_search * 1e6, delta=0.005)
+            self.assertAlmostEqual(figures["supply_after_done_ua"], held * 1e6, delta=0.005)
+            self.assertAlmostEqual(figures["supply_mid_search_ua"], search * 1e6, delta=0.005)
+            self.assertNotIn("no supply figure", log)
+
+    def test_state_before_sleep(self):
+        # DONE low in the held run, CAL low in the search run, or a level short of 90 % of the supply
+        for change in (dict(done_held=0), dict(cal_search=0), dict(done_held=1.6), dict(cal_search=1.6)):
+            with self.subTest(**change):
+                figures, log = self.measure(**change)
+                self.assert_no_figure(figures, log)
+                self.assertIn("no supply figure", log)
+
+    def test_swapped_cases(self):
+        figures, log = self.measure(done_held=0, cal_held=1.89, done_search=1.89, cal_search=0)
+        self.assert_no_figure(figures, log)
+
+    def test_cleared_in_sleep(self):
+        for name in ("done_held_sleep", "cal_held_sleep", "done_search_sleep", "cal_search_sleep"):
+            with self.subTest(name=name):
+                figures, log = self.measure(**{name: 0.3})
+                self.assert_no_figure(figures, log)
+                self.assertIn("no supply figure", log)
+
+    def test_missing_signal_fails(self):
+        figures, log = self.measure(swap=("bcal cal 0", "bcal calx 0"))
+        self.assertTrue(failed(log), log)
+        self.assert_no_figure(figures, log)
+
+    def test_one_run_fails(self):
+        figures, log = self.measure(swap=("tran 5n 1.7u 0 10n\n.include", ".include"))
+        self.assertTrue(failed(log), log)
+        self.assert_no_figure(figures, log)
+
+    def test_enable_never_falls_fails(self):
+        figures, log = self.measure(swap=("0.25u 1.89 0.252u 0", "0.25u 1.89 0.252u 1.89"))
+        self.assertTrue(failed(log), log)
+        self.assert_no_figure(figures, log)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,50 @@
-meas tran i_after_done avg i(vdd) from=7.5u to=8.4u
-meas tran i_mid_search avg i(vdd) from=11.4u to=12.4u
-let after_done_ua = -1e6 * i_after_done
-let mid_search_ua = -1e6 * i_mid_search
-let supply_v = after_done_ua * (after_done_ua ge mid_search_ua) + mid_search_ua * (mid_search_ua gt after_done_ua)
-echo "supply_ua = $&supply_v"
-echo "supply_after_done_ua = $&after_done_ua"
-echo "supply_mid_search_ua = $&mid_search_ua"
+* Supply current in sleep, from two runs that each save vdd, vdd#branch, en,
+* done and cal: tran1 with the logic holding its trim after DONE, and tran2
+* with the logic in the middle of a search. In each run EN falls once with CLK
+* running. A run whose logic was not in its case before EN fell, or was not
+* cleared in sleep, would give a figure for some other state, so the supply
+* figures are printed only when DONE (tran1) or CAL (tran2) stays high over the
+* 0.1 us before EN falls and both stay low over the whole average, which spans
+* five clock periods from two periods after EN falls.
+
+setplot tran1
+meas tran held_vdd find v(vdd) at=10n
+let half = 0.5 * held_vdd
+meas tran held_en_fall when v(en)=$&half fall=1
+let state_from = held_en_fall - 0.1u
+let state_to = held_en_fall - 5n
+let sleep_from = held_en_fall + 0.4u
+let sleep_to = held_en_fall + 1.4u
+meas tran held_done_before min v(done) from=$&state_from to=$&state_to
+meas tran held_done_sleep max v(done) from=$&sleep_from to=$&sleep_to
+meas tran held_cal_sleep max v(cal) from=$&sleep_from to=$&sleep_to
+meas tran held_i_sleep avg i(vdd) from=$&sleep_from to=$&sleep_to
+
+setplot tran2
+meas tran search_vdd find v(vdd) at=10n
+let half = 0.5 * search_vdd
+meas tran search_en_fall when v(en)=$&half fall=1
+let state_from = search_en_fall - 0.1u
+let state_to = search_en_fall - 5n
+let sleep_from = search_en_fall + 0.4u
+let sleep_to = search_en_fall + 1.4u
+meas tran search_cal_before min v(cal) from=$&state_from to=$&state_to
+meas tran search_done_sleep max v(done) from=$&sleep_from to=$&sleep_to
+meas tran search_cal_sleep max v(cal) from=$&sleep_from to=$&sleep_to
+meas tran search_i_sleep avg i(vdd) from=$&sleep_from to=$&sleep_to
+
+let held_in_case = tran1.held_done_before gt 0.9 * tran1.held_vdd
+let search_in_case = search_cal_before gt 0.9 * search_vdd
+let held_cleared = (tran1.held_done_sleep lt 0.1 * tran1.held_vdd) & (tran1.held_cal_sleep lt 0.1 * tran1.held_vdd)
+let search_cleared = (search_done_sleep lt 0.1 * search_vdd) & (search_cal_sleep lt 0.1 * search_vdd)
+let in_case = held_in_case & search_in_case & held_cleared & search_cleared
+if in_case
+  let after_done_ua = -1e6 * tran1.held_i_sleep
+  let mid_search_ua = -1e6 * search_i_sleep
+  let supply_ua = after_done_ua * (after_done_ua ge mid_search_ua) + mid_search_ua * (mid_search_ua gt after_done_ua)
+  echo "supply_ua = $&supply_ua"
+  echo "supply_after_done_ua = $&after_done_ua"
+  echo "supply_mid_search_ua = $&mid_search_ua"
+else
+  echo "no supply figure: the logic was not in its case before sleep, or not cleared in sleep"
+end
