@@ -85,7 +85,7 @@ make test
 
 `make model CORNER=tt` runs the model bench at one corner (`signoff sim signoff/capo_null.toml model`). It simulates the blocks at that corner through signoff's header and netlist, with the core extracted: 24 mismatch samples of the untrimmed offset and the DAC's msb transition, the trim bench, the loop bench at both ends of the output range, the settle phase's start error and the offset's common-mode slope, a hand-over step for slew and settling, the op-amp's noise and 100 network samples. From these the model computes the wake-up, draws 1000 calibrations and prints the calibration yield, the trimmed op-amp offset, the channel offset with the network's mismatch, the gain error over 0 to 60 mV and the input noise. It also runs the transistor channel at the same corner, and model.wakeup_error_pct compares the two wake-ups. `make yield` runs the same bench at every corner with 100,000 draws and writes doc/model_yield.md with the run that made it.
 
-`make logic` builds the d_cosim model of the logic and runs the logic bench: a self-checking SystemVerilog testbench in Icarus around behavioural models of the op-amp and latch (one case for each trim code and more), and the reset test from the unknown state on the RTL and on the Yosys netlist. `make flow` takes the logic through the stock OpenROAD flow on sky130hd (flow/run.sh) and converts the routed netlist with its buffers to SPICE for the powerdown bench.
+`make logic` builds the d_cosim model of the logic and runs the logic bench: a self-checking SystemVerilog testbench in Icarus around behavioural models of the op-amp and latch (one case for each trim code and more), and the reset test from the unknown state on the RTL and on the Yosys netlist. `make flow` takes the logic through the stock OpenROAD flow on sky130hd (flow/run.sh) and converts the routed netlist with its buffers to SPICE for the powerdown bench. The SPICE file also holds a copy of the netlist whose flip-flops start from initial conditions, in one of two states that Icarus reads off the same routed netlist (scripts/logic_states.py): the trim held after DONE, and the settle cycle of the second trial of a search. The powerdown bench runs each state in turn, lets EN fall with CLK running, and averages the supply current over five clock periods in sleep. It prints no supply figure unless DONE (first state) or CAL (second state) was high just before EN fell and both were low in sleep.
 
 `make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ from a `signoff run` of the channel (RUN, by default build/signoff/capo_null, which it runs first if it has no report) and from doc/model_yield.md.
 
