@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. F1 was found while taking the logic through the OpenROAD flow, and M1 and M2 while building the model. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
+The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. F1 was found while taking the logic through the OpenROAD flow, and M1 and M2 while building the model. A review of the first release, run at corners and mismatch samples beyond the sign-off set, found E1 to E4. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - R3
      - A short input pair gives 63 to 73 dB of open-loop gain, which adds 0.2 to 0.3 mV to the offset read at OUT = 0.84 V.
      - serious
-     - Long devices from the gm/ID tables (pair 50/2, loads 80/4, second stage 300/1.5). The open-loop gain read by the loop bench is 68.6 to 71.7 dB at tt, 69.9 to 71.8 dB at ss_cold and 58.9 to 70.3 dB at ff_hot over the output and common-mode ranges, short of the 76 dB aim, and listed as unmet in signoff/pending. Its effect on the offset is the drift of D4.
-     - Offset rows on the channel bench at 0, 40 and 60 mV, and a0_db printed by the loop bench.
+     - Long devices from the gm/ID tables (pair 50/2, mirror 80/4, second stage 300/1.5) gave 59 to 72 dB in the first release, short of the plan's 76 dB. The folded first stage of case E1 raises it to 87 to 95 dB over the output and common-mode ranges at every corner, on the extracted core, so the term falls below 0.03 mV.
+     - Project row open_loop_gain (loop bench, a0_db at least 76 dB at 0 and 60 mV and both ends of the common mode, every corner); the offset rows on the channel bench at 0, 40 and 60 mV.
    * - R4
      - About 20 flip-flops on the running 5 MHz clock, logic leakage at 110 C and a d_cosim that draws no current would hide a power-down current near 5.3 uA.
      - serious
@@ -103,12 +103,27 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - The tree is built from clkbuf_2 without insertion-delay balancing, and the flow's hold repair covers the skew. The routed netlist draws 0.85 uA at ff_hot, and setup and hold slack stay positive at the slow and fast corners.
      - Powerdown bench, which holds the netlist that the flow placed and routed; the flow bench (rows flow_violations, flow_derate and the four slack rows).
    * - M1
-     - Found while building the model. The network's ratio R2/R1 has a mismatch of 0.18 % at one sigma (100 network samples at each corner), and the finite open-loop gain already takes 0.5 to 0.7 % off the gain, so the model's draws put 0.6 % of parts at tt, 0.5 % at ss_cold and 4.4 % at ff_hot outside the 1 % gain limit somewhere over 0 to 60 mV. The gain row is judged on the nominal circuit and is met (15.900 to 15.940), so no bench of CI sees this.
+     - Found while building the model. The network's ratio R2/R1 has a mismatch of 0.18 % at one sigma (100 network samples at each corner), and the finite open-loop gain already took 0.5 to 0.7 % off the gain, so the model's draws put 0.6 % of parts at tt, 0.5 % at ss_cold and 4.4 % at ff_hot outside the 1 % gain limit somewhere over 0 to 60 mV. The gain row is judged on the nominal circuit, so no bench of CI saw this.
      - serious
-     - Not fixed. Network units of 5.73/68 halve the ratio mismatch and bring the model's yield at ff_hot to 99.9 %, but their substrate capacitance needs feed-forward capacitors so large (15 x 15 um) that they set the loop crossover without the Miller capacitor, and the planted Cc fault was no longer caught. The three attempts are in the design failures. A network of wider units with its lag cancelled in sections, or the plan's open-loop gain of 76 dB (a0_target, unmet), stands as later work, and the figure stands in signoff/pending as gain_yield.
-     - Model bench in CI (model.gain_yield_pct and model.gain_error_worst_pct at each corner, 1000 draws); doc/model_yield.md (100,000 draws, make yield, which gives 0.55 % at tt, 0.29 % at ss_cold and 3.42 % at ff_hot outside).
+     - Fixed with case E2 (R1 from eight units on each side, ratio mismatch 0.09 %) and case E1 (open-loop gain near 90 dB, finite-gain error near 0.05 %). Network units of 5.73/68 were tried first and are in the design failures.
+     - Project rows gain_mismatch and gain_yield (see E2); doc/model_yield.md.
    * - M2
-     - Found while building the model. The model's search does not contain the 30 nA that the anti-windup clamp carries at OUT = REF, so at ff_hot it puts the mean trimmed offset at +0.08 mV where the transistor channel reads -0.22 mV (nominal, 40 mV). At tt and ss_cold the two agree within 0.06 mV.
+     - Found while building the model. The model's search does not contain the 30 nA that the anti-windup clamp carries at OUT = REF, so at ff_hot it put the mean trimmed offset at +0.08 mV where the transistor channel read -0.22 mV (nominal, 40 mV).
      - minor
-     - No change. The offset row is met with 0.27 mV of margin at ff_hot over 30 samples, and the model's calibration yield is a stretch row. The datasheet gives both figures side by side.
-     - Model bench in CI (model.trimmed_mean_mv beside model.channel_transistor_offset_mv); make mismatch.
+     - Fixed in the circuit with case E1. A device matched to the clamp, from X to REF, takes the same current at OUT = REF, so the search no longer nulls it as offset (-0.31 mV before and -0.09 mV after at fs_hot, nominal, with a centring cell of half a step). The model and the transistors now agree within 0.05 mV at every corner.
+     - Model bench in CI (model.trimmed_mean_mv beside model.channel_transistor_offset_mv).
+   * - E1
+     - At fs (fast PMOS, slow NMOS), 1.71 V, 110 C and a 0.3 V common mode the pair's drain sat at the mirror's gate voltage (0.49 V) with its source at 0.71 V, so it had 0.21 V against a saturation voltage of 0.25 V. The open-loop gain fell to 54 dB, the dc gain ran from 15.83 to 16.29, the nominal search ended on code 62 with -3.65 mV untrimmed, two of ten mismatch samples trimmed outside 0.6 mV (-1.23 to +0.56 mV), and one output error reached -21 mV. The margin P + abs(Vtp) - VGS,n is a difference of PMOS and NMOS thresholds, so skew removes it.
+     - serious
+     - The first stage is folded: the pair drains into the sources of two nfet_01v8_lvt cascodes (10/1), whose gate sits one bias unit's drop over 40 kOhm above a replica, so the folding nodes stay at 0.14 to 0.25 V and the pair keeps 0.45 V at fs_hot. pfet_01v8 sources of 16/4 feed the cascodes. The cascodes give both mirror devices the same drain voltage, so the systematic offset is gone (dc search on code 31 at every corner) and the open-loop gain is 87 to 95 dB. Cc grew to 12 x 12 um for the folding nodes' poles, a device matched to the anti-windup clamp cancels its leakage at OUT = REF, and the DAC unit is 4 % smaller so that the step stays at 0.235 mV at fs_hot. The trim range was not widened (6.43 mV each way at ss_cold, against 6.05 to 6.10 before). The tail keeps 0.40 V against a saturation voltage of 0.22 V at sf, -20 C, 1.71 V with the common mode at 0.5 V (operating point, schematic). The search's recovery from the output floor (case S1) was swept with a series source at the op-amp's input from -7 to +7 mV at ff_hot and fs_hot, and no trial was misread. The design failures hold the attempts.
+     - fs_hot is a locked sign-off corner, so every row runs there in CI, the offset rows over 10 mismatch samples. Project row open_loop_gain. The skewed crossings of doc/crossings.md (sf and fs at -20 and 110 C, 1.71 and 1.89 V, both ends of the common mode).
+   * - E2
+     - R1 was two units on each side and carried about 94 % of the variance of R2/R1, so the ratio mismatch was 0.18 % at one sigma on top of a finite-gain error of 0.5 to 0.7 %. The dc bench over 30 mismatch samples read 15.864 to 16.074 (0.15 % inside the limit at tt), and the model put 3.4 % of parts at ff_hot outside 1 %.
+     - serious
+     - Each half of R1 (R1o and R1i) is two strings of two 2.85/34 units in parallel, so R1 keeps two units' value and spreads its mismatch over eight units on each side. Every unit is its own instance with its own mismatch draw. The model's ratio mismatch falls from 0.18 to 0.09 %, and the extra substrate capacitance costs about 0.3 degrees of phase margin with the feed-forward capacitors unchanged. The open-loop gain of case E1 takes the finite-gain error down to about 0.05 %.
+     - Project rows gain_mismatch (dc bench, 10 mismatch samples at every corner) and gain_yield (model, 1000 draws within 1 % at every corner, at least 99.9 %); doc/model_yield.md (100,000 draws).
+   * - E4
+     - Run with reltol=1e-3, the powerdown bench's gate-level logic never raised DONE (0.8 uV before sleep), yet the bench printed supply_ua = 0.716 for its sleep after DONE. Nothing tied the figure to the state that its case names. The bench also simulated a whole search at gate level before its sleeps, 16.5 minutes of one core at ff_hot in a loaded CI run.
+     - moderate
+     - Each sleep case starts from .ic presets on the storage nodes of the routed netlist's flip-flops, in states that Icarus reads off the same netlist (the held state after DONE with trim 100101, and the settle cycle of the second trial with CAL high). The two cases run in turn with alterparam and reset, and the measurement prints no supply figure unless DONE (or CAL) was above 0.9 VDD before EN fell and both were below 0.1 VDD over the average. The deck keeps reltol=1e-4, because at 1e-3 the gate-level flip-flops lose their state at the first clock edge.
+     - tests/cases/supply_known.sp in tests/test_bench_measures.py (right states with unequal currents in both orders, each wrong level before and in sleep, swapped cases, a missing signal, a missing run, an EN that never falls); tests/test_logic_presets.py; the powerdown bench at ff_hot (0.850 uA with the final circuit, 77 s of one core alone, and no figure with DONE preset low or at reltol=1e-3).
