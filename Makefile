@@ -42,10 +42,13 @@ unit: | venv
 	$(PYTHON) tests/test_logic_bench.py
 	$(PYTHON) tests/test_datasheet.py
 	$(PYTHON) tests/test_flow_report.py
+	$(PYTHON) tests/test_bench_runs.py
 
+# the nominal run alone: every parameter that the rows sweep is pinned at the corner's or the deck's value
 sim: logic layout-gds | venv
-	$(SIGNOFF) sim signoff/capo_null.toml channel --corner $(CORNER) --samples 0 --out build/sim
-	$(PYTHON) scripts/plot_channel.py build/sim/spec/channel/$(CORNER)/channel.txt build/sim/channel_$(CORNER).png
+	at=$$($(PYTHON) scripts/bench_runs.py nominal signoff/capo_null.toml channel $(CORNER)) && \
+	    $(SIGNOFF) sim signoff/capo_null.toml channel --corner $(CORNER) --samples 0 $$at --out build/sim
+	$(PYTHON) scripts/plot_channel.py build/sim/spec/channel/$(CORNER)_*/channel.txt build/sim/channel_$(CORNER).png
 
 # long runs kept out of CI, each on two cores
 crossings: logic flow layout-gds | venv

@@ -79,7 +79,7 @@ make datasheet
 make test
 ```
 
-`make tables` writes the gm/ID tables of doc/gmid_tables.md. `make sim CORNER=tt` builds the logic and the core's layout and runs the channel bench at one corner. The pins carry 40 mV from 1 kOhm sources before EN rises. The channel enables, calibrates, sleeps and enables again, and settles into 2 pF. The run leaves build/sim/channel_tt.png with OUT, CAL, AMP, STROBE and the TRIM code.
+`make tables` writes the gm/ID tables of doc/gmid_tables.md. `make sim CORNER=tt` builds the logic and the core's layout and runs the nominal run of the channel bench at one corner. scripts/bench_runs.py holds the parameters that the rows sweep at the corner's or the deck's own values, so signoff makes that run alone. The pins carry 40 mV from 1 kOhm sources before EN rises. The channel enables, calibrates, sleeps and enables again, and settles into 2 pF. The run leaves build/sim/channel_tt.png with OUT, CAL, AMP, STROBE and the TRIM code.
 
 `make layout` draws the core to build/layout/opamp_core.gds, has signoff extract it with Magic and compare it with netgen (build/extracted/opamp_core.spice), and redraws doc/opamp_core_layout.png.
 
