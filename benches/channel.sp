@@ -31,7 +31,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save en done out ref inp inn xdut.xch.m xdut.xch.p vdd#branch xdut.cal_d xdut.amp_d xdut.strobe_d xdut.trim5_d xdut.trim4_d xdut.trim3_d xdut.trim2_d xdut.trim1_d xdut.trim0_d
-tran 2n 16u 0 10n
-wrdata channel.txt v(en) v(done) v(out) v(ref) v(inp) v(inn) v(xdut.xch.m) v(xdut.xch.p) i(vdd) v(xdut.cal_d) v(xdut.amp_d) v(xdut.strobe_d) v(xdut.trim5_d) v(xdut.trim4_d) v(xdut.trim3_d) v(xdut.trim2_d) v(xdut.trim1_d) v(xdut.trim0_d)
+let tstop = 16e-6
+let decision_s = 50e-9
+set strobe = xdut.strobe_d
+.include benches/decision_steps.inc
+if now < tstop
+  echo "channel: the transient ended at $&now s, short of $&tstop s"
+else
+  wrdata channel.txt v(en) v(done) v(out) v(ref) v(inp) v(inn) v(xdut.xch.m) v(xdut.xch.p) i(vdd) v(xdut.cal_d) v(xdut.amp_d) v(xdut.strobe_d) v(xdut.trim5_d) v(xdut.trim4_d) v(xdut.trim3_d) v(xdut.trim2_d) v(xdut.trim1_d) v(xdut.trim0_d)
+end
 .endc
 .end

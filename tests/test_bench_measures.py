@@ -239,5 +239,45 @@ class SleepSupply(unittest.TestCase):
             self.assertAlmostEqual(figures["supply_mid_search_ua"], mid_search * 1e6, delta=0.005)
 
 
+class DecisionSteps(unittest.TestCase):
+    """The step control of the channel bench: trtol 1 from each rise of the strobe, the run whole to tstop."""
+
+    def steps(self, tstop=1.05e-6, high=1.8, width=100e-9, swap=None):
+        figures, log = run("decision_steps", swap=swap or ("let tstop = 1.05e-6", f"let tstop = {tstop}"),
+                           high=high, width=width)
+        return figures, log
+
+    def test_one_window_for_each_rise(self):
+        # rises at 0.1 us + k 0.2 us, so five before 1.05 us and eight before 1.65 us
+        for tstop, rises in ((1.05e-6, 5), (1.65e-6, 8)):
+            figures, log = self.steps(tstop)
+            self.assertEqual(figures["stops"], rises, log)
+            self.assertEqual(log.count("Override trtol to 1 "), rises)
+            self.assertAlmostEqual(figures["end_s"], tstop, delta=1e-12)
+            self.assertFalse(failed(log), log)
+
+    def test_strobe_high_at_the_end(self):
+        # the fifth pulse is still high at 0.95 us, and a resume past the end would set the run up again
+        figures, log = self.steps(0.95e-6)
+        self.assertEqual(figures["stops"], 5, log)
+        self.assertAlmostEqual(figures["end_s"], 0.95e-6, delta=1e-12)
+        self.assertEqual(log.count("Initial Transient Solution"), 1, log)
+
+    def test_no_strobe_no_window(self):
+        figures, log = self.steps(high=0)
+        self.assertEqual(figures["stops"], 0, log)
+        self.assertAlmostEqual(figures["end_s"], 1.05e-6, delta=1e-12)
+        self.assertNotIn("Override trtol to 1 ", log)
+
+    def test_runaway_stops_short(self):
+        figures, log = self.steps(9.05e-6)
+        self.assertEqual(figures["stops"], 41, log)
+        self.assertLess(figures["end_s"], 9.05e-6)
+
+    def test_missing_strobe_name_fails(self):
+        _, log = self.steps(swap=("set strobe = strobe_d", "set strobe_net = strobe_d"))
+        self.assertTrue(failed(log), log)
+
+
 if __name__ == "__main__":
     unittest.main()

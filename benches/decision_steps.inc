@@ -1,0 +1,40 @@
+* transient to tstop with the latch's decisions under the tight truncation-error bound
+* ngspice drops trtol to 1 for the whole run when XSPICE devices are present. The bridges and the cosim
+* model add no truncation error of their own, so the run is relaxed to the standard 7, except for
+* decision_s after every rise of the strobe named by the variable strobe, where trtol stays at 1. A decision
+* close to the latch's threshold comes out the other way at 7 (see the design failures).
+set xtrtol=7
+let stops = 0
+stop when $strobe > 0.1
+tran 2n $&tstop 0 10n
+let now = time[length(time) - 1]
+while now < tstop
+  let stops = stops + 1
+  if stops > 40
+    break
+  end
+
+  * tight bound through the decision
+  let until = now + decision_s
+  delete all
+  set xtrtol=1
+  stop when time > $&until
+  resume
+  delete all
+  set xtrtol=7
+
+  * relaxed until the next rise; a resume after the end would start the run again
+  let now = time[length(time) - 1]
+  if now < tstop
+    stop when $strobe < 0.1
+    resume
+    delete all
+  end
+  let now = time[length(time) - 1]
+  if now < tstop
+    stop when $strobe > 0.1
+    resume
+    delete all
+  end
+  let now = time[length(time) - 1]
+end
