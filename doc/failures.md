@@ -126,3 +126,20 @@ With the open-loop gain alone, the model put the gain at ff_hot 2.6 % low, while
 ## The routed clock tree drew current in power-down
 
 The first netlist through the stock OpenROAD flow drew 6.6 uA in the powerdown bench at ff_hot, against 0.60 uA for the plain synthesis and the limit of 5 uA. CLK keeps running while the channel sleeps, so every buffer ahead of the clock gate switches in sleep, and the stock tree placed twelve clkbuf_16 and balancing delay buffers there. The flow now builds the tree from clkbuf_2 without insertion-delay balancing, and hold repair covers the skew. The routed netlist draws 0.85 uA, and both corners keep positive setup and hold slack (`signoff sim signoff/capo_null.toml powerdown --corner ff_hot` and the flow bench, 2026-12-25, commit 7d6cbea).
+
+## A looser step bound flipped the search's closest decisions
+
+The channel bench was made cheaper by relaxing its step control. ngspice lowers trtol from 7 to 1 for the whole run when the circuit holds XSPICE devices, and every bench runs with reltol = 1e-4 from the configuration. The settings below were first tried on copies of the decks that `signoff sim signoff/capo_null.toml channel` wrote for the circuit of commit a72b957 (extracted core), run with ngspice 45 outside signoff on 2026-12-25. Time points are those of the nominal run at tt.
+
+| reltol | trtol | Time points | Outcome |
+|---|---|---|---|
+| 1e-4 | 1 | 12735 | reference |
+| 1e-3 | 1 | 6980 | same codes at tt and ss_cold, wake-up 3.5 ns longer, not run on samples |
+| 1e-4 | 7 | 7621 | tt sample 2 trims to code 35 (-0.075 mV) in place of 34 (-0.269 mV) |
+| 1e-3 | 7 | 4491 | ss_cold nominal trims to code 33 (+0.060 mV) in place of 32 (-0.137 mV) |
+| 1e-4 | 1 for 50 ns from each rise of STROBE, 50 elsewhere | 6878 | tt nominal trims to code 32 (-0.297 mV) in place of 33 (-0.090 mV) |
+| 1e-4 | 1 for 50 ns from each rise of STROBE, 7 elsewhere | 8943 | kept |
+
+Three effects were found. In tt sample 2 the last decision had OUT 1.65 mV above REF, close to that sample's latch offset, and the latch took 14.5 ns to resolve against 7 to 9 ns for the other decisions. With trtol 7 it resolved the other way. A run at reltol = 1e-5 and trtol 1 gave code 34, as the reference did, so the tight bound is needed while the latch resolves. At ss_cold with both settings loosened, the latch's tail node, which floats while the clock is low, was left at -0.35 to -0.67 V after a decision where the reference holds about 0.72 V, and a later decision, with OUT 17 mV above REF, came out low. With either setting alone the tail stayed within 10 mV of the reference. Outside the decisions the bound sets how well OUT is integrated up to the strobe. On the decisions within 30 mV of REF in tt sample 2, OUT - REF at the strobe differed from the run at reltol = 1e-5 by at most 0.022 mV in the reference and 0.030 mV at trtol 7, but by up to 0.1 mV at 20. At 50 it moved by 0.52 mV in the tt nominal run and turned its last decision, which the reference takes 0.55 mV below REF.
+
+The bench now runs at trtol 7 and holds trtol 1 for 50 ns from each rise of STROBE, by stopping and resuming the transient, and reltol stays at 1e-4. The tests of the step control run it on a stand-in strobe. On the 42 runs of `signoff sim signoff/capo_null.toml channel --corner C --samples 3` at tt, ss_cold and ff_hot (nominal, both ends of the input and common-mode ranges, and samples 1 to 3 at 0, 40 and 60 mV), before and after the change, both searches end on the same code in every run, the trimmed offset agrees within 1e-6 mV, the output error and the active current agree in all six printed digits, and the wake-up moves by at most 7.8 ns, which is within the 10 ns step bound of the deck. A run costs 24.3 to 26.1 CPU s in place of 35.9 to 38.7 CPU s on the design machine.
