@@ -257,18 +257,18 @@ def main(arguments):
             if not times.exists():
                 times.write_text(",".join(TIMES_HEADER) + "\n")
             if options.command == "step":
-                entries = [(f"step:{options.name}", "", 1, options.line)]
+                entries = [(f"step:{options.name}", "", options.line, None)]
             else:
                 entries = []
                 for corner in options.corner.split(","):
                     out = pathlib.Path(options.out) / f"{options.bench}_{corner}"
                     line = (f"signoff sim {options.config} {options.bench} --corner {corner} --samples 0 -j 1 "
                             f"--out {out}")
-                    entries.append((options.bench, corner, None, line))
-            for name, corner, runs, line in entries:
-                seconds = time_command(line, missed_rows_allowed=runs is None)
-                if runs is None:
-                    made = ROOT / line.split("--out ")[1] / "spec" / options.bench
+                    entries.append((options.bench, corner, line, ROOT / out / "spec" / options.bench))
+            for name, corner, line, made in entries:
+                seconds = time_command(line, missed_rows_allowed=made is not None)
+                runs = 1
+                if made is not None:
                     runs = len([run for run in made.iterdir() if run.is_dir()]) if made.is_dir() else 0
                     if runs == 0:
                         raise PlanError(f"{line} left no run in {made}")
