@@ -115,7 +115,7 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - E1
      - At fs (fast PMOS, slow NMOS), 1.71 V, 110 C and a 0.3 V common mode the pair's drain sat at the mirror's gate voltage (0.49 V) with its source at 0.71 V, so it had 0.21 V against a saturation voltage of 0.25 V. The open-loop gain fell to 54 dB, the dc gain ran from 15.83 to 16.29, the nominal search ended on code 62 with -3.65 mV untrimmed, two of ten mismatch samples trimmed outside 0.6 mV (-1.23 to +0.56 mV), and one output error reached -21 mV. The margin P + abs(Vtp) - VGS,n is a difference of PMOS and NMOS thresholds, so skew removes it.
      - serious
-     - The first stage is folded: the pair drains into the sources of two nfet_01v8_lvt cascodes (10/1), whose gate sits one bias unit's drop over 40 kOhm above a replica, so the folding nodes stay at 0.14 to 0.25 V and the pair keeps 0.45 V at fs_hot. pfet_01v8 sources of 16/4 feed the cascodes. The cascodes give both mirror devices the same drain voltage, so the systematic offset is gone (dc search on code 31 at every corner) and the open-loop gain is 87 to 95 dB. Cc grew to 12 x 12 um for the folding nodes' poles, a device matched to the anti-windup clamp cancels its leakage at OUT = REF, and the DAC unit is 4 % smaller so that the step stays at 0.235 mV at fs_hot. The trim range was not widened (6.43 mV each way at ss_cold, against 6.05 to 6.10 before). The tail keeps 0.40 V against a saturation voltage of 0.22 V at sf, -20 C, 1.71 V with the common mode at 0.5 V (operating point, schematic). The search's recovery from the output floor (case S1) was swept with a series source at the op-amp's input from -7 to +7 mV at ff_hot and fs_hot, and no trial was misread. The design failures hold the attempts.
+     - The first stage is folded: the pair drains into the sources of two nfet_01v8_lvt cascodes (10/1), whose gate sits one bias unit's drop over 40 kOhm above a replica, so the folding nodes stay at 0.14 to 0.25 V and the pair keeps 0.45 V at fs_hot. pfet_01v8 sources of 16/4 feed the cascodes. The cascodes give both mirror devices the same drain voltage, so the systematic offset is gone (dc search on code 31 at every corner) and the open-loop gain is 87 to 95 dB. Cc grew to 13 x 13 um for the folding nodes' poles and the slow, cold crossing with low passives, a device matched to the anti-windup clamp cancels its leakage at OUT = REF, and the DAC unit is 4 % smaller so that the step stays at 0.235 mV at fs_hot. The trim range was not widened (6.43 mV each way at ss_cold, against 6.05 to 6.10 before). The tail keeps 0.40 V against a saturation voltage of 0.22 V at sf, -20 C, 1.71 V with the common mode at 0.5 V (operating point, schematic). The search's recovery from the output floor (case S1) was swept with a series source at the op-amp's input from -7 to +7 mV at ff_hot and fs_hot, and no trial was misread. The design failures hold the attempts.
      - fs_hot is a locked sign-off corner, so every row runs there in CI, the offset rows over 10 mismatch samples. Project row open_loop_gain. The skewed crossings of doc/crossings.md (sf and fs at -20 and 110 C, 1.71 and 1.89 V, both ends of the common mode).
    * - E2
      - R1 was two units on each side and carried about 94 % of the variance of R2/R1, so the ratio mismatch was 0.18 % at one sigma on top of a finite-gain error of 0.5 to 0.7 %. The dc bench over 30 mismatch samples read 15.864 to 16.074 (0.15 % inside the limit at tt), and the model put 3.4 % of parts at ff_hot outside 1 %.

@@ -9,7 +9,7 @@ import gdstk
 # a change here needs the same w, l, nf in spice/opamp_core.spice, with the ad, as, pd and ps that the script prints
 PAIR = dict(w=50.0, l=2.0, fingers=4, dummies=1)
 LOAD = dict(w=80.0, l=4.0, fingers=4, dummies=1)
-CC_SIDE = 12.0
+CC_SIDE = 13.0
 RZ_W = 1.41
 RZ_L = 14.0
 

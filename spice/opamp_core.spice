@@ -13,6 +13,6 @@ xnb FY X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=4 ad=29 as=11.6 pd=202.
 
 * miller compensation with a left-half-plane zero
 xrz Y ZC VSS sky130_fd_pr__res_high_po w=1.41 l=14 $ a standard kit width, near 3.5 kOhm, above 1/gm2 at every corner
-xcc ZC OUT sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ bottom plate on OUT, near 0.29 pF, loop crossover 4 to 6 MHz, below the poles of the folding nodes
+xcc ZC OUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ bottom plate on OUT, near 0.34 pF, loop crossover 3 to 5.5 MHz, below the poles of the folding nodes
 
 .ends opamp_core

@@ -18,7 +18,7 @@ capo-null is a gain-16 difference amplifier in SKY130 for the thermal-diode sens
 
 The network is built from res_high_po units of 2.85/34 (about 4 kOhm). R2 is 32 units in series. Each half of R1 (R1o and R1i) is two strings of two units in parallel, which keeps the value of one unit and spreads R1's mismatch over eight units on each side. R2/R1 is therefore exactly 16 in units. A feed-forward capacitor of about 250 fF (11 x 11 um) across each R2 cancels the lag of the distributed R2 line and of the pair's gate at the loop crossover.
 
-The op-amp is a two-stage Miller design with a folded first stage. The pfet_01v8_lvt input pair (50/2, n-well on its common source) drains into the folding nodes FX and FY, which are the sources of two nfet_01v8_lvt cascodes (10/1) and the drains of the nfet_01v8_lvt mirror devices (80/4). The cascodes' drains are X, the mirror's gate, and Y, the second stage's gate, and two pfet_01v8 sources of 16/4 (about 6 uA) feed them. The cascodes' gate sits one res_high_po drop of 40 kOhm, carried by one bias unit, above a replica of the cascodes, so FX and FY stay near 0.14 V cold and 0.2 to 0.25 V hot. The pair's drain therefore no longer sits at the mirror's gate voltage, which left it no headroom at fs (fast PMOS, slow NMOS) and 110 C, where its threshold falls to 0.15 V. It keeps about 0.45 V there. The cascodes also give both mirror devices the same drain voltage, so the first stage has no systematic offset, and the open-loop gain is 87 to 95 dB over the output and common-mode ranges at every corner. The second stage is an nfet_01v8_lvt common source (300/1.5 at 60 uA) that stays saturated with OUT at REF. The Miller capacitor (cap_mim_m3_1, 12 x 12 um, bottom plate on OUT) carries a res_high_po nulling resistor of 3.5 kOhm (1.41 x 14 um) above 1/gm2, which places the zero in the left half plane and the loop crossover at 4 to 6 MHz, below the poles of the folding nodes.
+The op-amp is a two-stage Miller design with a folded first stage. The pfet_01v8_lvt input pair (50/2, n-well on its common source) drains into the folding nodes FX and FY, which are the sources of two nfet_01v8_lvt cascodes (10/1) and the drains of the nfet_01v8_lvt mirror devices (80/4). The cascodes' drains are X, the mirror's gate, and Y, the second stage's gate, and two pfet_01v8 sources of 16/4 (about 6 uA) feed them. The cascodes' gate sits one res_high_po drop of 40 kOhm, carried by one bias unit, above a replica of the cascodes, so FX and FY stay near 0.14 V cold and 0.2 to 0.25 V hot. The pair's drain therefore no longer sits at the mirror's gate voltage, which left it no headroom at fs (fast PMOS, slow NMOS) and 110 C, where its threshold falls to 0.15 V. It keeps about 0.45 V there. The cascodes also give both mirror devices the same drain voltage, so the first stage has no systematic offset, and the open-loop gain is 87 to 95 dB over the output and common-mode ranges at every corner. The second stage is an nfet_01v8_lvt common source (300/1.5 at 60 uA) that stays saturated with OUT at REF. The Miller capacitor (cap_mim_m3_1, 13 x 13 um, bottom plate on OUT) carries a res_high_po nulling resistor of 3.5 kOhm (1.41 x 14 um) above 1/gm2, which places the zero in the left half plane and the loop crossover at 3 to 5.5 MHz, below the poles of the folding nodes.
 
 During the search a small anti-windup clamp in the op-amp (an nfet_01v8 of 5/1 from Y to OUT) takes current away from Y once OUT falls well below REF. Without it, a trial with a large negative residual parked OUT at the floor, Y wound up, and the next settle cycle started far from balance, so the latch could misread a small positive residual. A matched device from X to REF takes the clamp's own 30 nA at OUT = REF from the other side, so the search does not null that current as offset. Both gates are held at ground whenever CAL is low, so normal mode never sees them. The trim DAC's units (nfet_01v8, 2/10) copy a bias diode of 50 devices of 5/0.5. The short diode lets the unit current fall against the bias current from ss_cold to the hot corners, so the trim step grows only 1.14 times over the corners (0.207 mV at ss_cold to 0.235 mV at fs_hot) and the range is 6.4 mV each way at ss_cold. After bit 0 the centring cell adds one trim step. Half a step centres the residual of an ideal search, and the other half the search's own decision offset of about -0.1 mV, which a sweep of a series source at the op-amp's input found at tt, ss_cold and ff_hot.
 

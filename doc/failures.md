@@ -133,12 +133,13 @@ At fs (fast PMOS, slow NMOS), 1.71 V and 110 C with the common mode at 0.3 V the
 
 The first stage is now folded. The pair's drains go to the folding nodes FX and FY, which are the sources of two nfet_01v8_lvt cascodes of 10/1 and the drains of the mirror devices (80/4). The cascodes' gate VC comes from one bias unit through 40 kOhm of res_high_po onto a diode-connected replica of the cascodes, so FX and FY sit near the resistor's drop, 0.14 V at ss_cold and 0.20 to 0.25 V hot, and the pair keeps 0.45 V at fs_hot. Two pfet_01v8 sources of 16/4 feed the cascodes' drains, X (the mirror's gate) and Y (the second stage's gate). With the cascodes the two mirror devices see the same drain voltage whatever X and Y are, so the systematic offset of the first release (-2.3 mV at ff_hot, code 62 at fs_hot) is gone and the dc bench's search ends on code 31 at every corner. The open-loop gain rises to 87 to 95 dB over the output and common-mode ranges (loop bench, extracted core).
 
-Four things failed on the way, each on `signoff sim` runs of the loop, trim and channel benches (schematic first, then the extracted core):
+Five things failed on the way, each on `signoff sim` runs of the loop, trim and channel benches or on make crossings (schematic first, then the extracted core):
 
 | Change | Result | Outcome |
 |---|---|---|
 | Cascode sources of 8/4 (3 uA), Cc of 10 x 10 um | phase margin 60.4 degrees at ff_hot with OUT at 1.16 V, because the folding nodes' pole (cascode gm over about 0.3 pF) sat near 25 MHz | sources of 16/4 (6 uA) |
 | sources of 16/4, Cc of 10 x 10 um | 62.0 degrees worst | Cc of 12 x 12 um: 71.7 degrees on the schematic, 66.6 on the extracted core, whose wiring adds 68 fF to each folding node |
+| Cc of 12 x 12 um | 59.6 degrees at the crossing of ss, 1.71 V and -20 C with low resistors and capacitors, common mode 0.3 V and OUT at 1.16 V (make crossings), where the first release had 62.8 | Cc of 13 x 13 um: 64.6 degrees there, 70.8 to 81.4 degrees at the sign-off corners with the common mode at 0.3 V (extracted core) |
 | trim DAC unchanged | step 0.245 mV at fs_hot against the row's 0.25 mV, 8 % larger than before at every corner | the DAC's bias diode of 50 copies in place of 48: 0.207 to 0.235 mV, and a range of 6.43 mV each way at ss_cold, 3.4 times the untrimmed sigma of 1.86 mV that the model's block runs give |
 | anti-windup clamp alone | trimmed offset -0.31 mV at fs_hot (nominal), because the clamp's leakage at OUT = REF is nulled by the search as offset and gone in normal mode | a device matched to the clamp from X to REF cancels it at OUT = REF: -0.09 mV |
 
