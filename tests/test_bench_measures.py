@@ -107,6 +107,7 @@ class ClosedLoopGain(unittest.TestCase):
     def measure(self, **params):
         figures, log = run("gain_known", **{**self.defaults, **params})
         self.assertIn("gain", figures, log)
+        self.assertFalse(failed(log), log)
         return figures
 
     def test_straight_line(self):
@@ -139,6 +140,15 @@ class ClosedLoopGain(unittest.TestCase):
         figures = self.measure(null=44.9)
         self.assertEqual(figures["trim_code"], 44)
         self.assertAlmostEqual(figures["out_zero_mv"], -1.2, delta=0.01)
+
+    def test_code_survives_reset(self):
+        # the loop bench resets the deck after the search, which must keep the code that the search found
+        check = ('.include benches/measure/closed_loop_gain.inc',
+                 'reset\nop\nlet after_mv = 1e3 * (v(out) - v(ref))\necho "after_reset_mv = $&after_mv"')
+        figures, log = run("gain_known", swap=check, **self.defaults)
+        self.assertFalse(failed(log), log)
+        self.assertEqual(figures["trim_code"], 20)
+        self.assertAlmostEqual(figures["after_reset_mv"], figures["out_zero_mv"], delta=1e-6)
 
     def test_short_sweep_fails(self):
         figures, log = run("gain_known", **{**self.defaults, "load": 5e3})

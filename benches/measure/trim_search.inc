@@ -1,18 +1,24 @@
 * successive approximation on the trim code with 0 mV at the pins, by the rule of the logic:
 * out above ref clears the trial bit
+* each trial alters the bit source in place, because alterparam and reset would parse the whole
+* channel again for every trial. alterparam keeps the code for any later reset of the deck.
 let trim_code = 0
+op
+let trim_on_v = @vdd[dc]
+set trim_on = "$&trim_on_v"
 foreach bit 5 4 3 2 1 0
+  alter vt$bit dc = $trim_on
   alterparam b$bit = 1
-  reset
   op
   if v(out) > v(ref)
+    alter vt$bit dc = 0
     alterparam b$bit = 0
   else
     let trim_code = trim_code + 2^$bit
   end
 end
+alter vhalf dc = $trim_on
 alterparam bh = 1
-reset
 op
 let out_zero_mv = 1e3 * (v(out) - v(ref))
 echo "trim_code = $&trim_code"

@@ -2,7 +2,8 @@ known channel for the trim search and the closed-loop gain measurement
 
 * out = 0.2 + {gain} vp + {curve} ((vp - {apex})^2 - {apex}^2) + {step} (code + half/2 - {null}), vp = inp - inn
 .param vcm=0.4 vdd=1.8
-.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 bh=0
+vdd vdd 0 {vdd}
+.include benches/trim_code.inc
 vd d 0 0
 einp sp 0 vol='vcm+v(d)/2'
 einn sn 0 vol='vcm-v(d)/2'
@@ -10,7 +11,7 @@ rsp sp inp 1k
 rsn sn inn 1k
 rload inp inn {load}
 vref ref 0 0.2
-bout out 0 v = 0.2 + {gain} * (v(inp) - v(inn)) + {curve} * ((v(inp) - v(inn) - {apex})^2 - {apex}^2) + {step} * (32*b5 + 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0 + 0.5*bh - {null})
+bout out 0 v = 0.2 + {gain} * (v(inp) - v(inn)) + {curve} * ((v(inp) - v(inn) - {apex})^2 - {apex}^2) + {step} * ((32*v(t5) + 16*v(t4) + 8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0) + 0.5*v(half)) / {vdd} - {null})
 
 .control
 set num_threads=1
