@@ -594,8 +594,9 @@ DIAGRAM = """\
 
 BLOCKS = [
     ("Bias", "Beta multiplier with res_high_po, a start-up branch and power-down clamps"),
-    ("Op-amp", "pfet_01v8_lvt input pair with its n-well on the common source, nfet_01v8_lvt mirror loads and "
-               "common-source second stage, Miller capacitor (cap_mim_m3_1) with a res_high_po nulling resistor"),
+    ("Op-amp", "pfet_01v8_lvt input pair with its n-well on the common source, folded into nfet_01v8_lvt cascodes "
+               "over an nfet_01v8_lvt mirror, nfet_01v8_lvt common-source second stage, Miller capacitor "
+               "(cap_mim_m3_1) with a res_high_po nulling resistor, anti-windup clamp for the search"),
     ("Trim DAC", "6-bit binary current DAC into the first-stage nodes X and Y, and a centring cell of one step"),
     ("Latch", "PMOS-input StrongARM with an SR latch that is reset while EN is low"),
     ("Switches", "Transmission gates S_sh, S_fb and S_cm with their drivers and non-overlap"),
@@ -818,7 +819,7 @@ def render(run, data, figures_folder, model_record):
     lines += table(("Row", "Value", "Unit", "Limit", "Source", "Status"), rows)
 
     lines += ["", "## Layout of the op-amp core", "",
-              "The core holds the input pair and the mirror loads as common-centroid arrays with dummies, the Miller "
+              "The core holds the input pair and the mirror devices as common-centroid arrays with dummies, the Miller "
               "capacitor and the nulling resistor. Every bench simulates its extracted netlist.", "",
               f"![Op-amp core layout]({data['layout_image']})", "",
               f"*Op-amp core, drawn by `make layout`, plot as of commit {data['layout_commit']}.*", ""]
