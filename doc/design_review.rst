@@ -85,7 +85,7 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - D4
      - The trimmed offset was shifted: -0.30 mV nominal at tt, 30 samples between -0.03 and -0.42 mV.
      - moderate
-     - The channel bench now runs at 0, 40 and 60 mV. At 0 mV the search leaves -0.11 mV at tt and -0.01 mV at ss_cold, within half a step, and HALF moves the offset the way a higher code does (trim bench). The shift grows with the input to -0.31 mV at 60 mV, which is the finite-gain term -(OUT - REF)/A0. The cell that DONE turns on now carries one step, so the expected offset is centred over 0 to 60 mV at tt and ss_cold. Over 30 samples the trimmed mean is +0.01 mV at 0 mV and -0.26 mV at 60 mV at tt (-0.16 mV at 40 mV, -0.28 mV before), and the untrimmed offset is printed beside the trimmed one (sigma 1.83 mV at tt). ff_hot has outliers from case S1.
+     - The channel bench now runs at 0, 40 and 60 mV. At 0 mV the search leaves -0.11 mV at tt and -0.01 mV at ss_cold, within half a step, and HALF moves the offset the way a higher code does (trim bench). The shift grows with the input to -0.31 mV at 60 mV, which is the finite-gain term -(OUT - REF)/A0. The cell that DONE turns on now carries one step, so the expected offset is centred over 0 to 60 mV at tt and ss_cold. Over 30 samples the trimmed mean is +0.01 mV at 0 mV and -0.26 mV at 60 mV at tt (-0.16 mV at 40 mV, -0.28 mV before), and the untrimmed offset is printed beside the trimmed one (sigma 1.83 mV at tt). ff_hot has outliers from case S1. With the folded first stage of case E1 the finite-gain term falls below 0.03 mV, and the same cell of one step now centres the search's own decision offset of about -0.1 mV (see E1).
      - Channel bench: offset row (10 samples), offset_input_ends (10 samples at 0 and 60 mV), offset_ranges; the 30-sample run of make mismatch.
    * - D5
      - Rz was res_high_po at w = 1 um, which is not a kit width, so Magic could not draw or extract it as drawn.
@@ -95,8 +95,8 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - S1
      - Found while closing D1 and D2. After a trial code with a residual of -2 mV or more, the settle phase parks OUT near ground and the second stage is in triode, so the op-amp does not leave the floor within the next 200 ns settle cycle, and a small positive residual of the next trial is read as negative. The bit is kept and the trimmed offset lands two or three steps high.
      - serious
-     - Fixed by an anti-windup clamp in the op-amp, active only while CAL is high. An nfet_01v8 of 5/1 from Y to OUT, with its gate on a diode of 10/1 fed by one bias unit, takes the first stage's current away from Y once OUT falls well below REF (3.4 uA with OUT at ground, 0.4 uA at 0.1 V and 30 nA at REF, ff_hot). An ideal clamp on Y removed the failure first, which showed that the cause is the winding up of Y. With the clamp and the trim DAC's bias diode of l=0.5 (see the design failures), the 30-sample run of make mismatch (doc/mismatch.md, commit af33bc3) gives -0.33 to +0.17 mV at ff_hot and -0.43 to +0.14 mV over all three corners at 0, 40 and 60 mV. The 30 nA that the clamp carries at OUT = REF moves the trimmed offset at ff_hot by about -0.2 mV, and the untrimmed offset read in the wait phase falls short of the true one below about -1 mV there, so the datasheet takes the untrimmed offset from the model bench's normal-mode block runs.
-     - Offset row and offset_input_ends on the channel bench (10 samples at every corner in CI); the 30-sample run of make mismatch at 0, 40 and 60 mV. The design failures hold the offset sweep with a series source that maps the failing window, and the clamp sizes that were tried.
+     - Fixed by an anti-windup clamp in the op-amp, active only while CAL is high. An nfet_01v8 of 5/1 from Y to OUT, with its gate on a diode of 10/1 fed by one bias unit, takes the first stage's current away from Y once OUT falls well below REF (3.4 uA with OUT at ground, 0.4 uA at 0.1 V and 30 nA at REF, ff_hot). An ideal clamp on Y removed the failure first, which showed that the cause is the winding up of Y. With the clamp and the trim DAC's bias diode of l=0.5 (see the design failures), the 30-sample run of make mismatch (doc/mismatch.md, commit af33bc3) gives -0.33 to +0.17 mV at ff_hot and -0.43 to +0.14 mV over all three corners at 0, 40 and 60 mV. The 30 nA that the clamp carries at OUT = REF moved the trimmed offset at ff_hot by about -0.2 mV until a matched device from X to REF cancelled it (see M2 and E1), and the untrimmed offset read in the wait phase falls short of the true one below about -1 mV there, so the datasheet takes the untrimmed offset from the model bench's normal-mode block runs.
+     - Offset row and offset_input_ends on the channel bench (10 samples at every corner in CI); the 30-sample run of make mismatch at 0, 40 and 60 mV. The design failures hold the offset sweep with a series source that maps the failing window, and the clamp sizes that were tried. With the folded first stage the same sweep, from -7 to +7 mV of added offset in steps of 0.5 mV at ff_hot and fs_hot (58 runs of the nominal channel, 2026-12-25), trimmed every point to -0.24 to +0.15 mV.
    * - F1
      - Found while taking the logic through the stock OpenROAD flow. CLK runs through sleep, and the stock clock tree put twelve clkbuf_16 and balancing buffers ahead of the clock gate, so the routed logic drew 6.6 uA in the powerdown bench at ff_hot against the limit of 5 uA.
      - serious
@@ -115,13 +115,18 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - E1
      - At fs (fast PMOS, slow NMOS), 1.71 V, 110 C and a 0.3 V common mode the pair's drain sat at the mirror's gate voltage (0.49 V) with its source at 0.71 V, so it had 0.21 V against a saturation voltage of 0.25 V. The open-loop gain fell to 54 dB, the dc gain ran from 15.83 to 16.29, the nominal search ended on code 62 with -3.65 mV untrimmed, two of ten mismatch samples trimmed outside 0.6 mV (-1.23 to +0.56 mV), and one output error reached -21 mV. The margin P + abs(Vtp) - VGS,n is a difference of PMOS and NMOS thresholds, so skew removes it.
      - serious
-     - The first stage is folded: the pair drains into the sources of two nfet_01v8_lvt cascodes (10/1), whose gate sits one bias unit's drop over 40 kOhm above a replica, so the folding nodes stay at 0.14 to 0.25 V and the pair keeps 0.45 V at fs_hot. pfet_01v8 sources of 16/4 feed the cascodes. The cascodes give both mirror devices the same drain voltage, so the systematic offset is gone (dc search on code 31 at every corner) and the open-loop gain is 87 to 95 dB. Cc grew to 13 x 13 um for the folding nodes' poles and the slow, cold crossing with low passives, a device matched to the anti-windup clamp cancels its leakage at OUT = REF, and the DAC unit is 4 % smaller so that the step stays at 0.235 mV at fs_hot. The trim range was not widened (6.43 mV each way at ss_cold, against 6.05 to 6.10 before). The tail keeps 0.40 V against a saturation voltage of 0.22 V at sf, -20 C, 1.71 V with the common mode at 0.5 V (operating point, schematic). The search's recovery from the output floor (case S1) was swept with a series source at the op-amp's input from -7 to +7 mV at ff_hot and fs_hot, and no trial was misread. The design failures hold the attempts.
+     - The first stage is folded: the pair drains into the sources of two nfet_01v8_lvt cascodes (10/1), whose gate sits one bias unit's drop over 40 kOhm above a replica, so the folding nodes stay at 0.14 to 0.25 V and the pair keeps 0.45 V at fs_hot. pfet_01v8 sources of 16/4 feed the cascodes. The cascodes give both mirror devices the same drain voltage, so the systematic offset is gone (dc search on code 31 at every corner) and the open-loop gain is 87 to 95 dB. Cc grew to 13 x 13 um for the folding nodes' poles and the slow, cold crossing with low passives, a device matched to the anti-windup clamp cancels its leakage at OUT = REF, and the DAC unit is 4 % smaller so that the step stays at 0.235 mV at fs_hot. The trim range was not widened (6.43 mV each way at ss_cold, against 6.05 to 6.10 before). The tail keeps 0.40 V against a saturation voltage of 0.22 V at sf, -20 C, 1.71 V with the common mode at 0.5 V (operating point, schematic). The search's recovery from the output floor (case S1) was swept with a series source at the op-amp's input from -7 to +7 mV at ff_hot and fs_hot (58 runs of the nominal channel): every point trimmed to -0.24 to +0.15 mV, with none of the errors of two or three steps of case S1. The design failures hold the attempts.
      - fs_hot is a locked sign-off corner, so every row runs there in CI, the offset rows over 10 mismatch samples. Project row open_loop_gain. The skewed crossings of doc/crossings.md (sf and fs at -20 and 110 C, 1.71 and 1.89 V, both ends of the common mode).
    * - E2
      - R1 was two units on each side and carried about 94 % of the variance of R2/R1, so the ratio mismatch was 0.18 % at one sigma on top of a finite-gain error of 0.5 to 0.7 %. The dc bench over 30 mismatch samples read 15.864 to 16.074 (0.15 % inside the limit at tt), and the model put 3.4 % of parts at ff_hot outside 1 %.
      - serious
      - Each half of R1 (R1o and R1i) is two strings of two 2.85/34 units in parallel, so R1 keeps two units' value and spreads its mismatch over eight units on each side. Every unit is its own instance with its own mismatch draw. The model's ratio mismatch falls from 0.18 to 0.09 %, and the extra substrate capacitance costs about 0.3 degrees of phase margin with the feed-forward capacitors unchanged. The open-loop gain of case E1 takes the finite-gain error down to about 0.05 %.
      - Project rows gain_mismatch (dc bench, 10 mismatch samples at every corner) and gain_yield (model, 1000 draws within 1 % at every corner, at least 99.9 %); doc/model_yield.md (100,000 draws).
+   * - E3
+     - A fresh-clone CI run took 25 min 25 s and 151 CPU-minutes on another 8-core machine. The powerdown bench at ff_hot ran 16.5 minutes on one core and set the critical path, each of the 65 channel runs took 96 to 148 s, and the fourth corner and the drawn leaves of the next release add runs. `make sim CORNER=tt` ran five channel runs where the README describes one.
+     - moderate
+     - The powerdown bench starts from flip-flop presets (see E4), 474 to 91 CPU-s alone at ff_hot. The channel bench runs at trtol 7 outside the latch's decisions and at 1 for 50 ns from each rise of STROBE, with reltol 1e-4 kept: 23 to 26 CPU-s a run against 31 to 35 on this machine, with the same trim codes, offsets within 1e-6 mV and wake-ups within 8 ns on 42 runs at three corners with mismatch samples. The trim search alters the trim sources in place rather than resetting the deck. `make sim` pins the swept parameters, so it makes the one nominal run. The CI budget gives the CPU time of each bench from timed runs. The four-corner CI is shorter in wall time but takes more CPU time than the three-corner one, because every point of the dc bench's sweep needs gmin stepping with the folded first stage in signoff's HSPICE compatibility mode. That figure is not met and stands in signoff/pending as ci_cpu.
+     - Fresh-clone CI runs on the same machine, one after the other: 9 min 34 s and 47.4 CPU-minutes at commit 9541134 (three corners), 8 min 46 s and 58.2 CPU-minutes at commit 9c35960 (four corners), both SIGNOFF PASS. tests/cases/decision_steps.sp for the step control; tests/test_bench_runs.py for the run counts and the budget table.
    * - E4
      - Run with reltol=1e-3, the powerdown bench's gate-level logic never raised DONE (0.8 uV before sleep), yet the bench printed supply_ua = 0.716 for its sleep after DONE. Nothing tied the figure to the state that its case names. The bench also simulated a whole search at gate level before its sleeps, 16.5 minutes of one core at ff_hot in a loaded CI run.
      - moderate

@@ -28,20 +28,20 @@ The op-amp core (pair, mirror devices, Cc and Rz) is drawn by layout/opamp_core.
 
 ## Results
 
-The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/table.md in the CI run of 2026-12-25 (`.ci/run` in a fresh clone with an empty HOME, commit c00ebeb), which ended in SIGNOFF PASS. The last CI run, at commit 9541134 with the same circuit, wrote the same table and also ended in SIGNOFF PASS. The op-amp core is simulated from its extracted layout in every bench, and the other blocks from their schematics with junction areas and estimated wire loads between blocks. signoff labels every transistor row "on the schematic" because most blocks are schematics. The noise figure is an estimate from .noise in normal mode, and it includes the network, whose res_high_po units make their own thermal noise in this kit. The model rows come from the model bench, which takes its parameters from block runs at the same corner. The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow on sky130hd with the slow and fast corners timed separately. The last seven rows are the project's own: the locked rows again at the ends of the input and common-mode ranges, and the plan's bound on the trim step. The same run gave SIGNOFF PASS for signoff/opamp_core.toml (phase margin 68.4 to 74.4 degrees on the extracted core, zero DRC errors, LVS match), and every planted fault was caught.
+The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/table.md in the CI run of 2026-12-25 (`.ci/run` in a fresh clone with an empty HOME, commit 9c35960), which ended in SIGNOFF PASS for both configurations. Every locked row runs at the four sign-off corners tt, ss_cold, ff_hot and fs_hot. The op-amp core is simulated from its extracted layout in every bench, and the other blocks from their schematics with junction areas and estimated wire loads between blocks. signoff labels every transistor row "on the schematic" because most blocks are schematics. The noise figure is an estimate from .noise in normal mode, and it includes the network, whose res_high_po units make their own thermal noise in this kit. The model rows come from the model bench, which takes its parameters from block runs at the same corner. The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow on sky130hd with the slow and fast corners timed separately. The rows after the stretch rows are the project's own: the locked rows again at the ends of the input and common-mode ranges, the gain over mismatch on the transistors and in the model, the open-loop gain, and the plan's bound on the trim step. The same run gave SIGNOFF PASS for signoff/opamp_core.toml (phase margin on the extracted core, zero DRC errors, LVS match), and every planted fault was caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Op-amp input-referred offset after calibration | at least -0.6, at most 0.6 | -0.31295 | mV | ss_cold sample 7 | -0.31295 | 0.092535 | met on the schematic |
-| Wake-up, enable to output within 0.2% of its final value (extracted core) | at most 6 | 5.2271 | us | ss_cold | 5.1263 | 5.2271 | met on the schematic |
-| Closed-loop gain at the input pins | at least 15.84, at most 16.16 | 15.915 | V/V | tt | 15.915 | 15.94 | met on the schematic |
-| Phase margin of the gain-16 loop with 2 pF (extracted core) | at least 60 | 68.374 | deg | ff_hot | 68.374 | 74.399 | met on the schematic |
-| Active supply current | at most 550 | 119.77 | uA | tt | 119.77 | 119.77 | met on the schematic |
-| Power-down supply current, logic held in reset with CLK running, input source excluded | at most 5 | 0.84885 | uA | ff_hot | 0.84885 | 0.84885 | met on the schematic |
-| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage (typical) | at least -16.6, at most 16.6 | -1.5316 | mV | tt | -1.5316 | -1.5316 | met on the schematic |
-| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage | at least -16.6, at most 16.6 | -3.6634 | mV | ff_hot | -3.6634 | -1.5316 | met on the schematic |
+| Op-amp input-referred offset after calibration | at least -0.6, at most 0.6 | -0.35286 | mV | tt sample 5 | -0.35286 | 0.11239 | met on the schematic |
+| Wake-up, enable to output within 0.2% of its final value (extracted core) | at most 6 | 5.3171 | us | ss_cold | 5.197 | 5.3171 | met on the schematic |
+| Closed-loop gain at the input pins | at least 15.84, at most 16.16 | 15.989 | V/V | ff_hot | 15.989 | 15.994 | met on the schematic |
+| Phase margin of the gain-16 loop with 2 pF (extracted core) | at least 60 | 71.367 | deg | ff_hot | 71.367 | 75.33 | met on the schematic |
+| Active supply current | at most 550 | 136.86 | uA | tt | 136.86 | 136.86 | met on the schematic |
+| Power-down supply current, logic held in reset with CLK running, input source excluded | at most 5 | 0.84983 | uA | ff_hot | 0.84983 | 0.84983 | met on the schematic |
+| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage (typical) | at least -16.6, at most 16.6 | 0.84767 | mV | tt | 0.84767 | 0.84767 | met on the schematic |
+| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage | at least -16.6, at most 16.6 | 1.0018 | mV | ss_cold | 0.046804 | 1.0018 | met on the schematic |
 | Bias start-up from the zero-current state, enable to within 2% of the final current | at most 1 | 0.12327 | us | ss_cold | 0.069915 | 0.12327 | met on the schematic |
-| Model wake-up time against the transistors at the same corner | at least -15, at most 15 | -0.49641 | % | ff_hot | -0.49641 | 0.27716 | met on the schematic |
+| Model wake-up time against the transistors at the same corner | at least -15, at most 15 | -0.53351 | % | ss_cold | -0.53351 | -0.31815 | met on the schematic |
 | Failures of the self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Offset cases that the logic bench checks, one for each trim code at least | at least 64 | 105 |  | tt | 105 | 105 | met |
 | Outputs of the logic that are unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -51,19 +51,22 @@ The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/tab
 | Hold slack at the slow corner | at least 0 | 0.6973 | ns | tt | 0.6973 | 0.6973 | met |
 | Setup slack at the fast corner | at least 0 | 18.734 | ns | tt | 18.734 | 18.734 | met |
 | Hold slack at the fast corner | at least 0 | 0.2086 | ns | tt | 0.2086 | 0.2086 | met |
-| Input noise at 10 kHz with the network, estimated from .noise | at most 50 | 39.059 | nV/rtHz | tt temp=110 | 39.059 | 39.059 | met on the schematic (stretch) |
-| Calibration yield within 0.6 mV over 1000 model draws | at least 99 | 99.9 | % | ff_hot | 99.9 | 100 | met on the schematic (stretch) |
-| Op-amp offset after calibration with 0 and 60 mV at the pins | at least -0.6, at most 0.6 | -0.36774 | mV | tt vdiff=0.06 sample 7 | -0.36774 | 0.084886 | met on the schematic |
-| Op-amp offset after calibration at both ends of the input and common-mode ranges | at least -0.6, at most 0.6 | -0.33043 | mV | tt vcm=0.5 vdiff=0.06 | -0.33043 | 0.014018 | met on the schematic |
-| Wake-up at both ends of the input and common-mode ranges (extracted core) | at most 6 | 5.1818 | us | ss_cold vcm=0.3 vdiff=0.06 | 5.0849 | 5.1818 | met on the schematic |
-| Output error after wake-up at both ends of the input and common-mode ranges | at least -16.6, at most 16.6 | -5.6171 | mV | tt vcm=0.5 vdiff=0.06 | -5.6171 | 0.23847 | met on the schematic |
-| Closed-loop gain over 0 to 60 mV at the pins, common mode at both ends | at least 15.84, at most 16.16 | 15.9 | V/V | ff_hot vcm=0.5 | 15.9 | 15.94 | met on the schematic |
-| Phase margin with OUT at both ends of its range and the common mode at both ends (extracted core) | at least 60 | 66.251 | deg | ff_hot vcm=0.5 vdiff=0.06 | 66.251 | 80.965 | met on the schematic |
-| Mean trim step of the op-amp offset, op-amp input-referred | at most 0.25 | 0.23295 | mV | ff_hot | 0.23295 | 0.23295 | met on the schematic |
+| Input noise at 10 kHz with the network, estimated from .noise | at most 50 | 43.457 | nV/rtHz | tt temp=110 | 43.457 | 43.457 | met on the schematic (stretch) |
+| Calibration yield within 0.6 mV over 1000 model draws | at least 99 | 100 | % | tt | 100 | 100 | met on the schematic (stretch) |
+| Op-amp offset after calibration with 0 and 60 mV at the pins | at least -0.6, at most 0.6 | -0.35809 | mV | tt vdiff=0.06 sample 5 | -0.35809 | 0.12271 | met on the schematic |
+| Op-amp offset after calibration at both ends of the input and common-mode ranges | at least -0.6, at most 0.6 | 0.069678 | mV | ss_cold vcm=0.5 vdiff=0 | -0.0059949 | 0.069678 | met on the schematic |
+| Wake-up at both ends of the input and common-mode ranges (extracted core) | at most 6 | 5.3071 | us | ss_cold vcm=0.5 vdiff=0.06 | 5.1671 | 5.3071 | met on the schematic |
+| Output error after wake-up at both ends of the input and common-mode ranges | at least -16.6, at most 16.6 | 1.1847 | mV | ss_cold vcm=0.5 vdiff=0 | -0.10139 | 1.1847 | met on the schematic |
+| Closed-loop gain over 0 to 60 mV at the pins, common mode at both ends | at least 15.84, at most 16.16 | 15.989 | V/V | ff_hot vcm=0.3 | 15.989 | 15.994 | met on the schematic |
+| Closed-loop gain over 0 to 60 mV at the pins, over mismatch samples | at least 15.84, at most 16.16 | 15.972 | V/V | ff_hot sample 6 | 15.972 | 16.025 | met on the schematic |
+| Gain within 1 % over 0 to 60 mV, over 1000 model draws with the network's mismatch | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
+| Phase margin with OUT at both ends of its range and the common mode at both ends (extracted core) | at least 60 | 70.839 | deg | ff_hot vcm=0.3 vdiff=0.06 | 70.839 | 81.425 | met on the schematic |
+| Open-loop gain with the network as load, OUT at both ends of its range and the common mode at both ends (extracted core) | at least 76 | 87.489 | dB | ff_hot vcm=0.3 vdiff=0 | 87.489 | 94.731 | met on the schematic |
+| Mean trim step of the op-amp offset, op-amp input-referred | at most 0.25 | 0.23423 | mV | ff_hot | 0.23423 | 0.23423 | met on the schematic |
 
-The 30-sample run of make mismatch (doc/mismatch.md, commit af33bc3, the same circuit) finds the trimmed offset between -0.43 and +0.17 mV at every corner with 0, 40 and 60 mV at the pins. The crossings of the specification's ranges are in doc/crossings.md, and the model's 100,000-draw records in doc/model_yield.md. `signoff run --release` on both configurations at commit 6ffdffa, in the same clone, gave the same table and SIGNOFF PASS for both, and the datasheet (doc/datasheet.md) is generated from that run.
+The CI run took 8 min 46 s of wall time and 58.2 CPU-minutes on an 8-core machine, against 9 min 34 s and 47.4 CPU-minutes for the three-corner CI of commit 9541134 run just before it on the same machine. The CI budget (doc/ci_budget.md) gives the CPU time of each bench and the reason for the excess, which stands in signoff/pending as ci_cpu.
 
-Beside the table, the model bench of that run gives an open-loop gain (loop bench, a0_db with OUT at REF) of 59.1 dB at ff_hot, 69.4 dB at tt and 70.3 dB at ss_cold, against the plan's 76 dB, which stays in signoff/pending. The trim step is 0.207 mV at tt, 0.197 mV at ss_cold and 0.233 mV at ff_hot, and the range at ss_cold is 6.10 mV each way. The model also shows the cost of that open-loop gain. With the network's ratio mismatch (0.18 % at one sigma, from 100 network samples at each corner), 0.6 % of its 1000 draws at tt, 0.5 % at ss_cold and 4.4 % at ff_hot fall outside the 1 % gain limit somewhere over 0 to 60 mV, although the gain row, which the specification states on the nominal circuit, is met. This stands in signoff/pending as gain_yield, and doc/failures.md records three attempts with a network of wider units.
+The crossings of the specification's ranges, with the skewed points sf and fs at -20 and 110 C, 1.71 and 1.89 V and both ends of the common mode, are in doc/crossings.md (make crossings, commit 3ec1a73, the same circuit), and every locked row holds there. The model's 100,000-draw records are in doc/model_yield.md (make yield, the same commit): the calibration yield within 0.6 mV is at least 99.999 % at every corner (the record rounds it to 100, and the worst of the 100,000 draws at ss_cold trims to -0.71 mV), and every draw keeps its gain within 1 % (worst gain error -0.44 %). The datasheet (doc/datasheet.md) is generated from the CI run above. doc/mismatch.md records the 30-sample run of the first release's circuit (commit af33bc3) and has not been run again on this circuit. The offset over mismatch of this circuit comes from the 10 samples at each of the four corners in CI (-0.35 to +0.11 mV) and from the model.
 
 ## Use
 

@@ -161,3 +161,7 @@ The channel bench was made cheaper by relaxing its step control. ngspice lowers 
 Three effects were found. In tt sample 2 the last decision had OUT 1.65 mV above REF, close to that sample's latch offset, and the latch took 14.5 ns to resolve against 7 to 9 ns for the other decisions. With trtol 7 it resolved the other way. A run at reltol = 1e-5 and trtol 1 gave code 34, as the reference did, so the tight bound is needed while the latch resolves. At ss_cold with both settings loosened, the latch's tail node, which floats while the clock is low, was left at -0.35 to -0.67 V after a decision where the reference holds about 0.72 V, and a later decision, with OUT 17 mV above REF, came out low. With either setting alone the tail stayed within 10 mV of the reference. Outside the decisions the bound sets how well OUT is integrated up to the strobe. On the decisions within 30 mV of REF in tt sample 2, OUT - REF at the strobe differed from the run at reltol = 1e-5 by at most 0.022 mV in the reference and 0.030 mV at trtol 7, but by up to 0.1 mV at 20. At 50 it moved by 0.52 mV in the tt nominal run and turned its last decision, which the reference takes 0.55 mV below REF.
 
 The bench now runs at trtol 7 and holds trtol 1 for 50 ns from each rise of STROBE, by stopping and resuming the transient, and reltol stays at 1e-4. The tests of the step control run it on a stand-in strobe. On the 42 runs of `signoff sim signoff/capo_null.toml channel --corner C --samples 3` at tt, ss_cold and ff_hot (nominal, both ends of the input and common-mode ranges, and samples 1 to 3 at 0, 40 and 60 mV), before and after the change, both searches end on the same code in every run, the trimmed offset agrees within 1e-6 mV, the output error and the active current agree in all six printed digits, and the wake-up moves by at most 7.8 ns, which is within the 10 ns step bound of the deck. A run costs 24.3 to 26.1 CPU s in place of 35.9 to 38.7 CPU s on the design machine.
+
+## The dc bench's sweep lost its direct convergence
+
+With the folded first stage, a dc run at tt took 15.7 CPU-s under `signoff sim`, against 5.7 s with the first release's op-amp, and the four-corner CI took 58.2 CPU-minutes against 47.4 for the three-corner CI of commit 9541134. signoff runs ngspice with `set ngbehavior=hsa`, and in that mode each of the 39 points of the closed-loop sweep failed its direct Newton iteration and went through dynamic gmin stepping. The same deck without the compatibility mode converged directly in 4 s. The failure did not move with tighter or looser tolerances, an iteration limit of 1000, KLU, sweep steps down to 0.1 mV, a 1 MOhm load on Y, a cascode of another length or type, or ideal stand-ins for the cascode bias, the cascode sources, the clamps, the trim DAC, the latch and the switches (copies of the dc deck of the tt run, 2026-12-25). Its cause was not found. The trim search now alters the trim sources in place, which saves 1.3 s a run with the same figures, and the CPU figure stands in the pending list.
