@@ -29,7 +29,7 @@ xtx X PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 
 xty Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xtx
 
 * cascode gate, one bias unit into a resistor over a replica of the cascodes
-* the folding nodes sit near the resistor's drop, which tracks the bias resistor: 0.17 V cold to 0.25 V hot
+* the folding nodes sit near the resistor's drop, which tracks the bias resistor: 0.14 V cold to 0.25 V hot
 xvcf VC PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 xvcr VC VCK VSS sky130_fd_pr__res_high_po w=0.35 l=39 $ near 40 kOhm, the bias resistor's width
 xvcd VCK VCK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of xcx
