@@ -5,26 +5,14 @@ import datetime
 import pathlib
 import subprocess
 import sys
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import signoff_results  # noqa: E402
 
-LIMITS = ROOT / "signoff/capo_null.limits.toml"
-
-
-def locked_corners(path=LIMITS):
-    """The sign-off corners, in the locked file's order."""
-    with open(path, "rb") as handle:
-        names = tuple(corner["name"] for corner in tomllib.load(handle).get("corner", []))
-    if not names:
-        raise SystemExit(f"{path} names no corner")
-    return names
-
-
-CORNERS = locked_corners()
+# the locked sign-off corners, in the limits file's order
+CORNERS = tuple(corner["name"] for corner in signoff_results.read_corners(ROOT / "signoff/capo_null.limits.toml"))
 COLUMNS = (
     ("cal_yield_pct", "Calibration yield within 0.6 mV (%)"),
     ("trimmed_mean_mv", "Trimmed op-amp offset, mean (mV)"),

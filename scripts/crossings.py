@@ -8,7 +8,6 @@ import os
 import pathlib
 import subprocess
 import sys
-import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import signoff_results as results  # noqa: E402
@@ -43,17 +42,6 @@ class Job:
         if self.vcm is not None:
             line += ["--at", f"vcm={self.vcm}"]
         return line
-
-
-def read_corners(path):
-    try:
-        with open(ROOT / path, "rb") as handle:
-            corners = tomllib.load(handle).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise results.ResultError(f"cannot read {path}: {error}")
-    if not corners:
-        raise results.ResultError(f"{path} defines no corner")
-    return corners
 
 
 def plan(corners):
@@ -246,7 +234,7 @@ def main(arguments):
     signoff = os.environ.get("SIGNOFF", "signoff")
 
     try:
-        corners = read_corners(CONFIG)
+        corners = results.read_corners(ROOT / CONFIG)
         rows = {**results.read_rows(ROOT / LIMITS), **results.read_rows(ROOT / PROJECT)}
         jobs = [job for job in plan(corners) if not options.bench or job.bench in options.bench]
         stamp_path = ROOT / OUT / "run.txt"

@@ -121,6 +121,18 @@ def read_post_log(path):
     return figures
 
 
+def read_corners(path):
+    """Corners of a configuration or limits file, in the file's order."""
+    try:
+        with open(path, "rb") as handle:
+            corners = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultError(f"cannot read {path}: {error}")
+    if not corners:
+        raise ResultError(f"{path} defines no corner")
+    return corners
+
+
 def read_rows(path):
     """Rows of a limits file by name, with figure, limits, unit and words."""
     try:

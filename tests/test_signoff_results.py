@@ -56,6 +56,20 @@ class Readers(unittest.TestCase):
             with self.assertRaises(results.ResultError):
                 results.read_values(self.path / "values.csv")
 
+    def test_corners_in_order(self):
+        text = '[[corner]]\nname = "ff_hot"\nvdd = 1.89\n\n[[corner]]\nname = "tt"\nvdd = 1.8\n'
+        write(self.path, {"limits.toml": text})
+        self.assertEqual([corner["name"] for corner in results.read_corners(self.path / "limits.toml")],
+                         ["ff_hot", "tt"])
+
+    def test_corners_missing_or_garbled(self):
+        for text in ('kind = "models"\n', '[[corner]\nname = "tt"\n'):
+            write(self.path, {"limits.toml": text})
+            with self.assertRaises(results.ResultError):
+                results.read_corners(self.path / "limits.toml")
+        with self.assertRaises(results.ResultError):
+            results.read_corners(self.path / "none.toml")
+
     def test_values_missing(self):
         with self.assertRaises(results.ResultError):
             results.read_values(self.path / "values.csv")
