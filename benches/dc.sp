@@ -8,7 +8,7 @@ ven en_s 0 {vdd}
 ren en_s en 100
 
 * pins from 1 kOhm sources about the common mode
-vd d 0 0
+vd d 0 dc 0 pwl(0 0)
 einp sp 0 vol='vcm+v(d)/2'
 einn sn 0 vol='vcm-v(d)/2'
 rsp sp inp 1k

@@ -3,7 +3,10 @@
 * model add no truncation error of their own, so the run is relaxed to the standard 7, except for
 * decision_s after every rise of the strobe named by the variable strobe, where trtol stays at 1. A decision
 * close to the latch's threshold comes out the other way at 7 (see the design failures).
+* Device bypass, which reuses a device's last evaluation while its terminal voltages move less than the
+* tolerances, follows the same windows: on outside the decisions, off through them.
 set xtrtol=7
+option bypass=1
 let stops = 0
 stop when $strobe > 0.1
 tran 2n $&tstop 0 10n
@@ -18,10 +21,12 @@ while now < tstop
   let until = now + decision_s
   delete all
   set xtrtol=1
+  option bypass=0
   stop when time > $&until
   resume
   delete all
   set xtrtol=7
+  option bypass=1
 
   * relaxed until the next rise; a resume after the end would start the run again
   let now = time[length(time) - 1]

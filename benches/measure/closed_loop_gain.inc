@@ -1,7 +1,20 @@
 * incremental gain between neighbouring points of a sweep of the source difference,
 * over every step that starts below 60 mV at the pins, so that both ends are read
+* the sweep is a transient ramp of vd at 1 mV a second, so that each point starts from the last. a dc sweep
+* in hspice mode solves every point from scratch, which this closed loop reaches only by gmin stepping.
+* at this rate the 2 pF load carries 32 pA, and the points agree with a dc sweep's within nanovolts.
 option reltol=1e-6 vntol=1e-9
-dc vd 0 0.076 0.002
+set ramp = ( 0 0 )
+let point = 1
+while point <= 38
+  let at_s = 2 * point
+  let level = 0.002 * point
+  set ramp = ( $ramp $&at_s $&level )
+  let point = point + 1
+end
+alter vd pwl = [ $ramp ]
+tran 2 76 0 2
+linearize v(out) v(inp) v(inn)
 let pins = v(inp) - v(inn)
 let last = length(pins) - 1
 let pins_low = pins[0, last - 1]

@@ -28,12 +28,19 @@ cl out 0 2p
 .control
 set num_threads=1
 save out ref xch.p xch.m
+* noopiter skips the direct newton attempt, which this closed loop never passes, for gmin stepping
+option noopiter
 op
 let offset_code32 = 1e3 * (v(xch.m) - v(xch.p))
 echo "offset_code32_mv = $&offset_code32"
 
-alterparam code=31
-reset
+* code 31 by altering the sources in place, because a reset parses the channel again
+let trim_on_v = @vdd[dc]
+set trim_on = "$&trim_on_v"
+alter vt5 dc = 0
+foreach bit 4 3 2 1 0
+  alter vt$bit dc = $trim_on
+end
 op
 let offset_code31 = 1e3 * (v(xch.m) - v(xch.p))
 echo "offset_code31_mv = $&offset_code31"

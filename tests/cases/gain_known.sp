@@ -4,7 +4,7 @@ known channel for the trim search and the closed-loop gain measurement
 .param vcm=0.4 vdd=1.8
 vdd vdd 0 {vdd}
 .include benches/trim_code.inc
-vd d 0 0
+vd d 0 dc 0 pwl(0 0)
 einp sp 0 vol='vcm+v(d)/2'
 einn sn 0 vol='vcm-v(d)/2'
 rsp sp inp 1k
