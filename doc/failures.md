@@ -164,4 +164,12 @@ The bench now runs at trtol 7 and holds trtol 1 for 50 ns from each rise of STRO
 
 ## The dc bench's sweep lost its direct convergence
 
-With the folded first stage, a dc run at tt took 15.7 CPU-s under `signoff sim`, against 5.7 s with the first release's op-amp, and the four-corner CI took 58.2 CPU-minutes against 47.4 for the three-corner CI of commit 9541134. signoff runs ngspice with `set ngbehavior=hsa`, and in that mode each of the 39 points of the closed-loop sweep failed its direct Newton iteration and went through dynamic gmin stepping. The same deck without the compatibility mode converged directly in 4 s. The failure did not move with tighter or looser tolerances, an iteration limit of 1000, KLU, sweep steps down to 0.1 mV, a 1 MOhm load on Y, a cascode of another length or type, or ideal stand-ins for the cascode bias, the cascode sources, the clamps, the trim DAC, the latch and the switches (copies of the dc deck of the tt run, 2026-12-25). Its cause was not found. The trim search now alters the trim sources in place, which saves 1.3 s a run with the same figures, and the CPU figure stands in the pending list.
+With the folded first stage, a dc run at tt took 15.7 CPU-s under `signoff sim`, against 5.7 s with the first release's op-amp, and the four-corner CI took 58.2 CPU-minutes against 47.4 for the three-corner CI of commit 9541134. signoff runs ngspice with `set ngbehavior=hsa`, and in that mode each of the 39 points of the closed-loop sweep failed its direct Newton iteration and went through dynamic gmin stepping. The same deck without the compatibility mode converged directly in 4 s. The failure did not move with tighter or looser tolerances, an iteration limit of 1000, KLU, sweep steps down to 0.1 mV, a 1 MOhm load on Y, a cascode of another length or type, or ideal stand-ins for the cascode bias, the cascode sources, the clamps, the trim DAC, the latch and the switches (copies of the dc deck of the tt run, 2026-12-25).
+
+The cause lies in ngspice and in the loop's gain together. In HSPICE compatibility mode, ngspice's .dc does not continue each point from the last one, as it does by default, but solves it as a new operating point from the devices' junction guesses. From those guesses the folded op-amp in its closed loop of about 90 dB never converges directly: an operating point took 580 Newton iterations, against 36 with the loop opened at M, and 37 with nodesets on X and Y within a few millivolts of the solution (nodesets 30 mV off did not help). The first release's op-amp, at about 70 dB, converged directly from the same guesses, so its sweep was cheap in either mode. The cause was isolated on copies of the tt dc deck outside signoff on 2026-12-26, with signoff's start-up file.
+
+The sweep is now a transient ramp of the source difference at 1 mV a second, read every 2 mV, so that each point starts from the last one. At that rate the 2 pF load carries 32 pA. Against the .dc sweep of the same deck, OUT agreed within 2 nV and every step gain within 7e-7, and a dc run at tt costs 6.8 CPU-s in place of 21.6 on the same machine. A first try held each level for 1.9 ms after a 0.1 ms step, and its points differed from the .dc sweep by up to 1.2 uV. A ramp of 1 mV a millisecond lagged by a constant 0.93 uV, which spoiled the first step's gain by 6e-4. The trim search stays a series of operating points. A transient that counted through the 64 codes at one code a second was tried for it: it found the same code, but the DAC's bit buffers switch within millivolts of their input, so each code change cost hundreds of rejected steps and the run took 200 s. The searches of the dc and loop benches and the model's offset samples now set `option noopiter`, which skips the direct attempt and goes straight to gmin stepping: the same solutions to all ten printed digits in a sixth fewer iterations. The search no longer runs an operating point just to read the supply, and the model's offset samples alter the trim sources in place of a reset (1.78 to 1.21 CPU-s a sample, the same offsets).
+
+## Device bypass in the channel bench
+
+After the dc bench, the channel bench's 80 runs were most of CI's CPU time. Their device evaluations take about three quarters of each run, and most devices (the DAC's units, the bias, the network) move little between steps. The channel bench now runs with ngspice's device bypass outside the latch's decisions and without it through them, in the same windows as trtol. On the 33 runs of `signoff sim signoff/capo_null.toml channel --corner tt,ss_cold,fs_hot --samples 2` (nominal, both ends of the input and common-mode ranges, and two samples at 0, 40 and 60 mV), both searches ended on the same code in every run, the trimmed offset moved by at most 5.3 uV, the output error by at most 0.07 mV, the wake-up by at most 20 ns (two steps of the deck's step bound) and the active current by 0.012 uA, for 22 % less CPU time. Bypass is an approximation: at reltol = 1e-5 the tt nominal run without it reads the same figures as at 1e-4, and with it the output error moves by 5.3 uV in place of 30 uV. Bypass through the whole run, decisions included, was not run on samples.
