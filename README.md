@@ -28,20 +28,20 @@ The op-amp core (pair, mirror devices, Cc and Rz) is drawn by layout/opamp_core.
 
 ## Results
 
-The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/table.md in the CI run of 2026-12-25 (`.ci/run` in a fresh clone with an empty HOME, commit 9c35960), which ended in SIGNOFF PASS for both configurations. Every locked row runs at the four sign-off corners tt, ss_cold, ff_hot and fs_hot. The op-amp core is simulated from its extracted layout in every bench, and the other blocks from their schematics with junction areas and estimated wire loads between blocks. signoff labels every transistor row "on the schematic" because most blocks are schematics. The noise figure is an estimate from .noise in normal mode, and it includes the network, whose res_high_po units make their own thermal noise in this kit. The model rows come from the model bench, which takes its parameters from block runs at the same corner. The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow on sky130hd with the slow and fast corners timed separately. The rows after the stretch rows are the project's own: the locked rows again at the ends of the input and common-mode ranges, the gain over mismatch on the transistors and in the model, the open-loop gain, and the plan's bound on the trim step. The same run gave SIGNOFF PASS for signoff/opamp_core.toml (phase margin on the extracted core, zero DRC errors, LVS match), and every planted fault was caught.
+The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/table.md in the CI run of 2026-12-26 (`.ci/run` in a fresh clone with an empty HOME, commit 78c1fc2), which ended in SIGNOFF PASS for both configurations. Every locked row runs at the four sign-off corners tt, ss_cold, ff_hot and fs_hot. The op-amp core is simulated from its extracted layout in every bench, and the other blocks from their schematics with junction areas and estimated wire loads between blocks. signoff labels every transistor row "on the schematic" because most blocks are schematics. The noise figure is an estimate from .noise in normal mode, and it includes the network, whose res_high_po units make their own thermal noise in this kit. The model rows come from the model bench, which takes its parameters from block runs at the same corner. The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow on sky130hd with the slow and fast corners timed separately. The rows after the stretch rows are the project's own: the locked rows again at the ends of the input and common-mode ranges, the gain over mismatch on the transistors and in the model, the open-loop gain, and the plan's bound on the trim step. The same run gave SIGNOFF PASS for signoff/opamp_core.toml (phase margin on the extracted core, zero DRC errors, LVS match), and every planted fault was caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Op-amp input-referred offset after calibration | at least -0.6, at most 0.6 | -0.35286 | mV | tt sample 5 | -0.35286 | 0.11239 | met on the schematic |
-| Wake-up, enable to output within 0.2% of its final value (extracted core) | at most 6 | 5.3171 | us | ss_cold | 5.197 | 5.3171 | met on the schematic |
+| Op-amp input-referred offset after calibration | at least -0.6, at most 0.6 | -0.35395 | mV | tt sample 5 | -0.35395 | 0.11447 | met on the schematic |
+| Wake-up, enable to output within 0.2% of its final value (extracted core) | at most 6 | 5.3071 | us | ss_cold | 5.1956 | 5.3071 | met on the schematic |
 | Closed-loop gain at the input pins | at least 15.84, at most 16.16 | 15.989 | V/V | ff_hot | 15.989 | 15.994 | met on the schematic |
 | Phase margin of the gain-16 loop with 2 pF (extracted core) | at least 60 | 71.367 | deg | ff_hot | 71.367 | 75.33 | met on the schematic |
 | Active supply current | at most 550 | 136.86 | uA | tt | 136.86 | 136.86 | met on the schematic |
 | Power-down supply current, logic held in reset with CLK running, input source excluded | at most 5 | 0.84983 | uA | ff_hot | 0.84983 | 0.84983 | met on the schematic |
-| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage (typical) | at least -16.6, at most 16.6 | 0.84767 | mV | tt | 0.84767 | 0.84767 | met on the schematic |
-| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage | at least -16.6, at most 16.6 | 1.0018 | mV | ss_cold | 0.046804 | 1.0018 | met on the schematic |
+| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage (typical) | at least -16.6, at most 16.6 | 0.8181 | mV | tt | 0.8181 | 0.8181 | met on the schematic |
+| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage | at least -16.6, at most 16.6 | 0.98931 | mV | ss_cold | 0.061215 | 0.98931 | met on the schematic |
 | Bias start-up from the zero-current state, enable to within 2% of the final current | at most 1 | 0.12327 | us | ss_cold | 0.069915 | 0.12327 | met on the schematic |
-| Model wake-up time against the transistors at the same corner | at least -15, at most 15 | -0.53351 | % | ss_cold | -0.53351 | -0.31815 | met on the schematic |
+| Model wake-up time against the transistors at the same corner | at least -15, at most 15 | -0.5206 | % | fs_hot | -0.5206 | -0.29129 | met on the schematic |
 | Failures of the self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Offset cases that the logic bench checks, one for each trim code at least | at least 64 | 105 |  | tt | 105 | 105 | met |
 | Outputs of the logic that are unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -53,10 +53,10 @@ The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/tab
 | Hold slack at the fast corner | at least 0 | 0.2086 | ns | tt | 0.2086 | 0.2086 | met |
 | Input noise at 10 kHz with the network, estimated from .noise | at most 50 | 43.457 | nV/rtHz | tt temp=110 | 43.457 | 43.457 | met on the schematic (stretch) |
 | Calibration yield within 0.6 mV over 1000 model draws | at least 99 | 100 | % | tt | 100 | 100 | met on the schematic (stretch) |
-| Op-amp offset after calibration with 0 and 60 mV at the pins | at least -0.6, at most 0.6 | -0.35809 | mV | tt vdiff=0.06 sample 5 | -0.35809 | 0.12271 | met on the schematic |
-| Op-amp offset after calibration at both ends of the input and common-mode ranges | at least -0.6, at most 0.6 | 0.069678 | mV | ss_cold vcm=0.5 vdiff=0 | -0.0059949 | 0.069678 | met on the schematic |
-| Wake-up at both ends of the input and common-mode ranges (extracted core) | at most 6 | 5.3071 | us | ss_cold vcm=0.5 vdiff=0.06 | 5.1671 | 5.3071 | met on the schematic |
-| Output error after wake-up at both ends of the input and common-mode ranges | at least -16.6, at most 16.6 | 1.1847 | mV | ss_cold vcm=0.5 vdiff=0 | -0.10139 | 1.1847 | met on the schematic |
+| Op-amp offset after calibration with 0 and 60 mV at the pins | at least -0.6, at most 0.6 | -0.3576 | mV | tt vdiff=0.06 sample 5 | -0.3576 | 0.12378 | met on the schematic |
+| Op-amp offset after calibration at both ends of the input and common-mode ranges | at least -0.6, at most 0.6 | 0.07074 | mV | ss_cold vcm=0.5 vdiff=0 | -0.0046439 | 0.07074 | met on the schematic |
+| Wake-up at both ends of the input and common-mode ranges (extracted core) | at most 6 | 5.3071 | us | ss_cold vcm=0.5 vdiff=0.06 | 5.1571 | 5.3071 | met on the schematic |
+| Output error after wake-up at both ends of the input and common-mode ranges | at least -16.6, at most 16.6 | 1.212 | mV | ss_cold vcm=0.5 vdiff=0 | -0.14168 | 1.212 | met on the schematic |
 | Closed-loop gain over 0 to 60 mV at the pins, common mode at both ends | at least 15.84, at most 16.16 | 15.989 | V/V | ff_hot vcm=0.3 | 15.989 | 15.994 | met on the schematic |
 | Closed-loop gain over 0 to 60 mV at the pins, over mismatch samples | at least 15.84, at most 16.16 | 15.972 | V/V | ff_hot sample 6 | 15.972 | 16.025 | met on the schematic |
 | Gain within 1 % over 0 to 60 mV, over 1000 model draws with the network's mismatch | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
@@ -64,7 +64,7 @@ The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/tab
 | Open-loop gain with the network as load, OUT at both ends of its range and the common mode at both ends (extracted core) | at least 76 | 87.489 | dB | ff_hot vcm=0.3 vdiff=0 | 87.489 | 94.731 | met on the schematic |
 | Mean trim step of the op-amp offset, op-amp input-referred | at most 0.25 | 0.23423 | mV | ff_hot | 0.23423 | 0.23423 | met on the schematic |
 
-The CI run took 8 min 46 s of wall time and 58.2 CPU-minutes on an 8-core machine, against 9 min 34 s and 47.4 CPU-minutes for the three-corner CI of commit 9541134 run just before it on the same machine. The CI budget (doc/ci_budget.md) gives the CPU time of each bench and the reason for the excess, which stands in signoff/pending as ci_cpu.
+The CI run took 15 min 2 s of wall time and 103.3 CPU-minutes on an 8-core machine, against 20 min 31 s and 120.4 CPU-minutes for the three-corner CI of commit 9541134 run just before it on the same machine, so the four corners cost less CPU time than three did. This machine is slower than the one that measured 47.4 CPU-minutes for commit 9541134, and slower still with all eight cores busy. The CI budget (doc/ci_budget.md) gives the CPU time of each bench from runs timed alone.
 
 The crossings of the specification's ranges, with the skewed points sf and fs at -20 and 110 C, 1.71 and 1.89 V and both ends of the common mode, are in doc/crossings.md (make crossings, commit 3ec1a73, the same circuit), and every locked row holds there. The model's 100,000-draw records are in doc/model_yield.md (make yield, the same commit): the calibration yield within 0.6 mV is at least 99.999 % at every corner (the record rounds it to 100, and the worst of the 100,000 draws at ss_cold trims to -0.71 mV), and every draw keeps its gain within 1 % (worst gain error -0.44 %). The datasheet (doc/datasheet.md) is generated from the CI run above. doc/mismatch.md records the 30-sample run of the first release's circuit (commit af33bc3) and has not been run again on this circuit. The offset over mismatch of this circuit comes from the 10 samples at each of the four corners in CI (-0.35 to +0.11 mV) and from the model.
 
