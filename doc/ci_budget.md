@@ -12,8 +12,9 @@ The last two runs were made on one 8-core machine on 2026-12-26, one after the o
 | 2026-12-25 | 9c35960 | tt, ss_cold, ff_hot, fs_hot | 8 min 46 s | 58.2 min (3398 s user, 96 s system) | 515 s | SIGNOFF PASS on both configurations |
 | 2026-12-26 | 9541134 (first release) | tt, ss_cold, ff_hot | 20 min 31 s | 120.4 min (7139 s user, 85 s system) | | SIGNOFF PASS on capo_null; opamp_core failed its lock check alone |
 | 2026-12-26 | 78c1fc2 | tt, ss_cold, ff_hot, fs_hot | 15 min 2 s | 103.3 min (6097 s user, 104 s system) | 886 s | SIGNOFF PASS on both configurations |
+| 2026-12-26 | c65eedd (documents and pending list only) | tt, ss_cold, ff_hot, fs_hot | 14 min 55 s | 101.5 min (5989 s user, 103 s system) | 878 s | SIGNOFF PASS on both configurations |
 
-The four-corner run of 78c1fc2 takes 17.1 CPU-minutes (14 %) less than the three-corner run of 9541134 on the same machine, and 5 min 29 s less wall time. The opamp_core configuration of 9541134 failed only the lock check, because the locked limits now hold fs_hot, which that commit predates; its other checks passed. At 9541134 the powerdown bench at ff_hot, which then searched at gate level, set the critical path.
+The four-corner run of 78c1fc2 takes 17.1 CPU-minutes (14 %) less than the three-corner run of 9541134 on the same machine, and 5 min 29 s less wall time. The later run of c65eedd, started after both, came within 2 % of it. The longest single run in CI is the powerdown bench at ff_hot, 267 s of wall time packed (127.6 CPU-s alone), followed by the model bench at each corner (187 to 246 s). The opamp_core configuration of 9541134 failed only the lock check, because the locked limits now hold fs_hot, which that commit predates; its other checks passed. At 9541134 the powerdown bench at ff_hot, which then searched at gate level, set the critical path.
 
 ## Four corners, bench by bench
 
