@@ -64,7 +64,7 @@ The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/tab
 | Open-loop gain with the network as load, OUT at both ends of its range and the common mode at both ends (extracted core) | at least 76 | 87.489 | dB | ff_hot vcm=0.3 vdiff=0 | 87.489 | 94.731 | met on the schematic |
 | Mean trim step of the op-amp offset, op-amp input-referred | at most 0.25 | 0.23423 | mV | ff_hot | 0.23423 | 0.23423 | met on the schematic |
 
-The CI run took 15 min 2 s of wall time and 103.3 CPU-minutes on an 8-core machine, against 20 min 31 s and 120.4 CPU-minutes for the three-corner CI of commit 9541134 run just before it on the same machine, so the four corners cost less CPU time than three did. This machine is slower than the one that measured 47.4 CPU-minutes for commit 9541134, and slower still with all eight cores busy. The CI budget (doc/ci_budget.md) gives the CPU time of each bench from runs timed alone.
+The CI run took 15 min 2 s of wall time and 103.3 CPU-minutes on an 8-core machine, against 20 min 31 s and 120.4 CPU-minutes for the three-corner CI of commit 9541134 run just before it on the same machine, so the four corners cost less CPU time than three did. A second pair on the same machine ran about a quarter slower, and there the two took about the same CPU time (127.4 against 128.0 CPU-minutes, with 9541134 leaving out its opamp_core run), so doc/ci_budget.md gives both. This machine is slower than the one that measured 47.4 CPU-minutes for commit 9541134, and slower still with all eight cores busy. The CI budget (doc/ci_budget.md) gives the CPU time of each bench from runs timed alone.
 
 The crossings of the specification's ranges, with the skewed points sf and fs at -20 and 110 C, 1.71 and 1.89 V and both ends of the common mode, are in doc/crossings.md (make crossings, commit 3ec1a73, the same circuit), and every locked row holds there. The model's 100,000-draw records are in doc/model_yield.md (make yield, the same commit): the calibration yield within 0.6 mV is at least 99.999 % at every corner (the record rounds it to 100, and the worst of the 100,000 draws at ss_cold trims to -0.71 mV), and every draw keeps its gain within 1 % (worst gain error -0.44 %). The datasheet (doc/datasheet.md) is generated from a second CI run at commit c65eedd, which changed only documents and the pending list, and which gave the same table and SIGNOFF PASS on both configurations in 14 min 55 s and 101.5 CPU-minutes. doc/mismatch.md records the 30-sample run of the first release's circuit (commit af33bc3) and has not been run again on this circuit. The offset over mismatch of this circuit comes from the 10 samples at each of the four corners in CI (-0.35 to +0.11 mV) and from the model.
 
