@@ -51,7 +51,7 @@ cwire pb 0 50f
 
 .control
 set num_threads=1
-save v(en) v(vdd) i(vunit) i(vblk)
+save v(en) v(vdd) i(vunit) i(vtail) i(vblk)
 tran 1n 4u 0 1n
 
 .include benches/measure/startup.inc

@@ -132,6 +132,8 @@ def figures(table, vdd):
     ideal = [ref + 16 * (inp - inn) for ref, inp, inn in zip(table["v(ref)"], table["v(inp)"], table["v(inn)"])]
     error = [o - i for o, i in zip(out, ideal)]
     supply = [-current for current in table["i(vdd)"]]
+    searching = [value for moment, value in zip(times, out)
+                 if first <= moment < first_done[0] or second <= moment < second_done[0]]
     return {
         "offset_mv": 1e3 * window_mean(times, offset, sleep - FINAL_WINDOW, sleep),
         "offset_untrimmed_mv": 1e3 * window_mean(times, offset, wait_start, wait_stop),
@@ -140,6 +142,8 @@ def figures(table, vdd):
         "active_ua": 1e6 * window_mean(times, supply, final_start, end),
         "first_done_us": 1e6 * (first_done[0] - first),
         "second_done_us": 1e6 * (second_done[0] - second),
+        "out_max_before_done_v": max(searching),
+        "out_min_before_done_v": min(searching),
     }
 
 

@@ -5,10 +5,12 @@ import sys
 
 import gdstk
 
-# device sizes, um (w is a device's total width over an even number of fingers, dummies count at each row end)
+# device sizes, um (w is a device's total width over an even number of fingers, dummies count at each island end)
 # a change here needs the same w, l, nf in spice/opamp_core.spice, with the ad, as, pd and ps that the script prints
-PAIR = dict(w=50.0, l=2.0, fingers=4, dummies=1)
-LOAD = dict(w=80.0, l=4.0, fingers=4, dummies=1)
+PAIR = dict(w=50.0, l=2.0, fingers=4, dummies=1, pmos=True, lvt=True)
+LOAD = dict(w=80.0, l=4.0, fingers=4, dummies=1, pmos=False, lvt=True)
+SOURCE = dict(w=16.0, l=4.0, fingers=4, dummies=1, pmos=True, lvt=False)
+CASCODE = dict(w=10.0, l=1.0, fingers=4, dummies=1, pmos=False, lvt=True)
 CC_SIDE = 13.0
 RZ_W = 1.41
 RZ_L = 14.0
@@ -32,7 +34,7 @@ TAP_GAP = 0.4
 BUS_H = 0.5
 BUS_PITCH = 0.8
 ROW_GAP = 2.0      # between the two rows of one array
-BLOCK_GAP = 4.0    # between the pair and the loads
+BLOCK_GAP = 4.0    # between arrays
 RISER_W = 0.5
 RISER_PITCH = 1.0
 
@@ -69,56 +71,90 @@ def via1(xc, yc, frame):
     box("via1", xc - 0.075, yc - 0.075, xc + 0.075, yc + 0.075, frame)
 
 
-def mos_row(frame, device, pattern, drain, gate, source, pmos):
+def island(pattern, drain, gate, source, dummies):
+    # nets of the strips and gates of one diffusion island, its end dummies shorted to the outer drains
+    left, right = drain[pattern[0]], drain[pattern[-1]]
+    strips = []
+    for i in range(len(pattern) + 2 * dummies + 1):
+        k = i - dummies
+        if k <= 0:
+            strips.append(left)
+        elif k >= len(pattern):
+            strips.append(right)
+        else:
+            strips.append(source if k % 2 else drain[pattern[k]])
+    gates = [left] * dummies + [gate[g] for g in pattern] + [right] * dummies
+    return strips, gates
+
+
+def shared_rows(device, drain, gate, source):
+    # one island a row, ABBA over BAAB, the two devices sharing their source strips
+    assert device["fingers"] % 2 == 0, "fingers must be even"
+    half = device["fingers"] // 2
+    first = ("ABBA" * half)[:2 * half]
+    second = first.translate(str.maketrans("AB", "BA"))
+    return [[island(first, drain, gate, source, device["dummies"])],
+            [island(second, drain, gate, source, device["dummies"])]]
+
+
+def split_rows(device, drain, gate, source):
+    # an island for each device, A then B over B then A
+    # drain and source change places in island() so that the drains take the middle strips
+    assert device["fingers"] % 4 == 0, "fingers must be a multiple of 4"
+    pattern = "A" * (device["fingers"] // 2)
+    a, b = (island(pattern, {"A": source[k]}, {"A": gate[k]}, drain[k], device["dummies"]) for k in "AB")
+    return [[a, b], [b, a]]
+
+
+def bus_levels(row, body):
+    # outer buses from the first finger's gate on, and the other gate net, which is contacted below the row
+    strips = [net for nets, _ in row for net in nets]
+    gates = [net for _, nets in row for net in nets if net not in strips]
+    inner_gate = next((net for net in gates if net != gates[0]), None)
+    return list(dict.fromkeys(gates[:1] + strips + [body])), inner_gate
+
+
+def reach(device, rows, body):
+    # a row and its bus stack
+    levels = max(len(bus_levels(row, body)[0]) for row in rows)
+    return device["w"] / device["fingers"] + 0.2 + levels * BUS_PITCH
+
+
+def mos_row(frame, device, row, body):
     # in the row's own frame the diffusion spans y = 0 to the finger width, the
     # outer buses lie above it and the inner gate bus below it
     finger = device["w"] / device["fingers"]
     length = device["l"]
-    dummies = device["dummies"]
-    gates = [None] * dummies + list(pattern) + [None] * dummies
-    count = len(gates)
     pitch = SD + length
-    x0 = TAP_W + TAP_GAP
-    x1 = x0 + (count + 1) * SD + count * length
-
-    # nets of the strips and gates
-    left, right = drain[pattern[0]], drain[pattern[-1]]
-    strip_nets = []
-    for i in range(count + 1):
-        k = i - dummies
-        if k <= 0:
-            strip_nets.append(left)
-        elif k >= len(pattern):
-            strip_nets.append(right)
-        else:
-            strip_nets.append(source if k % 2 else drain[pattern[k]])
-    gate_nets = [gate[g] if g else (left if j < dummies else right)
-                 for j, g in enumerate(gates)]
-    outer_gate = gate[pattern[0]]
-    inner_gate = next((gate[g] for g in pattern if gate[g] != outer_gate), None)
-    levels = [outer_gate]
-    for net in (drain[pattern[0]], drain[pattern[1]], source):
-        if net not in levels:
-            levels.append(net)
+    levels, inner_gate = bus_levels(row, body)
 
     def band(net):
         k = levels.index(net)
         return finger + 0.2 + k * BUS_PITCH, finger + 0.2 + k * BUS_PITCH + BUS_H
 
-    # diffusion, implants and threshold marker
-    box("diff", x0, 0, x1, finger, frame)
-    box("psdm" if pmos else "nsdm", x0 - TAP_GAP / 2, -0.125, x1 + TAP_GAP / 2, finger + 0.125, frame)
-    tap_implant = "nsdm" if pmos else "psdm"
-    box(tap_implant, -0.125, -0.125, x0 - TAP_GAP / 2, finger + 0.125, frame)
-    box(tap_implant, x1 + TAP_GAP / 2, -0.125, x1 + TAP_GAP + TAP_W + 0.125, finger + 0.125, frame)
-    box("lvtn", x0, -0.18, x1, finger + 0.18, frame)
-    box("npc", x0, finger + 0.265, x1, finger + 0.635, frame)
-    if inner_gate:
-        box("npc", x0, -0.635, x1, -0.265, frame)
+    # islands side by side, with a tap at each end that the next island shares
+    tap_implant = "nsdm" if device["pmos"] else "psdm"
+    x = 0.0
+    columns = [(x, TAP_W, body)]
+    poles = []
+    for strips, gates in row:
+        x0 = x + TAP_W + TAP_GAP
+        x1 = x0 + len(strips) * SD + len(gates) * length
+        box("diff", x0, 0, x1, finger, frame)
+        box("psdm" if device["pmos"] else "nsdm", x0 - TAP_GAP / 2, -0.125, x1 + TAP_GAP / 2, finger + 0.125, frame)
+        box(tap_implant, x - 0.125, -0.125, x0 - TAP_GAP / 2, finger + 0.125, frame)
+        box(tap_implant, x1 + TAP_GAP / 2, -0.125, x1 + TAP_GAP + TAP_W + 0.125, finger + 0.125, frame)
+        if device["lvt"]:
+            box("lvtn", x0, -0.18, x1, finger + 0.18, frame)
+        box("npc", x0, finger + 0.265, x1, finger + 0.635, frame)
+        if inner_gate:
+            box("npc", x0, -0.635, x1, -0.265, frame)
+        columns += [(x0 + i * pitch, SD, net) for i, net in enumerate(strips)]
+        poles += [(x0 + SD + j * pitch, net) for j, net in enumerate(gates)]
+        x = x1 + TAP_GAP
+        columns.append((x, TAP_W, body))
 
-    # source and drain strips, and the taps at both ends
-    columns = [(x0 + i * pitch, SD, net) for i, net in enumerate(strip_nets)]
-    columns += [(0.0, TAP_W, source), (x1 + TAP_GAP, TAP_W, source)]
+    # source and drain strips, and the taps
     for xs, width, net in columns:
         xc = xs + width / 2
         if width == TAP_W:
@@ -131,9 +167,8 @@ def mos_row(frame, device, pattern, drain, gate, source, pmos):
         via1(xc, (ylo + yhi) / 2, frame)
 
     # gates, contacted on the outer side, or on the inner side for the second gate net
-    for j, net in enumerate(gate_nets):
-        xg = x0 + SD + j * pitch
-        outer = gates[j] is None or net == outer_gate
+    for xg, net in poles:
+        outer = net != inner_gate
         base, sign = (finger, 1) if outer else (0.0, -1)
         tip = 0.615 if outer else 0.15
         foot = 0.15 if outer else 0.615
@@ -161,36 +196,40 @@ def mos_row(frame, device, pattern, drain, gate, source, pmos):
     for net, (ylo, yhi) in spans:
         ya, yb = sorted((oy + sy * ylo, oy + sy * yhi))
         buses.append((net, ya, yb, ox - 0.2))
-    return x1 + TAP_GAP + TAP_W
+    return x + TAP_W
 
 
-def mos_array(y_top, device, drain, gate, source, pmos):
-    # two rows, ABBA over BAAB, facing each other across their inner buses
-    assert device["fingers"] % 2 == 0, "fingers must be even"
-    half = device["fingers"] // 2
-    first = ("ABBA" * half)[:2 * half]
-    second = first.translate(str.maketrans("AB", "BA"))
+def mos_array(x, y, device, rows, body):
+    # two rows facing each other across the row gap below y, a pmos array in an n-well on its body net
     finger = device["w"] / device["fingers"]
-    stack = 0.2 + 4 * BUS_PITCH
-    y_row1 = y_top - stack - finger
-    width = mos_row((0.0, y_row1, 1), device, first, drain, gate, source, pmos)
-    y_row2 = y_row1 - ROW_GAP
-    mos_row((0.0, y_row2, -1), device, second, drain, gate, source, pmos)
-    y_bottom = y_row2 - finger - stack
-    return width, (y_row1, y_row2 - finger), y_bottom
+    right = x + mos_row((x, y, 1), device, rows[0], body)
+    mos_row((x, y - ROW_GAP, -1), device, rows[1], body)
+    if device["pmos"]:
+        box("nwell", x - 1.0, y - ROW_GAP - finger - 1.0, right + 1.0, y + finger + 1.0)
+    return right, y + reach(device, rows, body), y - ROW_GAP - reach(device, rows, body)
 
 
-# input pair in its n-well on TAIL, loads below it
-pair_width, pair_rows, pair_bottom = mos_array(
-    0.0, PAIR, {"A": "FX", "B": "FY"}, {"A": "INN", "B": "INP"}, "TAIL", pmos=True)
-box("nwell", -1.0, pair_rows[1] - 1.0, pair_width + 1.0, pair_rows[0] + PAIR["w"] / PAIR["fingers"] + 1.0)
-load_width, _, load_bottom = mos_array(
-    pair_bottom - BLOCK_GAP, LOAD, {"A": "FX", "B": "FY"}, {"A": "X", "B": "X"}, "VSS", pmos=False)
+# input pair in its n-well on TAIL, mirror loads below it
+pair_rows = shared_rows(PAIR, {"A": "FX", "B": "FY"}, {"A": "INN", "B": "INP"}, "TAIL")
+pair_right, _, pair_bottom = mos_array(0.0, 0.0, PAIR, pair_rows, "TAIL")
+load_rows = shared_rows(LOAD, {"A": "FX", "B": "FY"}, {"A": "X", "B": "X"}, "VSS")
+load_y = pair_bottom - BLOCK_GAP - reach(LOAD, load_rows, "VSS")
+load_right, _, load_bottom = mos_array(0.0, load_y, LOAD, load_rows, "VSS")
+
+# current sources beside the pair in an n-well of their own on VDD, cascodes beside the loads
+# each keeps its neighbour's row gap, through which the pair's inner gate buses pass
+source_rows = shared_rows(SOURCE, {"A": "X", "B": "Y"}, {"A": "PB", "B": "PB"}, "VDD")
+source_right, _, _ = mos_array(pair_right + BLOCK_GAP, 0.0, SOURCE, source_rows, "VDD")
+cascode_rows = split_rows(CASCODE, {"A": "X", "B": "Y"}, {"A": "VC", "B": "VC"}, {"A": "FX", "B": "FY"})
+cascode_right, _, _ = mos_array(load_right + BLOCK_GAP, load_y, CASCODE, cascode_rows, "VSS")
+
+# risers right of both columns, y last for the resistor
+nets = ["INN", "INP", "TAIL", "VDD", "PB", "VC", "VSS", "FX", "FY", "X", "Y"]
+right = max(pair_right, load_right, source_right, cascode_right)
+riser_x = {net: right + 1.5 + i * RISER_PITCH for i, net in enumerate(nets)}
 
 # nulling resistor, one straight bar of res_high_po
 # heads and contact slots follow the kit's device generator, so that Magic extracts the standard device
-riser_x = {net: max(pair_width, load_width) + 1.5 + i * RISER_PITCH
-           for i, net in enumerate(["INN", "INP", "TAIL", "VSS", "FX", "FY", "X", "Y"])}
 rz_x = riser_x["Y"] + 3.0
 rz_y = load_bottom + 2.0
 rz_head = 2.08
@@ -233,6 +272,7 @@ box("met4", rz_xc - 0.4, zc_y + 0.2, cc_x + 1.0, zc_y + 1.0)
 cell.add(gdstk.Label("OUT", (cc_x + CC_SIDE / 2, cc_y - 0.7), layer=LABEL["met3"][0], texttype=LABEL["met3"][1]))
 
 # buses on metal2, risers on metal1, one riser a net
+# fx and fy are internal and carry no label
 for net, ylo, yhi, xleft in buses:
     xr = riser_x[net]
     box("met2", min(xleft, xr - RISER_W / 2), ylo, max(xleft, xr + RISER_W / 2), yhi)
@@ -241,13 +281,18 @@ for net, xr in riser_x.items():
     spans = [(ylo, yhi) for n, ylo, yhi, _ in buses if n == net]
     ylo, yhi = min(s[0] for s in spans), max(s[1] for s in spans)
     box("met1", xr - RISER_W / 2, ylo, xr + RISER_W / 2, yhi)
-    cell.add(gdstk.Label(net, (xr, (ylo + yhi) / 2), layer=LABEL["met1"][0], texttype=LABEL["met1"][1]))
+    if net not in ("FX", "FY"):
+        cell.add(gdstk.Label(net, (xr, (ylo + yhi) / 2), layer=LABEL["met1"][0], texttype=LABEL["met1"][1]))
 
-# junctions for the schematic's ad, as, pd and ps
-for name, device in (("pair", PAIR), ("load", LOAD)):
+# junctions for the schematic's ad, as, pd and ps, counted in strips
+# the shared rows give each device half of the source strips, the cascodes have their drains in the middle
+for name, device in (("pair", PAIR), ("load", LOAD), ("source", SOURCE), ("cascode", CASCODE)):
     finger = device["w"] / device["fingers"]
-    drains = device["fingers"] // 2 + 1 + 2 * device["dummies"]
-    sources = device["fingers"] // 2
+    half, dummies = device["fingers"] // 2, device["dummies"]
+    if device is CASCODE:
+        drains, sources = half, half + 2 + 4 * dummies
+    else:
+        drains, sources = half + 1 + 2 * dummies, half
     area, perimeter = finger * SD, 2 * (finger + SD)
     print(f"{name}: ad={drains * area:.5g} as={sources * area:.5g} "
           f"pd={drains * perimeter:.5g} ps={sources * perimeter:.5g}")

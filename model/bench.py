@@ -1,5 +1,6 @@
 """The model bench: block runs at the corner, the model's figures, and the transistor channel's wake-up beside them."""
 
+import dataclasses
 import os
 import pathlib
 import re
@@ -51,6 +52,12 @@ def pins_voltage(vdiff, corner):
     return vdiff * r1 / (r1 + equations.SOURCE_OHM)
 
 
+def at_sources(parameters, vdiff):
+    """The corner with D at vdiff between the sources, from its value at zero and its slope."""
+    return dataclasses.replace(parameters, start_error_mv=parameters.start_error_mv
+                               + parameters.start_error_slope * vdiff)
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -69,8 +76,13 @@ def main():
         return 1
 
     vpins = pins_voltage(vdiff, parameters)
-    wakeup = equations.wakeup_us(parameters, vpins, en_phase)
-    drawn = equations.draw_calibrations(parameters, draws, SEED, vpins)
+    at_input = at_sources(parameters, vdiff)
+    wakeup = equations.wakeup_us(at_input, vpins, en_phase)
+    drawn = equations.draw_calibrations(at_input, draws, SEED, vpins)
+    slowest = equations.wakeup_us(at_input, vpins, en_phase, bias=float(numpy.min(drawn["bias"])))
+    ends = {round(1e3 * ends_vdiff): equations.draw_calibrations(at_sources(parameters, ends_vdiff), draws, SEED,
+                                                                 pins_voltage(ends_vdiff, parameters))
+            for ends_vdiff in (0.0, blocks.VPINS_TOP)}
     gain_errors = equations.draw_gain_errors(parameters, draws, SEED, INPUTS)
     worst_gain = numpy.max(numpy.abs(gain_errors), axis=1)
     hot = equations.Corner(**{**parameters.__dict__, "opamp_noise_nv": noise_hot})
@@ -85,6 +97,12 @@ def main():
         "untrimmed_mean_mv": parameters.offset_mean_mv,
         "untrimmed_sigma_mv": parameters.offset_sigma_mv,
         "trimmed_mean_mv": float(numpy.mean(drawn["opamp_mv"])),
+        "trimmed_mean_0mv_mv": float(numpy.mean(ends[0]["opamp_mv"])),
+        "trimmed_mean_60mv_mv": float(numpy.mean(ends[60]["opamp_mv"])),
+        "bias_sigma_pct": 100 * parameters.bias_sigma,
+        "bias_ua": extra["bias_ua"],
+        "bias_lowest_pct": 100 * float(numpy.min(drawn["bias"])),
+        "wakeup_lowest_bias_us": slowest,
         "trimmed_sigma_mv": float(numpy.std(drawn["opamp_mv"], ddof=1)),
         "trimmed_worst_mv": float(drawn["opamp_mv"][numpy.argmax(numpy.abs(drawn["opamp_mv"]))]),
         "channel_offset_sigma_mv": float(numpy.std(drawn["channel_mv"], ddof=1)),
@@ -93,7 +111,8 @@ def main():
         "step_mv": parameters.step_mv,
         "half_mv": parameters.half_mv,
         "unit_sigma_pct": 100 * parameters.unit_sigma,
-        "start_error_mv": parameters.start_error_mv,
+        "start_error_mv": at_input.start_error_mv,
+        "start_error_slope": parameters.start_error_slope,
         "cm_slope": parameters.cm_slope,
         "trim_range_mv": extra["range_mv"],
         "a0_low_db": 20 * numpy.log10(parameters.a0_low),

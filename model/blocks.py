@@ -13,9 +13,13 @@ import channel_post  # noqa: E402
 
 OFFSET_SAMPLES = 24
 OFFSET_SEEDS = range(101, 101 + OFFSET_SAMPLES)
+BIAS_SAMPLES = 24
+BIAS_SEEDS = range(201, 201 + BIAS_SAMPLES)
 NETWORK_SAMPLES = 100
 NETWORK_SEED = 7
 VPINS_TOP = 0.06
+# the common-mode slope bends near P = 0.3 V, so it is read at the channel bench's input
+CM_SLOPE_VDIFF = 0.04
 # kit threshold mismatch of pfet_01v8_lvt, the latch's input pair, in mV um
 LATCH_AVT_MV_UM = 10.9
 # input-referred noise of the StrongARM, an estimate: ngspice has no noise in transient
@@ -23,11 +27,19 @@ LATCH_NOISE_MV = 0.5
 
 
 def settle(corner, code):
-    figures, _ = spice.run(corner, "model/decks/settle_dc.sp", "settle_nominal", params={"code": code},
-                           needs=("offset_balanced_mv", "out_balanced_mv", "cm_slope"))
+    """D with no input and its slope against the voltage between the sources, which S_sh's drop sets."""
+    readings = {}
+    for vdiff in (0.0, CM_SLOPE_VDIFF, VPINS_TOP):
+        figures, _ = spice.run(corner, "model/decks/settle_dc.sp", f"settle_{vdiff:g}",
+                               params={"code": code, "vdiff": vdiff},
+                               needs=("offset_balanced_mv", "out_balanced_mv", "cm_slope"))
+        readings[vdiff] = figures
+    start_error = {vdiff: figures["out_balanced_mv"] - equations.SETTLE_GAIN * figures["offset_balanced_mv"]
+                   for vdiff, figures in readings.items() if vdiff != CM_SLOPE_VDIFF}
     return {
-        "start_error_mv": figures["out_balanced_mv"] - equations.SETTLE_GAIN * figures["offset_balanced_mv"],
-        "cm_slope": figures["cm_slope"],
+        "start_error_mv": start_error[0.0],
+        "start_error_slope": (start_error[VPINS_TOP] - start_error[0.0]) / VPINS_TOP,
+        "cm_slope": readings[CM_SLOPE_VDIFF]["cm_slope"],
     }
 
 
@@ -65,6 +77,18 @@ def offsets(corner, step_mv):
         "unit_sigma": statistics.stdev(transitions) / math.sqrt(63),
         "offset_samples_mv": untrimmed,
     }
+
+
+def bias_spread(corner):
+    """Relative one-sigma spread of the bias current (mean of the tail units) over mismatch samples."""
+    currents = []
+    for seed in BIAS_SEEDS:
+        figures, _ = spice.run(corner, "benches/bias.sp", f"bias_seed{seed}", seed=seed, needs=("tail_ua",))
+        currents.append(figures["tail_ua"])
+    nominal, _ = spice.run(corner, "benches/bias.sp", "bias_nominal", needs=("tail_ua",))
+    if nominal["tail_ua"] <= 0:
+        raise spice.SimulationError("the bias current is not positive")
+    return {"bias_ua": nominal["tail_ua"], "bias_sigma": statistics.stdev(currents) / nominal["tail_ua"]}
 
 
 def loop(corner):
@@ -205,6 +229,7 @@ def corner_figures(corner):
     looped = loop(corner)
     stepped = handover(corner, balanced)
     networked = network(corner)
+    biased = bias_spread(corner)
     parameters = equations.Corner(
         name=corner.name, temp_c=corner.temp, vdd=corner.vdd, vref=corner.params["vref"],
         offset_mean_mv=sampled["offset_mean_mv"], offset_sigma_mv=sampled["offset_sigma_mv"],
@@ -215,7 +240,8 @@ def corner_figures(corner):
         opamp_noise_nv=noise(corner), unit_ohm=networked["unit_ohm"],
         network_offset_sigma_mv=networked["network_offset_sigma_mv"],
         network_gain_sigma=networked["network_gain_sigma"],
-        latch_offset_sigma_mv=latch_offset_sigma_mv(), latch_noise_mv=LATCH_NOISE_MV)
+        latch_offset_sigma_mv=latch_offset_sigma_mv(), latch_noise_mv=LATCH_NOISE_MV,
+        bias_sigma=biased["bias_sigma"], start_error_slope=settled["start_error_slope"])
     extra = {"pm_deg": looped["pm_deg"], "fc_mhz": looped["fc_mhz"], "nominal_offset_mv": nominal,
-             "range_mv": trimmed["range_mv"]}
+             "range_mv": trimmed["range_mv"], "bias_ua": biased["bias_ua"]}
     return parameters, extra

@@ -28,6 +28,10 @@ SETTLE_GAIN = 1 + R2_UNITS
 SETTLE_BAND = 0.002
 SOURCE_OHM = 1e3
 
+# gm1 follows the bias current as I^0.6: the lvt pair near gm/ID 10 sits at an inversion coefficient near 5,
+# where d ln gm / d ln I = 1 - 2 IC / (s (1 + s)) with s = sqrt(1 + 4 IC)
+GM_EXPONENT = 0.6
+
 
 @dataclasses.dataclass
 class Corner:
@@ -56,6 +60,8 @@ class Corner:
     network_gain_sigma: float       # relative, of R2/R1
     latch_offset_sigma_mv: float   # estimate from the kit's mismatch coefficient and the latch pair's area
     latch_noise_mv: float          # estimate
+    bias_sigma: float              # relative one-sigma of the bias current over mismatch samples
+    start_error_slope: float       # dD/dVd, mV of D for each volt between the sources
 
 
 # wake-up
@@ -83,11 +89,16 @@ def settling_us(step_v, final_v, slew_v_per_us, tau_us, band=SETTLE_BAND):
     return (step - knee) / slew_v_per_us + tau_us * math.log(knee / error)
 
 
-def wakeup_us(corner, vpins, en_phase_us, settle_out_v=None):
-    """Enable to OUT within 0.2 % of REF + 16 vpins."""
+def wakeup_us(corner, vpins, en_phase_us, settle_out_v=None, bias=1.0):
+    """Enable to OUT within 0.2 % of REF + 16 vpins, with the bias current at bias times its nominal.
+
+    The slew follows the tail current, and the settling time constant follows 1/gm1.
+    """
     final = corner.vref + GAIN * vpins
     start = corner.vref + corner.start_error_mv * 1e-3 if settle_out_v is None else settle_out_v
-    return enable_to_done_us(en_phase_us) + settling_us(final - start, final, corner.slew_v_per_us, corner.tau_us)
+    slew = corner.slew_v_per_us * bias
+    tau = corner.tau_us / bias ** GM_EXPONENT
+    return enable_to_done_us(en_phase_us) + settling_us(final - start, final, slew, tau)
 
 
 # search
@@ -100,7 +111,7 @@ def dac_weights(units_error):
     return numpy.array([2 ** k for k in range(NBITS)], dtype=float) + units_error[..., :NBITS]
 
 
-def residual_mv(code, offset_mv, corner, weights):
+def residual_mv(code, offset_mv, corner, weights, step_mv=None):
     """Op-amp residual m = V(M) - V(P) in the settle phase with a trial code, higher code higher m.
 
     Bit k steers its units to Y when set and to X when clear, so the trim is sum (2 b_k - 1) w_k half-steps,
@@ -110,7 +121,8 @@ def residual_mv(code, offset_mv, corner, weights):
     trim = ((2 * bits - 1) * weights).sum(axis=-1)
     reset_bits = (RESET_CODE >> numpy.arange(NBITS)) & 1
     reset_trim = ((2 * reset_bits - 1) * weights).sum(axis=-1)
-    return offset_mv + 0.5 * corner.step_mv * (trim - reset_trim)
+    step = corner.step_mv if step_mv is None else step_mv
+    return offset_mv + 0.5 * step * (trim - reset_trim)
 
 
 def amplify_gain(corner, amplify_us=CLOCK_PERIOD_US):
@@ -118,11 +130,12 @@ def amplify_gain(corner, amplify_us=CLOCK_PERIOD_US):
     return 2 * math.pi * corner.gbw_hz * amplify_us * 1e-6
 
 
-def search(offset_mv, corner, rng, units_error=None, latch_offset_mv=None, latch_noise=True):
+def search(offset_mv, corner, rng, units_error=None, latch_offset_mv=None, latch_noise=True, bias=1.0):
     """Successive approximation over draws of offset_mv; returns the final code and the trimmed residual.
 
     Each decision reads (33 + K) m + D + the latch offset and noise against zero, so a residual is misread
-    only when it is smaller than (D + Vlatch) / (33 + K).
+    only when it is smaller than (D + Vlatch) / (33 + K). With the bias current at bias times its nominal,
+    K follows gm1 and the step, 2 Iu / gm1, follows Iu / gm1.
     """
     offset_mv = numpy.asarray(offset_mv, dtype=float)
     count = offset_mv.shape
@@ -131,16 +144,18 @@ def search(offset_mv, corner, rng, units_error=None, latch_offset_mv=None, latch
     if latch_offset_mv is None:
         latch_offset_mv = numpy.zeros(count)
     weights = dac_weights(units_error)
-    gain = SETTLE_GAIN + amplify_gain(corner)
+    bias = numpy.asarray(bias, dtype=float)
+    gain = SETTLE_GAIN + amplify_gain(corner) * bias ** GM_EXPONENT
+    step = corner.step_mv * bias ** (1 - GM_EXPONENT)
     code = numpy.zeros(count, dtype=int)
     for bit in reversed(range(NBITS)):
         trial = code | (1 << bit)
-        m = residual_mv(trial, offset_mv, corner, weights)
+        m = residual_mv(trial, offset_mv, corner, weights, step)
         noise = corner.latch_noise_mv * rng.standard_normal(count) if latch_noise else 0.0
         comparator_high = gain * m + corner.start_error_mv + latch_offset_mv + noise > 0
         code = numpy.where(comparator_high, code, trial)
-    centring = corner.half_mv * (1 + units_error[..., NBITS])
-    trimmed = residual_mv(code, offset_mv, corner, weights) + centring
+    centring = corner.half_mv * bias ** (1 - GM_EXPONENT) * (1 + units_error[..., NBITS])
+    trimmed = residual_mv(code, offset_mv, corner, weights, step) + centring
     return code, trimmed
 
 
@@ -171,18 +186,20 @@ def open_loop_gain(corner, out_v):
 
 
 def draw_calibrations(corner, draws, seed, vpins):
-    """Draws of the untrimmed offset, the dac units and the latch; returns untrimmed, trimmed and channel offsets."""
+    """Draws of the untrimmed offset, the dac units, the latch and the bias current; returns untrimmed, trimmed
+    and channel offsets and each draw's bias current relative to its nominal."""
     rng = numpy.random.default_rng(seed)
     untrimmed = corner.offset_mean_mv + corner.offset_sigma_mv * rng.standard_normal(draws)
     unit_counts = numpy.array([2 ** k for k in range(NBITS)] + [round(corner.half_mv / corner.step_mv * 2)])
     units_error = corner.unit_sigma * numpy.sqrt(unit_counts) * rng.standard_normal((draws, NBITS + 1))
     units_error[:, NBITS] /= unit_counts[NBITS]
     latch = corner.latch_offset_sigma_mv * rng.standard_normal(draws)
-    code, trimmed = search(untrimmed, corner, rng, units_error, latch)
+    bias = 1 + corner.bias_sigma * numpy.random.default_rng([seed, 1]).standard_normal(draws)
+    code, trimmed = search(untrimmed, corner, rng, units_error, latch, bias=bias)
     opamp = normal_mode_offset_mv(trimmed, corner, vpins)
     network = corner.network_offset_sigma_mv * rng.standard_normal(draws)
     channel = opamp * (GAIN + 1) / GAIN + network
-    return {"untrimmed_mv": untrimmed, "code": code, "opamp_mv": opamp, "channel_mv": channel}
+    return {"untrimmed_mv": untrimmed, "code": code, "opamp_mv": opamp, "channel_mv": channel, "bias": bias}
 
 
 def yield_pct(values, limit):

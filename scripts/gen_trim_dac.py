@@ -11,9 +11,8 @@ INV_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1
 LEG_UNITS = 2
 DIODE_UNITS = 50
 BITS = 6
-# one trim step: half a step centres the residual of an ideal search, and the other half the
-# transient search's own decision offset, near -0.1 mV at every sign-off corner
-CENTRING_UNITS = 2
+# half a step centres the residual of the search
+CENTRING_UNITS = 1
 
 
 def inverter(name, out, inp):
@@ -49,7 +48,7 @@ def netlist():
         lines.append(f"xsx{bit} X B{bit}N D{bit} VSS {STEER} $ matched to xsy{bit}")
         for unit in range(2 ** bit):
             lines.append(f"xu{bit}_{unit + 1} D{bit} NG VSS VSS {UNIT} $ wl 20 um2 for 2 % unit matching, 0.01 uA/um is weak inversion past the gm/ID 20 column")
-    lines += ["", f"* centring cell, {CENTRING_UNITS} units from y or into the supply"]
+    lines += ["", f"* centring cell, {CENTRING_UNITS} unit{'s' if CENTRING_UNITS > 1 else ''} from y or into the supply"]
     lines += inverter("ihalfa", "HN", "HALF")
     lines += inverter("ihalfb", "H", "HN")
     lines.append(f"xsyh Y H DH VSS {STEER} $ matched to the bit switches")

@@ -9,28 +9,38 @@ Xbuf1p enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 Xbuf2n eni enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbuf2p eni enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* core mirror
-* channel unit at 2.5 uA, gm/ID 10 at L=1, see the gm/ID tables
-Xmp1 n1 pc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmp2 pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* core mirror, 10 uA a branch
+* two devices a side for a common-centroid pair; l=4 puts them near gm/ID 6, so their
+* mismatch reaches the current only through 1/(gm/ID) of xmn1, about a tenth as much as the pair's
+Xmp1a n1 pc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xmp1b n1 pc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xmp2a pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xmp2b pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* core pair, ratio 1:4
-* gm/ID 13 at L=2 for 2.5 uA, see the gm/ID tables
-Xmn1 n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* four copies of the diode, gm/ID 19 at L=2
-Xmn2a pc n1 nr VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmn2b pc n1 nr VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmn2c pc n1 nr VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmn2d pc n1 nr VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 27.8 kOhm (high_po is near 325 ohm/sq here) sets 2.5 uA a branch, trimmed for 5.0 uA in a unit at tt
-Xrs nr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=27
+* core pair, ratio 1:8, one unit in the centre of a 3 by 3 array in the drawing
+* unit 36 um2 at gm/ID near 14, so its threshold sigma (0.56 mV) is about 0.6 % of the
+* gate-voltage difference less its 1/(gm/ID) terms, near 0.09 V
+Xmn1 n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xmn2a pc n1 nr VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xmn2b pc n1 nr VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xmn2c pc n1 nr VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xmn2d pc n1 nr VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xmn2e pc n1 nr VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xmn2f pc n1 nr VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xmn2g pc n1 nr VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xmn2h pc n1 nr VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 0.1 V over near 10 kOhm sets 10 uA a branch at tt
+Xrs nr VSS VSS sky130_fd_pr__res_high_po w=1.41 l=39
 
 * PB output
-* two copies of the diode sink 5 uA, so PB slews its 0.5 pF load without loading the core
-Xmo1 PB n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmo2 PB n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the channel unit itself, gm/ID 7 at L=1 for 5 uA, see the gm/ID tables
-Xmpb PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two copies of the diode sink 20 uA into four channel units
+Xmo1 PB n1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xmo2 PB n1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* four channel units in parallel, so the diode's own mismatch moves every unit by half as much
+Xmpb1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmpb2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmpb3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmpb4 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up
 * s is set high while disabled and is pulled low once the core diode conducts,

@@ -18,15 +18,7 @@ xt6 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58
 xt7 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 xt8 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 
-xcore VSS TAIL INP INN X FX FY Y OUT opamp_core
-
-* folded cascodes
-* the pair's drains sit on the folding nodes fx and fy, near 0.2 V, rather than on the mirror's
-* gate voltage, so the pair keeps about 0.45 V where an lvt threshold of 0.15 V (fs_hot) left it none
-xcx X VC FX VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.6 uA/um, weak inversion, least vdsat under y
-xcy Y VC FY VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xcx
-xtx X PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ near 6 uA; 64 um2, because its mismatch against xty adds straight to the offset
-xty Y PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xtx
+xcore VSS VDD TAIL PB VC INP INN X Y OUT opamp_core
 
 * cascode gate, one bias unit into a resistor over a replica of the cascodes
 * the folding nodes sit near the resistor's drop, which tracks the bias resistor: 0.14 V cold to 0.25 V hot

@@ -47,6 +47,12 @@ XDC2P dcm dc1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=3 nf=1 ad=0.2436 as=0.243
 
 * s_fb and s_cm
 XSFB FB gfb M VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 kohm class, small load on M
+
+* s_fb's channel charge, half of it onto M as it opens at each amplify start, moved OUT by about 9 mV
+* before the decision; a half-width dummy on M, switched the other way, takes that half back
+XFBIN gfbn gfb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast edge, in step with gfb
+XFBIP gfbn gfb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low leakage length
+XDFB M gfbn M VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xsfb
 XSCM M gcm P VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 kohm class, small load on M
 
 .ends switches

@@ -230,14 +230,20 @@ class TrimStep(unittest.TestCase):
 class StartUp(unittest.TestCase):
     def test_exponential(self):
         for tau in (50e-9, 100e-9):
-            figures, log = run("startup_known", tau=tau, final=5e-6, leak=2e-7)
+            figures, log = run("startup_known", tau=tau, final=5e-6, leak=2e-7, tail=4.6e-6)
             self.assertAlmostEqual(figures["startup_us"], tau * math.log(50) * 1e6, delta=0.005, msg=log)
             self.assertAlmostEqual(figures["ibias_ua"], 5.0, delta=0.01)
+            self.assertAlmostEqual(figures["tail_ua"], 4.6, delta=0.01)
             self.assertAlmostEqual(figures["ipd_ua"], 0.2, delta=0.002)
 
     def test_no_current_fails(self):
-        figures, log = run("startup_known", tau=50e-9, final=0, leak=2e-7)
+        figures, log = run("startup_known", tau=50e-9, final=0, leak=2e-7, tail=4.6e-6)
         self.assertTrue(failed(log) or not math.isfinite(figures.get("startup_us", math.nan)), log)
+
+    def test_missing_tail_fails(self):
+        figures, log = run("startup_known", swap=("vtail ntail 0 0", "vtailx ntail 0 0"), tau=50e-9, final=5e-6,
+                           leak=2e-7, tail=4.6e-6)
+        self.assertTrue(failed(log) or "tail_ua" not in figures, log)
 
 
 class SleepSupply(unittest.TestCase):

@@ -14,10 +14,12 @@ HEADER = " ".join(channel_post.COLUMNS)
 
 
 def synthetic(offset=0.3e-3, tau=0.2e-6, second_done=13.5e-6, gain_error=5e-3, supply=180e-6,
-              done_in_sleep=False, points=4001, end=16e-6, untrimmed=1.2e-3, wait_cycles=4):
+              done_in_sleep=False, points=4001, end=16e-6, untrimmed=1.2e-3, wait_cycles=4,
+              first_out=0.2, second_out=0.2, sleep_out=0.2):
     """EN high 1 to 7.2 us and from 8.3 us; after each DONE, OUT settles exponentially from 0.2 V
     towards REF + 16 * 40 mV + gain_error. CAL rises 0.5 us after each enable, waits wait_cycles
-    of 0.2 us, and AMP then pulses once every three cycles. M - P is untrimmed in the wait phase
+    of 0.2 us, and AMP then pulses once every three cycles. OUT sits at first_out from 1.3 to 1.4 us,
+    at second_out from 8.6 to 8.7 us and at sleep_out in sleep. M - P is untrimmed in the wait phase
     and other values around it, offset after the first DONE and three times offset in the second
     enable, so that each window is told apart."""
     rows = [HEADER]
@@ -31,6 +33,12 @@ def synthetic(offset=0.3e-3, tau=0.2e-6, second_done=13.5e-6, gain_error=5e-3, s
         high = done_from is not None and time >= done_from
         done = VDD if high or (done_in_sleep and 7.2e-6 <= time < 8.3e-6) else 0.0
         out = final - (final - 0.2) * math.exp(-(time - done_from) / tau) if high else 0.2
+        if 1.3e-6 <= time < 1.4e-6:
+            out = first_out
+        elif 8.6e-6 <= time < 8.7e-6:
+            out = second_out
+        elif 7.2e-6 <= time < 8.3e-6:
+            out = sleep_out
 
         enable = 1e-6 if first else 8.3e-6 if second else None
         cal = amp = 0.0
@@ -70,6 +78,14 @@ class KnownAnswers(unittest.TestCase):
         # band 0.2 % of 0.845 V, from a 0.645 V step: t = tau ln(0.645 / 0.00169)
         expected = 5.2 + 0.2 * math.log(0.645 / (0.002 * 0.845))
         self.assertAlmostEqual(result["wakeup_us"], expected, delta=0.01)
+
+    def test_output_before_done(self):
+        for first_out, second_out in ((1.5, 0.02), (0.02, 1.5)):
+            result = run(synthetic(first_out=first_out, second_out=second_out, sleep_out=1.7))
+            self.assertAlmostEqual(result["out_max_before_done_v"], 1.5, places=9)
+            self.assertAlmostEqual(result["out_min_before_done_v"], 0.02, places=9)
+        quiet = run(synthetic(sleep_out=1.7))
+        self.assertAlmostEqual(quiet["out_max_before_done_v"], 0.2, places=9)
 
     def test_sign_and_scale(self):
         negative = run(synthetic(offset=-0.3e-3, gain_error=-5e-3))

@@ -18,7 +18,8 @@ NOMINAL = equations.Corner(
     name="tt", temp_c=27, vdd=1.8, vref=0.2, offset_mean_mv=0.0, offset_sigma_mv=1.8, step_mv=0.18, half_mv=0.18,
     unit_sigma=0.0, start_error_mv=0.0, cm_slope=0.0, a0_low=3000.0, a0_high=3000.0, out_high=1.16, gbw_hz=70e6,
     slew_v_per_us=30.0, tau_us=0.03, opamp_noise_nv=30.0, unit_ohm=4000.0, network_offset_sigma_mv=0.05,
-    network_gain_sigma=0.002, latch_offset_sigma_mv=0.0, latch_noise_mv=0.0)
+    network_gain_sigma=0.002, latch_offset_sigma_mv=0.0, latch_noise_mv=0.0, bias_sigma=0.0,
+    start_error_slope=0.0)
 
 
 def ideal(**changes):
@@ -194,6 +195,80 @@ class Draws(unittest.TestCase):
         first = equations.draw_calibrations(NOMINAL, 200, 5, 0.03)["opamp_mv"]
         second = equations.draw_calibrations(NOMINAL, 200, 5, 0.03)["opamp_mv"]
         self.assertTrue(numpy.array_equal(first, second))
+
+
+class BiasSpread(unittest.TestCase):
+    offsets = numpy.linspace(-4.5, 4.5, 2001)
+
+    def test_drawn_spread(self):
+        drawn = equations.draw_calibrations(ideal(bias_sigma=0.05), 4000, 1, 0.0)
+        self.assertAlmostEqual(numpy.std(drawn["bias"]), 0.05, delta=0.003)
+        self.assertAlmostEqual(numpy.mean(drawn["bias"]), 1.0, delta=0.003)
+        none = equations.draw_calibrations(NOMINAL, 100, 1, 0.0)
+        self.assertTrue(numpy.all(none["bias"] == 1.0))
+
+    def test_step_follows_bias(self):
+        # the step goes as I^(1 - 0.6), so four times the current makes it 4^0.4 times larger
+        rng = numpy.random.default_rng(1)
+        _, low = equations.search(self.offsets, NOMINAL, rng, latch_noise=False, bias=1.0)
+        _, high = equations.search(self.offsets, NOMINAL, rng, latch_noise=False, bias=4.0)
+        # the residual before centring reaches one whole step, and the centring cell scales with it
+        self.assertAlmostEqual(numpy.max(high) / numpy.max(low), 4 ** 0.4, delta=0.005)
+
+    def test_wakeup_follows_bias(self):
+        corner = ideal(slew_v_per_us=10.0, tau_us=0.01)
+        nominal = equations.wakeup_us(corner, 0.04, 0.005)
+        half = equations.wakeup_us(corner, 0.04, 0.005, bias=0.5)
+        done = equations.enable_to_done_us(0.005)
+        step, final = 0.64, 0.84
+        expected = (step - 10.0 * 0.5 * 0.01 * 2 ** 0.6) / 5.0 + 0.01 * 2 ** 0.6 * math.log(
+            10.0 * 0.5 * 0.01 * 2 ** 0.6 / (0.002 * final))
+        self.assertAlmostEqual(half - done, expected, places=9)
+        self.assertGreater(half, nominal)
+
+    def test_bias_runs(self):
+        values = iter([5.0, 5.2, 4.8, 5.1] + [4.9] * (blocks.BIAS_SAMPLES - 4) + [5.0])
+
+        def fake(corner, source, tag, **keywords):
+            return {"tail_ua": next(values)}, None
+
+        with mock.patch.object(blocks.spice, "run", fake):
+            found = blocks.bias_spread(None)
+        expected = numpy.std([5.0, 5.2, 4.8, 5.1] + [4.9] * (blocks.BIAS_SAMPLES - 4), ddof=1) / 5.0
+        self.assertAlmostEqual(found["bias_sigma"], expected, places=12)
+        self.assertEqual(found["bias_ua"], 5.0)
+
+    def test_no_bias_current_fails(self):
+        def fake(corner, source, tag, **keywords):
+            return {"tail_ua": 0.0}, None
+
+        with mock.patch.object(blocks.spice, "run", fake), self.assertRaises(spice.SimulationError):
+            blocks.bias_spread(None)
+
+
+class StartError(unittest.TestCase):
+    def test_slope_from_both_ends(self):
+        # D = out - 33 m: 1.0 mV at no input, 5.8 mV at 60 mV, whichever order the runs come in
+        readings = {0.0: (1.33, 0.01), 0.04: (9.0, 0.0), 0.06: (6.13, 0.01)}
+
+        def fake(corner, source, tag, params, needs):
+            out, offset = readings[params["vdiff"]]
+            return {"out_balanced_mv": out, "offset_balanced_mv": offset, "cm_slope": params["vdiff"]}, None
+
+        with mock.patch.object(blocks.spice, "run", fake):
+            found = blocks.settle(None, 32)
+        self.assertAlmostEqual(found["start_error_mv"], 1.0, places=9)
+        self.assertAlmostEqual(found["start_error_slope"], 4.8 / 0.06, places=6)
+        self.assertAlmostEqual(found["cm_slope"], 0.04)
+        corner = bench.at_sources(ideal(start_error_mv=1.0, start_error_slope=80.0), 0.04)
+        self.assertAlmostEqual(corner.start_error_mv, 4.2, places=9)
+
+    def test_missing_reading_fails(self):
+        def fake(corner, source, tag, params, needs):
+            raise spice.SimulationError("settle: no out_balanced_mv in the output")
+
+        with mock.patch.object(blocks.spice, "run", fake), self.assertRaises(spice.SimulationError):
+            blocks.settle(None, 32)
 
 
 class BlockReadings(unittest.TestCase):

@@ -183,20 +183,28 @@ class Mismatch(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def sample(self, number, post):
+    def sample(self, number, post, ends=(0.0, 0.0), wakeups=(5.0, 5.0)):
         files = {f"spec/channel/tt_sample_{number}/run.sp": f"* run\n.option seed={number} reltol=1e-4\n"}
         if post is not None:
             files[f"spec/channel/tt_sample_{number}/post.log"] = post
+        for vdiff, offset, wakeup in zip(("0", "0.06"), ends, wakeups):
+            files[f"spec/channel/tt_vdiff_{vdiff}_sample_{number}/post.log"] = (
+                f"offset_mv = {offset}\nwakeup_us = {wakeup}\n")
         write(self.path, files)
 
     def test_samples_read_back(self):
         write(self.path, {"signoff.exit": "1\n", "spec/values.csv":
                           "row,where,value,unit,netlist\noffset,tt sample 1,-0.25,mV,schematic\n"
                           "offset,tt sample 2,0.125,mV,schematic\nwakeup,tt,5.1,us,schematic\n"})
-        self.sample(1, "offset_mv = -0.25\noffset_untrimmed_mv = 1.5\n")
-        self.sample(2, "offset_mv = 0.125\noffset_untrimmed_mv = -3\n")
+        self.sample(1, "offset_mv = -0.25\noffset_untrimmed_mv = 1.5\nactive_ua = 170\nwakeup_us = 5.2\n",
+                    ends=(0.3, -0.5), wakeups=(5.1, 5.3))
+        self.sample(2, "offset_mv = 0.125\noffset_untrimmed_mv = -3\nactive_ua = 150\nwakeup_us = 5.4\n",
+                    ends=(-0.1, 0.2), wakeups=(5.3, 5.1))
         self.sample(3, None)
         records = mismatch.collect(self.path, "tt", 4)
+        self.assertEqual((records[0]["offset_0_mv"], records[0]["offset_0.06_mv"]), (0.3, -0.5))
+        self.assertEqual((records[0]["wakeup_us"], records[1]["wakeup_us"]), (5.3, 5.4))
+        self.assertEqual((records[0]["active_ua"], records[1]["active_ua"]), (170, 150))
         self.assertEqual((records[0]["seed"], records[0]["offset_mv"], records[0]["offset_untrimmed_mv"]),
                          (1, -0.25, 1.5))
         self.assertEqual(records[1]["offset_untrimmed_mv"], -3)
@@ -209,9 +217,37 @@ class Mismatch(unittest.TestCase):
 
     def test_garbled_values_fail(self):
         write(self.path, {"signoff.exit": "0\n", "spec/values.csv": "row,where\noffset,tt sample 1\n"})
-        self.sample(1, "offset_mv = -0.25\noffset_untrimmed_mv = 1.5\n")
+        self.sample(1, "offset_mv = -0.25\noffset_untrimmed_mv = 1.5\nactive_ua = 170\nwakeup_us = 5.2\n")
         with self.assertRaises(results.ResultError):
             mismatch.collect(self.path, "tt", 1)
+
+    def test_missing_figure_fails(self):
+        write(self.path, {"signoff.exit": "0\n", "spec/values.csv":
+                          "row,where,value,unit,netlist\noffset,tt sample 1,-0.25,mV,schematic\n"})
+        self.sample(1, "offset_mv = -0.25\noffset_untrimmed_mv = 1.5\nwakeup_us = 5.2\n")
+        with self.assertRaises(results.ResultError):
+            mismatch.collect(self.path, "tt", 1)
+
+    def test_missing_end_run_is_a_failed_sample(self):
+        write(self.path, {"signoff.exit": "1\n", "spec/values.csv":
+                          "row,where,value,unit,netlist\noffset,tt sample 1,-0.25,mV,schematic\n"})
+        self.sample(1, "offset_mv = -0.25\noffset_untrimmed_mv = 1.5\nactive_ua = 170\nwakeup_us = 5.2\n")
+        (self.path / "spec/channel/tt_vdiff_0.06_sample_1/post.log").unlink()
+        records = mismatch.collect(self.path, "tt", 1)
+        self.assertIn("post.log", records[0]["failure"])
+
+    def test_bias_read_back(self):
+        runs = {"spec/bias/tt/run.log": "startup_us = 0.3\ntail_ua = 5.0\n",
+                "spec/bias/tt_sample_1/run.log": "tail_ua = 4.75\n",
+                "spec/bias/tt_sample_2/run.log": "tail_ua               =  5.250000e+00\n"}
+        write(self.path, runs)
+        self.assertEqual(mismatch.collect_bias(self.path, "tt", 2), (5.0, [4.75, 5.25]))
+        (self.path / "spec/bias/tt_sample_2/run.log").write_text("startup_us = 0.3\n")
+        with self.assertRaises(results.ResultError):
+            mismatch.collect_bias(self.path, "tt", 2)
+        (self.path / "spec/bias/tt_sample_2/run.log").unlink()
+        with self.assertRaises(results.ResultError):
+            mismatch.collect_bias(self.path, "tt", 2)
 
     def test_no_record_fails(self):
         with self.assertRaises(results.ResultError):

@@ -7,6 +7,9 @@ vblk vdd vblock 0
 rblk vblock 0 {1.8 / leak}
 bunit vdd nunit i = time < 1u ? 0 : {final} * (1 - exp(-(time - 1u) / {tau}))
 vunit nunit 0 0
+* eight tail units at {tail} each
+btail vdd ntail i = {8 * tail}
+vtail ntail 0 0
 
 .control
 set num_threads=1
