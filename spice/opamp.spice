@@ -24,7 +24,7 @@ xcore VSS VDD TAIL PB VC INP INN X Y OUT opamp_core
 * the folding nodes sit near the resistor's drop, which tracks the bias resistor: 0.14 V cold to 0.25 V hot
 xvcf VC PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 xvcr VC VCK VSS sky130_fd_pr__res_high_po w=0.35 l=39 $ near 40 kOhm, the bias resistor's width
-xvcd VCK VCK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of xcx
+xvcd VCK VCK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=4 ad=1.45 as=5.8 pd=11.16 ps=44.64 $ replica of xcx
 xvcoff VC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the cascodes off in power-down
 
 * second stage, its gate voltage keeps the cascode xcy saturated above the folding node fy
