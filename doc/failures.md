@@ -173,3 +173,25 @@ The sweep is now a transient ramp of the source difference at 1 mV a second, rea
 ## Device bypass in the channel bench
 
 After the dc bench, the channel bench's 80 runs were most of CI's CPU time. Their device evaluations take about three quarters of each run, and most devices (the DAC's units, the bias, the network) move little between steps. The channel bench now runs with ngspice's device bypass outside the latch's decisions and without it through them, in the same windows as trtol. On the 33 runs of `signoff sim signoff/capo_null.toml channel --corner tt,ss_cold,fs_hot --samples 2` (nominal, both ends of the input and common-mode ranges, and two samples at 0, 40 and 60 mV), both searches ended on the same code in every run, the trimmed offset moved by at most 5.3 uV, the output error by at most 0.07 mV, the wake-up by at most 20 ns (two steps of the deck's step bound) and the active current by 0.012 uA, for 22 % less CPU time. Bypass is an approximation: at reltol = 1e-5 the tt nominal run without it reads the same figures as at 1e-4, and with it the output error moves by 5.3 uV in place of 30 uV. Bypass through the whole run, decisions included, was not run on samples.
+
+## The bias current followed the threshold mismatch of its core
+
+The first-release beta multiplier had a mirror of two pfet_01v8 of 2/1 and a pair of one nfet_01v8 of 2/2 against four, with about 40 mV between their gate voltages. One unit's current on the bias bench over 20 mismatch samples (`signoff sim signoff/capo_null.toml bias --samples 20`, schematic, 2026-12-26) had a sigma of 13.0 % at tt, 15.5 % at ss_cold, 10.2 % at ff_hot and 10.6 % at fs_hot. With the project's bias rows added, the same bias put 4, 5, 3 and 2 of 10 samples outside 10 % of the corner's nominal tail current.
+
+A threshold error dV in the pair moves the current by dI/I = dV / (dVGS - 1/(gm/ID)1 + 1/(gm/ID)2), and a mirror ratio error e adds e/(gm/ID)1 to dV. The denominator is near the gate-voltage difference in weak inversion and half of it in strong inversion, so the fix is area and a mirror of low gm/ID rather than a deeper inversion. The output path (two copies of the diode into one channel unit) added the mismatch of two more small devices.
+
+The core now runs 10 uA a branch. The pair is one nfet_01v8 of 12/3 against eight (ratio 1:8, 36 um2 each), the mirror two pfet_01v8 of 6/4 a side near gm/ID 6, and the resistor res_high_po 1.41 x 39 um. Two copies of the pair's unit sink 20 uA into four channel units in parallel, which set PB. Over 20 samples the tail current's sigma is 1.9 % at tt, 2.3 % at ss_cold, 1.4 % at ff_hot and 1.5 % at fs_hot, and no sample is more than 5 % from its nominal. A resistor of 1.41 x 40 um, tried first, left the nominal 2 to 4 % below the first release's at the cold corners. The start-up takes 0.27 to 0.42 us from EN (0.07 to 0.12 us before), because the pair's gates now carry about 3 pF, and the channel draws about 34 uA more (171 against 137 uA at tt).
+
+## The charge of S_fb moved OUT before each decision
+
+The cause of the search's decision offset, which the centring cell had absorbed, was found with a deck of one search bit: a long settle cycle at code 32, a preceding amplify and decide, then the bit's settle, amplify and decide, with CAL, AMP and STROBE from sources, a series source at the op-amp's non-inverting input to set the residual, and nothing else of the channel changed. Each point was found by bisection on the series source (ngspice outside signoff, tt, 0 mV, netlists that `signoff sim` wrote, 2026-12-26). After a preceding bit with a residual of -1 mV, OUT read 0.2075 V at the decision with the transistor switches and 0.1983 V with ideal switches, and the threshold moved by about -0.13 mV of residual. An ideal comparator in place of the latch read the same OUT as the StrongARM. As S_fb opens at each amplify start, half of its channel charge lands on M, which the gate capacitance holds until S_cm closes, and the op-amp integrates the dip.
+
+A half-width dummy (nfet_01v8_lvt, 0.5/0.15) with drain and source on M, switched by its own inverter on the opposite edge, takes that charge back. With it OUT read 0.1986 V, within 0.3 mV of the ideal switches. With the offset gone, the centring cell is one unit (half a step) again.
+
+What stays is the memory of the previous bit. The settle cycle lasts three of its time constants (33 over 2 pi GBW), so OUT keeps a few percent of the previous bit's excursion. After a residual of -0.3 mV the bit read high above +0.040 mV, and after +0.3 mV above -0.017 mV, about +0.01 mV on average. A longer settle costs 0.2 us of wake-up for each bit that gets it, against 0.7 us of margin at ss_cold, for an error a tenth of the old offset, so the memory stays and the model leaves it out.
+
+S_sh carried 6 uA at 60 mV between the pins, and its drop added 50.6 mV of start error D for every volt between the sources (model settle runs, tt), 3 mV at 60 mV, which moved the decision by D/(33 + K), about -0.03 mV. Twelve devices in place of six halve it, and the dc bench read the same gain with either at ff_hot and fs_hot (15.988 and 15.991). The model now takes D at no input and its slope, so its search sees the input's share.
+
+## OUT swings before DONE
+
+At each enable OUT rises to 1.4 to 1.65 V and falls to about 0.03 V before the search (channel bench, every corner). The second stage's load units turn on with the bias while Y still sits near ground from its power-down clamp, and the first stage lifts Y only once the tail and the cascode gate have come up, about 0.2 us later (tt, waveforms of the channel deck). When CAL rises, the loop pulls OUT towards REF and it undershoots to near ground. It was left as it is, because the load and the tail share PB, so delaying the load needs a bias path of its own, and a clamp on OUT would have to stay out of normal mode. OUT is specified from DONE on, and the channel bench prints OUT's extremes between each enable and its DONE.
