@@ -16,6 +16,8 @@ CORNERS = tuple(corner["name"] for corner in signoff_results.read_corners(ROOT /
 COLUMNS = (
     ("cal_yield_pct", "Calibration yield within 0.6 mV (%)"),
     ("trimmed_mean_mv", "Trimmed op-amp offset, mean (mV)"),
+    ("trimmed_mean_0mv_mv", "Trimmed op-amp offset with 0 mV at the sources, mean (mV)"),
+    ("trimmed_mean_60mv_mv", "Trimmed op-amp offset with 60 mV at the sources, mean (mV)"),
     ("trimmed_sigma_mv", "Trimmed op-amp offset, sigma (mV)"),
     ("trimmed_worst_mv", "Trimmed op-amp offset, worst (mV)"),
     ("channel_offset_sigma_mv", "Channel offset with the network, sigma (mV)"),
@@ -25,7 +27,10 @@ COLUMNS = (
     ("untrimmed_mean_mv", "Untrimmed offset of the block runs, mean (mV)"),
     ("untrimmed_sigma_mv", "Untrimmed offset of the block runs, sigma (mV)"),
     ("step_mv", "Trim step of the trim bench (mV)"),
+    ("bias_sigma_pct", "Bias current of the bias runs, sigma (%)"),
+    ("bias_lowest_pct", "Lowest drawn bias current, of its nominal (%)"),
     ("wakeup_us", "Model wake-up (us)"),
+    ("wakeup_lowest_bias_us", "Model wake-up at the lowest drawn bias current (us)"),
     ("channel_wakeup_us", "Transistor wake-up (us)"),
     ("wakeup_error_pct", "Wake-up error (%)"),
 )
@@ -56,11 +61,14 @@ def render(results, draws, command, run):
              f"The model bench ran at each corner with {draws} draws (`{command}`). Its parameters come from block "
              "runs at the same corner, with the op-amp core extracted from its layout and the other blocks as "
              "schematics: the untrimmed offset from 24 mismatch samples of the channel in normal mode at the reset "
-             "code, the step from the trim bench, and the gains, slew and settling from the loop bench and a "
-             "hand-over step. The draws are the model's, not transistor runs. Each decision of the model's search "
-             "reads (33 + K) times the residual, plus the start error, the latch's offset and noise, against zero, "
-             "so the model does not contain the wind-up of the second stage at the output floor that the search's "
-             "anti-windup clamp removes from the circuit.", ""]
+             "code, the step from the trim bench, the gains, slew and settling from the loop bench and a "
+             "hand-over step, and the spread of the bias current from 24 mismatch samples of the bias bench. Each draw "
+             "takes its own bias current, which scales the amplify gain, the slew, the settling and the trim step. "
+             "The draws are the model's, not transistor runs. Each decision of the model's search "
+             "reads (33 + K) times the residual, plus the start error at its input, the latch's offset and noise, "
+             "against zero, so the model does not contain the wind-up of the second stage at the output floor that "
+             "the search's anti-windup clamp removes from the circuit, nor the few percent of the previous bit's "
+             "excursion that OUT keeps at the end of each settle cycle.", ""]
     failed = [corner for corner, value in results.items() if isinstance(value, str)]
     header = "| Figure | " + " | ".join(CORNERS) + " |"
     lines += [header, "|---" * (len(CORNERS) + 1) + "|"]

@@ -43,8 +43,11 @@ PRINTED = (
     ("loop", "a0_db", "Open-loop gain over the output and common-mode ranges", "dB"),
     ("loop", "fc_mhz", "Loop crossover frequency", "MHz"),
     ("loop", "gbw_mhz", "Gain-bandwidth product, from the forward gain at 1 MHz", "MHz"),
-    ("bias", "ibias_ua", "Bias current of one branch", "uA"),
+    ("bias", "ibias_ua", "Bias current of one channel unit", "uA"),
+    ("bias", "tail_ua", "Bias current, mean of the eight tail units", "uA"),
     ("channel", "second_done_us", "Enable to DONE", "us"),
+    ("channel", "out_max_before_done_v", "Highest OUT between EN and DONE", "V"),
+    ("channel", "out_min_before_done_v", "Lowest OUT between EN and DONE", "V"),
     ("trim", "trim_range_mv", "Trim range each way from the reset code, op-amp input-referred", "mV"),
 )
 SAMPLE_WHERE = re.compile(r"(.*) sample (\d+)")
@@ -593,13 +596,15 @@ DIAGRAM = """\
 ```"""
 
 BLOCKS = [
-    ("Bias", "Beta multiplier with res_high_po, a start-up branch and power-down clamps"),
+    ("Bias", "Beta multiplier with res_high_po, a 1:8 pair and a mirror sized against mismatch, a start-up branch "
+             "and power-down clamps"),
     ("Op-amp", "pfet_01v8_lvt input pair with its n-well on the common source, folded into nfet_01v8_lvt cascodes "
                "over an nfet_01v8_lvt mirror, nfet_01v8_lvt common-source second stage, Miller capacitor "
                "(cap_mim_m3_1) with a res_high_po nulling resistor, anti-windup clamp for the search"),
-    ("Trim DAC", "6-bit binary current DAC into the first-stage nodes X and Y, and a centring cell of one step"),
+    ("Trim DAC", "6-bit binary current DAC into the first-stage nodes X and Y, and a centring cell of half a step"),
     ("Latch", "PMOS-input StrongARM with an SR latch that is reset while EN is low"),
-    ("Switches", "Transmission gates S_sh, S_fb and S_cm with their drivers and non-overlap"),
+    ("Switches", "nfet switches S_sh, S_fb and S_cm with their drivers and non-overlap, and a dummy on M against "
+                 "S_fb's charge"),
     ("Network", "res_high_po units of about 4 kOhm, R2/R1 exactly 16 in units, a feed-forward capacitor across "
                 "each R2"),
     ("Logic", "Enable synchroniser, kit clock gate (sky130_fd_sc_hd__dlclkp), wait counter and SAR sequencer"),
@@ -609,7 +614,8 @@ PINS = [
     ("VDD, VSS", "supply", "Single supply"),
     ("INP, INN", "in", "Channel inputs"),
     ("REF", "in", "Output reference and latch threshold"),
-    ("OUT", "out", "REF + 16 (INP - INN) into 2 pF"),
+    ("OUT", "out", "REF + 16 (INP - INN) into 2 pF once DONE is high. Before DONE it swings over the range "
+                   "that the characteristics give"),
     ("EN", "in", "High runs the channel. Low powers it down and clears the logic. Must be low while VDD ramps"),
     ("CLK", "in", "Logic clock"),
     ("DONE", "out", "High once the trim is applied"),

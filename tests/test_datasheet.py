@@ -190,10 +190,12 @@ def make_run(base):
     wakeup = {"tt": 5.1, "ss_cold": 5.3, "ff_hot": 5.0}
     gains = {"tt": 15.9, "ss_cold": 15.95, "ff_hot": 15.85}
     margins = {"tt": 70, "ss_cold": 75, "ff_hot": 65}
+    swings = {"tt": (1.5, 0.03), "ss_cold": (1.6, 0.05), "ff_hot": (1.45, 0.02)}
     for corner in wakeup:
         files[f"run/spec/channel/{corner}/post.log"] = (
             f"offset_mv = -0.15\noffset_untrimmed_mv = 0.5\nwakeup_us = {wakeup[corner]}\n"
-            "vout_error_mv = -2\nactive_ua = 120\nfirst_done_us = 4.8\nsecond_done_us = 5\n")
+            "vout_error_mv = -2\nactive_ua = 120\nfirst_done_us = 4.8\nsecond_done_us = 5\n"
+            f"out_max_before_done_v = {swings[corner][0]}\nout_min_before_done_v = {swings[corner][1]}\n")
         for number, (untrimmed, trimmed) in enumerate(SAMPLES[corner], 1):
             files[f"run/spec/channel/{corner}_sample_{number}/post.log"] = (
                 f"offset_mv = {trimmed}\noffset_untrimmed_mv = {untrimmed}\n")
@@ -354,6 +356,8 @@ class Document(unittest.TestCase):
         self.assertEqual(self.line(text, "| ff_hot | 40 |")[2:9], ["2", "-2.5", "2.1213", "0.45", "0.35355",
                                                                   "-4 (sample 1)", "0.7 (sample 1)"])
         self.assertEqual(self.line(text, "| tt | 40 |")[7:9], ["-2.5 (sample 2)", "-0.2 (sample 1)"])
+        self.assertEqual(self.line(text, "| Highest OUT between EN and DONE |")[1:4], ["1.45", "1.5", "1.6"])
+        self.assertEqual(self.line(text, "| Lowest OUT between EN and DONE |")[1:4], ["0.02", "0.03", "0.05"])
         self.assertIn("| Failures of the logic bench | not measured |", text)
         self.assertIn("not built yet: the logic bench", text)
         for name in ("calibration_tt", "offset_trim", "gain_error", "loop_gain", "input_noise"):

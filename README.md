@@ -20,9 +20,11 @@ The network is built from res_high_po units of 2.85/34 (about 4 kOhm). R2 is 32 
 
 The op-amp is a two-stage Miller design with a folded first stage. The pfet_01v8_lvt input pair (50/2, n-well on its common source) drains into the folding nodes FX and FY, which are the sources of two nfet_01v8_lvt cascodes (10/1) and the drains of the nfet_01v8_lvt mirror devices (80/4). The cascodes' drains are X, the mirror's gate, and Y, the second stage's gate, and two pfet_01v8 sources of 16/4 (about 6 uA) feed them. The cascodes' gate sits one res_high_po drop of 40 kOhm, carried by one bias unit, above a replica of the cascodes, so FX and FY stay near 0.14 V cold and 0.2 to 0.25 V hot. The pair's drain therefore no longer sits at the mirror's gate voltage, which left it no headroom at fs (fast PMOS, slow NMOS) and 110 C, where its threshold falls to 0.15 V. It keeps about 0.45 V there. The cascodes also give both mirror devices the same drain voltage, so the first stage has no systematic offset, and the open-loop gain is 87 to 95 dB over the output and common-mode ranges at every corner. The second stage is an nfet_01v8_lvt common source (300/1.5 at 60 uA) that stays saturated with OUT at REF. The Miller capacitor (cap_mim_m3_1, 13 x 13 um, bottom plate on OUT) carries a res_high_po nulling resistor of 3.5 kOhm (1.41 x 14 um) above 1/gm2, which places the zero in the left half plane and the loop crossover at 3 to 5.5 MHz, below the poles of the folding nodes.
 
-During the search a small anti-windup clamp in the op-amp (an nfet_01v8 of 5/1 from Y to OUT) takes current away from Y once OUT falls well below REF. Without it, a trial with a large negative residual parked OUT at the floor, Y wound up, and the next settle cycle started far from balance, so the latch could misread a small positive residual. A matched device from X to REF takes the clamp's own 30 nA at OUT = REF from the other side, so the search does not null that current as offset. Both gates are held at ground whenever CAL is low, so normal mode never sees them. The trim DAC's units (nfet_01v8, 2/10) copy a bias diode of 50 devices of 5/0.5. The short diode lets the unit current fall against the bias current from ss_cold to the hot corners, so the trim step grows only 1.14 times over the corners (0.207 mV at ss_cold to 0.235 mV at fs_hot) and the range is 6.4 mV each way at ss_cold. After bit 0 the centring cell adds one trim step. Half a step centres the residual of an ideal search, and the other half the search's own decision offset of about -0.1 mV, which a sweep of a series source at the op-amp's input found at tt, ss_cold and ff_hot.
+The bias is a beta multiplier on res_high_po. Its pair is one nfet_01v8 of 12/3 against eight in parallel, its mirror two pfet_01v8 of 6/4 on each side near gm/ID 6, and it runs 10 uA a branch. The current is the pair's gate-voltage difference less its 1/(gm/ID) terms over the resistor, about 0.09 V, and the pair's unit of 36 um2 and a mirror of low gm/ID keep the threshold mismatch to a small share of it. Two copies of the pair's unit sink 20 uA into four channel units in parallel, which set PB for every current of the channel: the tail, the second stage and its load, the cascode bias, the clamp and the trim DAC's leg. The tail current's spread from mismatch alone is 1.4 to 2.3 % at one sigma over the sign-off corners (bias bench, 20 samples a corner), where the first release's core of 2 and 4 um2 devices gave 10 to 16 %. A start-up branch injects current while the loop rests at zero current, and power-down clamps hold the gates at the rails.
 
-The op-amp core (pair, mirror devices, Cc and Rz) is drawn by layout/opamp_core.py as common-centroid arrays with dummies, and every bench simulates its extracted netlist. The cascodes, their sources and the rest of the op-amp are in the opamp schematic. The other blocks are schematics with junction areas and estimated wire loads between blocks.
+During the search a small anti-windup clamp in the op-amp (an nfet_01v8 of 5/1 from Y to OUT) takes current away from Y once OUT falls well below REF. Without it, a trial with a large negative residual parked OUT at the floor, Y wound up, and the next settle cycle started far from balance, so the latch could misread a small positive residual. A matched device from X to REF takes the clamp's own 30 nA at OUT = REF from the other side, so the search does not null that current as offset. Both gates are held at ground whenever CAL is low, so normal mode never sees them. As S_fb opens at each amplify start, half of its channel charge would land on M and move OUT by about 9 mV before the decision, a decision offset near -0.1 mV. A half-width dummy on M, switched on the opposite edge, takes that charge back. S_sh is twelve nfet_01v8_lvt of 10/0.15 in parallel, so that its drop at 60 mV between the pins adds only about 1.5 mV to OUT's start in the settle phase. The trim DAC's units (nfet_01v8, 2/10) copy a bias diode of 50 devices of 5/0.5. The short diode lets the unit current fall against the bias current from ss_cold to the hot corners, so the trim step grows only about 1.14 times over the corners and the range is about 6.4 mV each way at ss_cold. After bit 0 the centring cell adds half a trim step, which centres the residual of the search.
+
+The op-amp core is drawn by layout/opamp_core.py and holds every matched device of the first stage: the pair, the mirror devices, the cascodes and their sources, each pair of them a common-centroid array with dummies, and Cc and Rz. Every bench simulates its extracted netlist. The rest of the op-amp (tail, cascode bias, second stage and its load, power-down devices and clamps) is in the opamp schematic. The other blocks are schematics with junction areas and estimated wire loads between blocks.
 
 ![op-amp core layout](doc/opamp_core_layout.png)
 
@@ -88,7 +90,7 @@ make test
 
 `make layout` draws the core to build/layout/opamp_core.gds, has signoff extract it with Magic and compare it with netgen (build/extracted/opamp_core.spice), and redraws doc/opamp_core_layout.png.
 
-`make model CORNER=tt` runs the model bench at one corner (`signoff sim signoff/capo_null.toml model`). It simulates the blocks at that corner through signoff's header and netlist, with the core extracted: 24 mismatch samples of the untrimmed offset and the DAC's msb transition, the trim bench, the loop bench at both ends of the output range, the settle phase's start error and the offset's common-mode slope, a hand-over step for slew and settling, the op-amp's noise and 100 network samples. From these the model computes the wake-up, draws 1000 calibrations and prints the calibration yield, the trimmed op-amp offset, the channel offset with the network's mismatch, the gain error over 0 to 60 mV and the input noise. It also runs the transistor channel at the same corner, and model.wakeup_error_pct compares the two wake-ups. `make yield` runs the same bench at every corner with 100,000 draws and writes doc/model_yield.md with the run that made it.
+`make model CORNER=tt` runs the model bench at one corner (`signoff sim signoff/capo_null.toml model`). It simulates the blocks at that corner through signoff's header and netlist, with the core extracted: 24 mismatch samples of the untrimmed offset and the DAC's msb transition, the trim bench, the loop bench at both ends of the output range, the settle phase's start error with 0 and 60 mV between the sources and the offset's common-mode slope, a hand-over step for slew and settling, the op-amp's noise, 100 network samples and 24 mismatch samples of the bias bench's tail current. From these the model computes the wake-up, draws 1000 calibrations, each with its own bias current, which scales the amplify gain K and the settling time constant as gm1 (I^0.6), the slew as I and the trim step as I^0.4, and prints the calibration yield, the wake-up at the lowest drawn bias current, the trimmed mean at 0, 40 and 60 mV, the trimmed op-amp offset, the channel offset with the network's mismatch, the gain error over 0 to 60 mV and the input noise. It also runs the transistor channel at the same corner, and model.wakeup_error_pct compares the two wake-ups. `make yield` runs the same bench at every corner with 100,000 draws and writes doc/model_yield.md with the run that made it.
 
 `make logic` builds the d_cosim model of the logic and runs the logic bench: a self-checking SystemVerilog testbench in Icarus around behavioural models of the op-amp and latch (one case for each trim code and more), and the reset test from the unknown state on the RTL and on the Yosys netlist. `make flow` takes the logic through the stock OpenROAD flow on sky130hd (flow/run.sh) and converts the routed netlist with its buffers to SPICE for the powerdown bench. The SPICE file also holds a copy of the netlist whose flip-flops start from initial conditions, in one of two states that Icarus reads off the same routed netlist (scripts/logic_states.py): the trim held after DONE, and the settle cycle of the second trial of a search. The powerdown bench runs each state in turn, lets EN fall with CLK running, and averages the supply current over five clock periods in sleep. It prints no supply figure unless DONE (first state) or CAL (second state) was high just before EN fell and both were low in sleep.
 
@@ -96,7 +98,7 @@ make test
 
 `make test` builds everything from source (gm/ID tables, logic, the flow, the generated netlists, the core's layout), runs the project's own unit tests, and then runs `signoff run` on each configuration in signoff/. CI runs `.ci/run`, which installs what the project uses and calls `make test`. The CI budget counts the CPU time of that run, bench by bench.
 
-Three longer runs stay outside CI, and each writes its record with the date and commit of the run: `make yield` above, and the two below. `make crossings` runs the bias, dc, loop, powerdown, noise and channel benches at the crossings of the specification's ranges (crossings/crossings.toml) and at both ends of the common mode, and writes doc/crossings.md. `make mismatch SAMPLES=30` runs the channel bench on 30 mismatch samples at each sign-off corner and writes doc/mismatch.md with the untrimmed and trimmed offsets.
+Three longer runs stay outside CI, and each writes its record with the date and commit of the run: `make yield` above, and the two below. `make crossings` runs the bias, dc, loop, powerdown, noise and channel benches at the crossings of the specification's ranges (crossings/crossings.toml) and at both ends of the common mode, and writes doc/crossings.md. `make mismatch SAMPLES=30` runs the channel bench on 30 mismatch samples at each sign-off corner with 0, 40 and 60 mV at the pins, and the bias bench on the same seeds, and writes doc/mismatch.md with the untrimmed and trimmed offsets, the shift of the trimmed offset between 0 and 60 mV, the spread of the bias and active currents, and the worst wake-up.
 
 The project needs the `signoff` command, which is installed on the design machines, with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Yosys, Magic, netgen, KLayout, OpenROAD with the stock OpenROAD flow under $FLOW_HOME, and the sky130A kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row that is not met yet and every part that is not built yet.
 
@@ -107,14 +109,14 @@ The project needs the `signoff` command, which is installed on the design machin
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | in | channel inputs, 0.3 to 0.5 V common mode |
 | REF | in | output reference and latch threshold, 0.2 V |
-| OUT | out | REF + 16 (INP - INN) into 2 pF |
+| OUT | out | REF + 16 (INP - INN) into 2 pF once DONE is high; between EN and DONE it swings from near ground to about 1.65 V |
 | EN | in | high runs the channel, low powers it down and clears the logic; must be low while VDD ramps |
 | CLK | in | 5 MHz logic clock |
 | DONE | out | high once the trim is applied |
 
 ## Calibration
 
-EN passes through a two-flop synchroniser on the free-running CLK. The synchronised enable opens the kit clock gate (sky130_fd_sc_hd__dlclkp) for the rest of the logic and, while low, clears those flip-flops asynchronously, so sleep always returns them to reset. After four wait cycles each bit takes three cycles. In the settle cycle S_sh shorts the taps and the loop closes through S_fb. In the amplify cycle S_fb opens and S_cm ties M to P, so the op-amp integrates its residual offset. In the decide cycle the latch compares OUT with REF while AMP falls at the falling clock edge. A high CMP clears the trial bit. After bit 0 the centring cell turns on with DONE (HALF). It adds one trim step in the direction of a higher code: half a step centres the residual of an ideal search, and the other half the search's own decision offset of about -0.1 mV.
+EN passes through a two-flop synchroniser on the free-running CLK. The synchronised enable opens the kit clock gate (sky130_fd_sc_hd__dlclkp) for the rest of the logic and, while low, clears those flip-flops asynchronously, so sleep always returns them to reset. After four wait cycles each bit takes three cycles. In the settle cycle S_sh shorts the taps and the loop closes through S_fb. In the amplify cycle S_fb opens and S_cm ties M to P, so the op-amp integrates its residual offset. In the decide cycle the latch compares OUT with REF while AMP falls at the falling clock edge. A high CMP clears the trial bit. After bit 0 the centring cell turns on with DONE (HALF). It adds half a trim step in the direction of a higher code, which centres the residual of the search. OUT is valid once DONE is high.
 
 | State | Cycles | CAL | AMP | STROBE | TRIM, HALF |
 |---|---|---|---|---|---|
