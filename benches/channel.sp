@@ -33,6 +33,7 @@ set wr_vecnames
 save en done out ref inp inn xdut.xch.m xdut.xch.p vdd#branch xdut.cal_d xdut.amp_d xdut.strobe_d xdut.trim5_d xdut.trim4_d xdut.trim3_d xdut.trim2_d xdut.trim1_d xdut.trim0_d
 let tstop = 16e-6
 let decision_s = 50e-9
+let decisions = 6
 set strobe = xdut.strobe_d
 .include benches/decision_steps.inc
 if now < tstop

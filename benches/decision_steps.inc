@@ -4,10 +4,14 @@
 * decision_s after every rise of the strobe named by the variable strobe, where trtol stays at 1. A decision
 * close to the latch's threshold comes out the other way at 7 (see the design failures).
 * Device bypass, which reuses a device's last evaluation while its terminal voltages move less than the
-* tolerances, follows the same windows: on outside the decisions, off through them.
+* tolerances, is on only between the decisions of a search. Its errors move OUT by up to 0.5 mV in the
+* closed loop, against a settling band of 0.4 mV with no input, so it stays off from the last of the
+* deck's decisions (a search) until the next search's first.
 set xtrtol=7
-option bypass=1
+option bypass=0
 let stops = 0
+* decisions, the decisions of one search, must come from the deck
+let decided = 0 * decisions
 stop when $strobe > 0.1
 tran 2n $&tstop 0 10n
 let now = time[length(time) - 1]
@@ -26,7 +30,13 @@ while now < tstop
   resume
   delete all
   set xtrtol=7
-  option bypass=1
+  let decided = decided + 1
+  if decided < decisions
+    option bypass=1
+  else
+    let decided = 0
+    echo "bypass off from $&until s"
+  end
 
   * relaxed until the next rise; a resume after the end would start the run again
   let now = time[length(time) - 1]

@@ -38,8 +38,8 @@ def kit_header(temp, kit="sky130A"):
 def run(case, header=(), swap=None, **params):
     """Runs tests/cases/CASE.sp with header lines, the given parameters and one optional text swap."""
     text = (CASES / f"{case}.sp").read_text()
-    if swap:
-        text = text.replace(*swap)
+    for old, new in ([swap] if swap and isinstance(swap[0], str) else swap or []):
+        text = text.replace(old, new)
     # the measurements write their sweeps to the working folder, so the deck runs in its own with absolute includes
     text = text.replace(".include benches/", f".include {ROOT}/benches/")
     lines = text.split("\n")
@@ -319,6 +319,23 @@ class DecisionSteps(unittest.TestCase):
             self.assertEqual(log.count("Override trtol to 1 "), rises)
             self.assertAlmostEqual(figures["end_s"], tstop, delta=1e-12)
             self.assertFalse(failed(log), log)
+
+    def test_bypass_off_after_each_search(self):
+        # rises at 0.1 us + k 0.2 us; with three decisions a search bypass goes off 50 ns after the third
+        # and the sixth, and with two after the second and the fourth
+        tstop = ("let tstop = 1.05e-6", "let tstop = 1.65e-6")
+        two = ("let decisions = 3", "let decisions = 2")
+        for swaps, offs in (([], [0.55e-6]), ([tstop], [0.55e-6, 1.15e-6]), ([two], [0.35e-6, 0.75e-6])):
+            figures, log = run("decision_steps", swap=swaps, high=1.8, width=100e-9)
+            found = [float(value) for value in re.findall(r"bypass off from ([-+0-9.eE]+) s", log)]
+            self.assertEqual(len(found), len(offs), log)
+            for moment, expected in zip(found, offs):
+                self.assertAlmostEqual(moment, expected, delta=3e-9)
+            self.assertFalse(failed(log), log)
+
+    def test_no_decision_count_fails(self):
+        figures, log = run("decision_steps", swap=("let decisions = 3", ""), high=1.8, width=100e-9)
+        self.assertTrue(failed(log), log)
 
     def test_strobe_high_at_the_end(self):
         # the fifth pulse is still high at 0.95 us, and a resume past the end would set the run up again
