@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. F1 was found while taking the logic through the OpenROAD flow, and M1 and M2 while building the model. A review of the first release, run at corners and mismatch samples beyond the sign-off set, found E1 to E4. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
+The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. F1 was found while taking the logic through the OpenROAD flow, and M1 and M2 while building the model. A review of the first release, run at corners and mismatch samples beyond the sign-off set, found E1 to E4. A review of the folded first stage, run on mismatch draws that CI does not use, found H1 to H5. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - E3
      - A fresh-clone CI run took 25 min 25 s and 151 CPU-minutes on another 8-core machine. The powerdown bench at ff_hot ran 16.5 minutes on one core and set the critical path, each of the 65 channel runs took 96 to 148 s, and the fourth corner and the drawn leaves of the next release add runs. `make sim CORNER=tt` ran five channel runs where the README describes one.
      - moderate
-     - The powerdown bench starts from flip-flop presets (see E4), 474 to 91 CPU-s alone at ff_hot. The channel bench runs at trtol 7 outside the latch's decisions and at 1 for 50 ns from each rise of STROBE, with reltol 1e-4 kept: 23 to 26 CPU-s a run against 31 to 35 on this machine, with the same trim codes, offsets within 1e-6 mV and wake-ups within 8 ns on 42 runs at three corners with mismatch samples. The trim search alters the trim sources in place rather than resetting the deck. `make sim` pins the swept parameters, so it makes the one nominal run. The CI budget gives the CPU time of each bench from timed runs. In signoff's HSPICE compatibility mode ngspice solves every point of a .dc sweep from the devices' junction guesses, and the folded op-amp's closed loop reaches each only by gmin stepping, so the dc bench now sweeps by a slow transient ramp that continues each point from the last (step gains within 7e-7 of the .dc sweep). The searches skip the failing direct Newton attempt, and the channel bench runs with device bypass outside the latch's decisions (same trim codes on 33 runs at three corners, offsets within 5.3 uV).
+     - The powerdown bench starts from flip-flop presets (see E4), 474 to 91 CPU-s alone at ff_hot. The channel bench runs at trtol 7 outside the latch's decisions and at 1 for 50 ns from each rise of STROBE, with reltol 1e-4 kept: 23 to 26 CPU-s a run against 31 to 35 on this machine, with the same trim codes, offsets within 1e-6 mV and wake-ups within 8 ns on 42 runs at three corners with mismatch samples. The trim search alters the trim sources in place rather than resetting the deck. `make sim` pins the swept parameters, so it makes the one nominal run. The CI budget gives the CPU time of each bench from timed runs. In signoff's HSPICE compatibility mode ngspice solves every point of a .dc sweep from the devices' junction guesses, and the folded op-amp's closed loop reaches each only by gmin stepping, so the dc bench now sweeps by a slow transient ramp that continues each point from the last (step gains within 7e-7 of the .dc sweep). The searches skip the failing direct Newton attempt, and the channel bench runs with device bypass between the latch's decisions of each search (same trim codes on 33 runs at three corners, offsets within 5.3 uV). Bypass stays off after each search's last decision, because its errors moved OUT across the 0.4 mV settling band with no input (design failures).
      - Fresh-clone CI runs on one machine, one after the other, on 2026-12-26: 20 min 31 s and 120.4 CPU-minutes at commit 9541134 (three corners), 15 min 2 s and 103.3 CPU-minutes at commit 78c1fc2 (four corners, SIGNOFF PASS on both configurations). A second pair ran about a quarter slower: 18 min 7 s and 127.4 CPU-minutes at fe2423f (SIGNOFF PASS on both), then 22 min 12 s and 128.0 CPU-minutes at 9541134, whose opamp_core run was left out. tests/cases/decision_steps.sp for the step control; tests/test_bench_runs.py for the run counts and the budget table.
    * - E4
      - Run with reltol=1e-3, the powerdown bench's gate-level logic never raised DONE (0.8 uV before sleep), yet the bench printed supply_ua = 0.716 for its sleep after DONE. Nothing tied the figure to the state that its case names. The bench also simulated a whole search at gate level before its sleeps, 16.5 minutes of one core at ff_hot in a loaded CI run.
