@@ -19,9 +19,7 @@ rclk clk_s clk 100
 
 * first enable 10 ns before a clock edge (least settling before the msb),
 * sleep after done, second enable 5 ns after an edge (longest wake-up)
-* EN falls over 20 ns: at 2 ns the bias's power-down at ss_cold made ngspice reject a step just after
-* d_cosim had run Icarus past it, which voids the run (time reversal)
-ven en_s 0 pwl(0 0 1.089u 0 1.091u {vdd} 7.2u {vdd} 7.22u 0 8.304u 0 8.306u {vdd})
+ven en_s 0 pwl(0 0 1.089u 0 1.091u {vdd} 7.2u {vdd} 7.202u 0 8.304u 0 8.306u {vdd})
 ren en_s en 100
 
 xdut vdd 0 en clk inp inn ref out done capo_null
