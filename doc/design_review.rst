@@ -132,3 +132,28 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - moderate
      - Each sleep case starts from .ic presets on the storage nodes of the routed netlist's flip-flops, in states that Icarus reads off the same netlist (the held state after DONE with trim 100101, and the settle cycle of the second trial with CAL high). The two cases run in turn with alterparam and reset, and the measurement prints no supply figure unless DONE (or CAL) was above 0.9 VDD before EN fell and both were below 0.1 VDD over the average. The deck keeps reltol=1e-4, because at 1e-3 the gate-level flip-flops lose their state at the first clock edge.
      - tests/cases/supply_known.sp in tests/test_bench_measures.py (right states with unequal currents in both orders, each wrong level before and in sleep, swapped cases, a missing signal, a missing run, an EN that never falls); tests/test_logic_presets.py; the powerdown bench at ff_hot (0.850 uA with the final circuit, 77 s of one core alone, and no figure with DONE preset low or at reltol=1e-3).
+   * - H1
+     - Found in the review of the folded first stage. The bias current moved with mismatch alone by 11 to 21 % at one sigma, and one draw in ten halved it, taking the wake-up and the search's margins with it. The beta multiplier's core devices were 2 and 4 um2 against a gate-voltage difference near 40 mV. The 30-sample record on that circuit (the channel and bias benches on seeds 1 to 30 at commit 0bfe3d3, 2026-12-26, with the first release's bias) reads a tail-current sigma of 12.5 % at tt, 14.9 % at ss_cold, 9.8 % at ff_hot and 10.3 % at fs_hot and extremes of -27 to +39 % of the corner's nominal.
+     - serious
+     - The core runs 10 uA a branch with a 1:8 pair of nfet_01v8 units of 12/3 and a mirror of two pfet_01v8 of 6/4 a side near gm/ID 6, so the pair's threshold mismatch is a small share of the 0.09 V that sets the current and the mirror's reaches it only through 1/(gm/ID) of the pair. Two copies of the pair's unit set PB through four channel units. The 30-sample record of this circuit (doc/mismatch.md) reads a sigma of 2.0 % at tt, 2.5 % at ss_cold, 1.5 % at ff_hot and 1.7 % at fs_hot and extremes of -6.2 to +6.2 %, and the worst wake-up there is 5.33 us at ss_cold (before, 5.32 us). The start-up row holds (0.27 to 0.42 us against 1 us). The model draws the bias current from 24 samples of the bias bench at its corner and scales K, the settling, the slew and the step with it. The design failures hold the first cut's sensitivity and the sizes.
+     - Project rows bias_spread_tt, bias_spread_ss_cold, bias_spread_ff_hot and bias_spread_fs_hot on the bias bench (10 samples at each corner, each within 10 % of the corner's nominal tail current). On the first release's bias the same rows put 4, 5, 3 and 2 of 10 samples outside. The offset and wake-up rows over mismatch; the model's cal_yield and wakeup_lowest_bias_us; doc/mismatch.md.
+   * - H2
+     - Found in the review of the folded first stage. The cascode sources xtx and xty, whose current difference lands directly on the first stage's output, and the cascodes sat in the opamp parent, which the drawing plan draws without special matching.
+     - serious
+     - The cascodes and their sources are in opamp_core, whose ports are now VSS, VDD, TAIL, PB, VC, INP, INN, X, Y and OUT. layout/opamp_core.py draws the sources (pfet_01v8, four fingers of 4/4 each) as an ABBA over BAAB array with dummies in an n-well of their own on VDD, and the cascodes (nfet_01v8_lvt, four fingers of 2.5/1 each) as two rows of one island a device, crossed between the rows, with end dummies, beside the mirror. The core grows from 4967 to 6915 um2. The planted layout slip of one pair finger on the wrong drain is now tied to the pair alone, because the sources are also PMOS rows.
+     - signoff/opamp_core.toml (DRC, LVS and the loop bench at four corners on the extracted core, with the planted pair-finger fault); every bench of the channel configuration simulates the extracted core, the offset rows over 10 samples at each corner among them.
+   * - H3
+     - Found in the review of the folded first stage. The trimmed offset at 60 mV sat 0.041 to 0.068 mV below the one at 0 mV, M swung by -3.7 and +1.3 mV at each amplify start, and a decision offset near -0.1 mV, of unknown cause, was absorbed by a centring cell of one whole step. The model had neither, so its trimmed mean sat 0.06 to 0.14 mV above the transistors'.
+     - moderate
+     - A deck of one search bit with the series source at the op-amp's input (design failures) isolated the parts. The charge of S_fb onto M at each amplify start moved OUT by 9 mV and the decision threshold by about -0.13 mV; a half-width dummy on M takes it back, and the centring cell is half a step again. S_sh's drop added 50.6 mV of start error D for every volt between the sources; twelve devices halve it at no cost to the gain. What stays is the few percent of the previous bit's excursion that OUT keeps after a settle cycle (about +0.01 mV of threshold on average, and 0.03 mV either way with the previous residual's sign), which the model leaves out, and the finite-gain and D terms at 60 mV, which the model carries. Mean shift between 0 and 60 mV over 30 samples: -0.040, -0.037, -0.045 and -0.031 mV at tt, ss_cold, ff_hot and fs_hot, against -0.024, -0.066, -0.095 and -0.072 mV on the first release's circuit (30-sample runs on seeds 1 to 30, commit 0bfe3d3). At 40 mV the model (doc/model_yield.md) reads -0.025, -0.028, -0.034 and -0.033 mV against the transistors' -0.011, +0.012, -0.037 and -0.015 mV (doc/mismatch.md), at most 0.040 mV apart (ss_cold), and at 0 and 60 mV at most 0.035 and 0.038 mV apart. Before, the model read +0.068 to +0.076 mV against -0.043 to +0.011 mV, 0.06 to 0.11 mV apart.
+     - The shift between 0 and 60 mV and the model's trimmed means beside the transistors' in doc/mismatch.md and doc/model_yield.md; the model bench in CI prints trimmed_mean_0mv_mv, trimmed_mean_mv and trimmed_mean_60mv_mv at every corner.
+   * - H4
+     - doc/mismatch.md recorded the first release's circuit.
+     - moderate
+     - `make mismatch SAMPLES=30` ran again on this release's circuit, now at the four sign-off corners with 0, 40 and 60 mV at the pins and the bias bench on the same seeds, and records the shift between 0 and 60 mV, the bias and active currents' spread and the worst wake-up beside the offsets.
+     - doc/mismatch.md (commit c467294). Four ss_cold samples (9 of 90 runs) are void there, because ngspice rejected a step after d_cosim had run Icarus past it as EN fell (design failures); that case is open.
+   * - H5
+     - Found in the review of the folded first stage. At each enable OUT swings to about 1.5 V and down to near ground before the search, and nothing said so.
+     - minor
+     - The second stage's load comes up with the bias while Y still sits at its power-down clamp, so OUT rises until the first stage lifts Y; then CAL pulls it towards REF. No change was made, because delaying the load needs a bias path of its own, and a clamp on OUT would have to stay out of normal mode. The pin table of the README and the datasheet say that OUT is valid once DONE is high and give its range before.
+     - The channel bench prints out_max_before_done_v and out_min_before_done_v for every run, and the datasheet lists them at every corner. In the CI run of commit 210b8ef the nominal runs reached 1.56 to 1.61 V and fell to 0.020 to 0.048 V, and every channel run stayed between 0.019 and 1.73 V.

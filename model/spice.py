@@ -7,6 +7,7 @@ import re
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+ROOT_LINK = "project"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
@@ -107,7 +108,8 @@ def assemble(source, corner, params=None, seed=None, temp=None):
     deck = [title, f".include {header}", f".include {corner.netlist}"]
     if temp is not None:
         deck.append(f".temp {temp:g}")
-    deck += [line.replace("$ROOT", str(ROOT)) for line in body if not re.match(r"^\s*\.end\s*$", line, re.I)]
+    # ngspice lowers the case of a d_cosim path, so $ROOT becomes a link of a lower-case name in the run folder
+    deck += [line.replace("$ROOT", ROOT_LINK) for line in body if not re.match(r"^\s*\.end\s*$", line, re.I)]
     settings = {"vdd": corner.vdd, **corner.params, **(params or {})}
     deck.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in settings.items()))
     if seed is not None:
@@ -138,6 +140,10 @@ def run(corner, source, tag, params=None, seed=None, needs=(), minutes=20, temp=
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
     deck.write_text(assemble(source, corner, params, seed, temp))
+    link = folder / ROOT_LINK
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(ROOT)
     try:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
                               timeout=60 * minutes)

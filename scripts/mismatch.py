@@ -48,6 +48,16 @@ def end_folder(folder, corner, vdiff, sample):
     return folder / "spec" / "channel" / f"{corner}_vdiff_{vdiff:g}_sample_{sample}"
 
 
+def run_error(run_folder):
+    """The first ngspice error line of a run, which voids it, or None."""
+    try:
+        text = (run_folder / "run.log").read_text()
+    except OSError:
+        return None
+    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*Error\b", line)]
+    return errors[0] if errors else None
+
+
 def collect(folder, corner, samples):
     """Per-sample figures of one corner; a sample that left no figure is kept with its reason.
 
@@ -76,6 +86,11 @@ def collect(folder, corner, samples):
             records.append(record)
             continue
         record["seed"] = read_seed(run_folder / "run.sp")
+        error = run_error(run_folder)
+        if error:
+            record["failure"] = error
+            records.append(record)
+            continue
         post = run_folder / "post.log"
         try:
             printed = results.read_post_log(post)
@@ -87,14 +102,21 @@ def collect(folder, corner, samples):
             if name not in printed:
                 raise results.ResultError(f"{post} has no {name}")
         if sample not in trimmed:
-            record["failure"] = "no offset in values.csv"
-            records.append(record)
-            continue
+            # signoff leaves a row's values out at a corner where any of its runs was void
+            if "offset_mv" not in printed:
+                record["failure"] = "no offset in values.csv or post.log"
+                records.append(record)
+                continue
+            trimmed[sample] = printed["offset_mv"]
         record["offset_untrimmed_mv"] = printed["offset_untrimmed_mv"]
         record["offset_mv"] = trimmed[sample]
         record["active_ua"] = printed["active_ua"]
         wakeups = [printed["wakeup_us"]]
         for vdiff in ENDS:
+            error = run_error(end_folder(folder, corner, vdiff, sample))
+            if error:
+                record["failure"] = f"{vdiff * 1e3:g} mV: {error}"
+                break
             try:
                 end = results.read_post_log(end_folder(folder, corner, vdiff, sample) / "post.log")
             except results.ResultError as error:
@@ -132,6 +154,12 @@ def input_ends(folder):
         if row == END_ROW and match:
             ends.setdefault(float(match.group(1)), []).append(value)
     return ends
+
+
+def ends_of_records(records):
+    """Trimmed offsets at the input ends from the samples' own runs, where values.csv leaves the row out."""
+    return {vdiff: [record[f"offset_{vdiff:g}_mv"] for record in records if not record["failure"]]
+            for vdiff in ENDS}
 
 
 def summary(records, name):
@@ -268,7 +296,7 @@ def main(arguments):
         except (OSError, ValueError) as error:
             raise results.ResultError(f"no record of the last run: {error}")
         by_corner = {corner: collect(out / corner, corner, samples) for corner in CORNERS}
-        ends_by_corner = {corner: input_ends(out / corner) for corner in CORNERS}
+        ends_by_corner = {corner: input_ends(out / corner) or ends_of_records(by_corner[corner]) for corner in CORNERS}
         bias_by_corner = {corner: collect_bias(out / f"{corner}_bias", corner, samples) for corner in CORNERS}
         write_doc(by_corner, ends_by_corner, samples, stamp, rows["offset"], bias_by_corner, ROOT / options.doc)
     except results.ResultError as error:

@@ -310,6 +310,21 @@ class BlockReadings(unittest.TestCase):
         self.assertAlmostEqual(blocks.latch_offset_sigma_mv(), math.sqrt(2) * 10.9 / math.sqrt(8 * 0.8), places=6)
 
 
+class RootLink(unittest.TestCase):
+    def test_root_is_a_lower_case_link(self):
+        # ngspice lowers the case of a d_cosim path, so an upper-case folder name must not reach the deck
+        with tempfile.TemporaryDirectory(prefix="Upper") as folder:
+            header = pathlib.Path(folder) / "header.spice"
+            netlist = pathlib.Path(folder) / "cells.spice"
+            header.write_text("* header\n")
+            netlist.write_text("* cells\n")
+            corner = spice.Corner(header, netlist, folder, "tt", 1.8, 27.0, {"vcm": 0.4, "vref": 0.2})
+            deck = spice.assemble("spice/capo_null.spice", corner)
+            line = next(line for line in deck.splitlines() if "sim_args" in line)
+            self.assertIn('sim_args=["project/build/logic/capo_null_cal.vvp"]', line)
+            self.assertNotIn(str(spice.ROOT), line)
+
+
 class Decks(unittest.TestCase):
     def corner(self, folder, header_text):
         header = pathlib.Path(folder) / "header.spice"

@@ -221,6 +221,23 @@ class Mismatch(unittest.TestCase):
         with self.assertRaises(results.ResultError):
             mismatch.collect(self.path, "tt", 1)
 
+    def test_void_run_is_a_failed_sample(self):
+        write(self.path, {"signoff.exit": "1\n", "spec/values.csv": "row,where,value,unit,netlist\n"})
+        self.sample(1, "offset_mv = -0.25\noffset_untrimmed_mv = 1.5\nactive_ua = 170\nwakeup_us = 5.2\n")
+        self.sample(2, "offset_mv = 0.125\noffset_untrimmed_mv = -3\nactive_ua = 150\nwakeup_us = 5.4\n")
+        write(self.path, {"spec/channel/tt_sample_2/run.log": "Error: time reversal in Icarus Shim VPI!\n",
+                          "spec/channel/tt_vdiff_0.06_sample_1/run.log": "Note: fine\nError: singular matrix\n"})
+        records = mismatch.collect(self.path, "tt", 2)
+        self.assertIn("60 mV: Error: singular matrix", records[0]["failure"])
+        self.assertIn("time reversal", records[1]["failure"])
+
+    def test_offset_from_post_log_where_values_leave_it_out(self):
+        write(self.path, {"signoff.exit": "1\n", "spec/values.csv": "row,where,value,unit,netlist\n"})
+        self.sample(1, "offset_mv = -0.25\noffset_untrimmed_mv = 1.5\nactive_ua = 170\nwakeup_us = 5.2\n")
+        records = mismatch.collect(self.path, "tt", 1)
+        self.assertEqual(records[0]["offset_mv"], -0.25)
+        self.assertIsNone(records[0]["failure"])
+
     def test_missing_figure_fails(self):
         write(self.path, {"signoff.exit": "0\n", "spec/values.csv":
                           "row,where,value,unit,netlist\noffset,tt sample 1,-0.25,mV,schematic\n"})

@@ -68,7 +68,7 @@ The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/tab
 
 The CI run took 15 min 2 s of wall time and 103.3 CPU-minutes on an 8-core machine, against 20 min 31 s and 120.4 CPU-minutes for the three-corner CI of commit 9541134 run just before it on the same machine, so the four corners cost less CPU time than three did. A second pair on the same machine ran about a quarter slower, and there the two took about the same CPU time (127.4 against 128.0 CPU-minutes, with 9541134 leaving out its opamp_core run), so doc/ci_budget.md gives both. This machine is slower than the one that measured 47.4 CPU-minutes for commit 9541134, and slower still with all eight cores busy. The CI budget (doc/ci_budget.md) gives the CPU time of each bench from runs timed alone.
 
-The crossings of the specification's ranges, with the skewed points sf and fs at -20 and 110 C, 1.71 and 1.89 V and both ends of the common mode, are in doc/crossings.md (make crossings, commit 3ec1a73, the same circuit), and every locked row holds there. The model's 100,000-draw records are in doc/model_yield.md (make yield, the same commit): the calibration yield within 0.6 mV is at least 99.999 % at every corner (the record rounds it to 100, and the worst of the 100,000 draws at ss_cold trims to -0.71 mV), and every draw keeps its gain within 1 % (worst gain error -0.44 %). The datasheet (doc/datasheet.md) is generated from a second CI run at commit c65eedd, which changed only documents and the pending list, and which gave the same table and SIGNOFF PASS on both configurations in 14 min 55 s and 101.5 CPU-minutes. doc/mismatch.md records the 30-sample run of the first release's circuit (commit af33bc3) and has not been run again on this circuit. The offset over mismatch of this circuit comes from the 10 samples at each of the four corners in CI (-0.35 to +0.11 mV) and from the model.
+The crossings of the specification's ranges, with the skewed points sf and fs at -20 and 110 C, 1.71 and 1.89 V and both ends of the common mode, are in doc/crossings.md (make crossings, commit 3ec1a73), where every locked row held. That run predates this release's bias, the cascodes and their sources in the drawn core, the dummy on S_fb, the larger S_sh and the centring cell of half a step, and it has not been run again on this circuit. The model's 100,000-draw records are in doc/model_yield.md (make yield, commit 7c6a17c, this circuit): the calibration yield within 0.6 mV is at least 99.999 % at every corner (the record rounds it to 100, and the worst of the 100,000 draws at ss_cold trims to +0.66 mV), every draw keeps its gain within 1 % (worst gain error -0.45 %), and the trimmed mean lies within 0.040 mV of the transistors' at 0, 40 and 60 mV at every corner. doc/mismatch.md records the 30-sample run of this circuit (make mismatch, commit c467294) at the four corners with 0, 40 and 60 mV at the pins: trimmed offsets of -0.25 to +0.31 mV, a bias current within 6.2 % of its nominal, and a worst wake-up of 5.33 us. Four of its ss_cold samples are void, because ngspice rejected a step after d_cosim had run Icarus past it as EN fell (see the design failures). The datasheet (doc/datasheet.md) is generated from the CI run above.
 
 ## Use
 
@@ -109,7 +109,7 @@ The project needs the `signoff` command, which is installed on the design machin
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | in | channel inputs, 0.3 to 0.5 V common mode |
 | REF | in | output reference and latch threshold, 0.2 V |
-| OUT | out | REF + 16 (INP - INN) into 2 pF once DONE is high; between EN and DONE it swings from near ground to about 1.65 V |
+| OUT | out | REF + 16 (INP - INN) into 2 pF once DONE is high; between EN and DONE it swings between about 0.02 and 1.75 V |
 | EN | in | high runs the channel, low powers it down and clears the logic; must be low while VDD ramps |
 | CLK | in | 5 MHz logic clock |
 | DONE | out | high once the trim is applied |

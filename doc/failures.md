@@ -194,10 +194,14 @@ S_sh carried 6 uA at 60 mV between the pins, and its drop added 50.6 mV of start
 
 ## OUT swings before DONE
 
-At each enable OUT rises to 1.4 to 1.65 V and falls to about 0.03 V before the search (channel bench, every corner). The second stage's load units turn on with the bias while Y still sits near ground from its power-down clamp, and the first stage lifts Y only once the tail and the cascode gate have come up, about 0.2 us later (tt, waveforms of the channel deck). When CAL rises, the loop pulls OUT towards REF and it undershoots to near ground. It was left as it is, because the load and the tail share PB, so delaying the load needs a bias path of its own, and a clamp on OUT would have to stay out of normal mode. OUT is specified from DONE on, and the channel bench prints OUT's extremes between each enable and its DONE.
+At each enable OUT rises to 1.4 to 1.75 V and falls to 0.02 to 0.14 V before the search (channel bench, every run of CI at commit 210b8ef). The second stage's load units turn on with the bias while Y still sits near ground from its power-down clamp, and the first stage lifts Y only once the tail and the cascode gate have come up, about 0.2 us later (tt, waveforms of the channel deck). When CAL rises, the loop pulls OUT towards REF and it undershoots to near ground. It was left as it is, because the load and the tail share PB, so delaying the load needs a bias path of its own, and a clamp on OUT would have to stay out of normal mode. OUT is specified from DONE on, and the channel bench prints OUT's extremes between each enable and its DONE.
 
 ## Device bypass moved OUT across the settling band
 
 The first 30-sample record of this release's circuit read a wake-up of 6.26 us at ff_hot, 0 mV, sample 20, and 5.75 and 5.35 us at samples 21 and 16, where every other run took 5.1 to 5.3 us. OUT had settled within 50 ns of DONE and then wandered by 0.46 mV peak to peak, and one excursion at 14.55 us left the band of 0.2 % of 0.2 V. The same deck rerun outside signoff with device bypass off wandered by 0.005 mV, and with trtol at 1 and bypass on still by 0.49 mV, so bypass alone made it: a device that skips its evaluation carries its last current until its terminal voltages move past the tolerance, and the closed loop, 17 times the op-amp's input, shows the jump at OUT. The first release's record, run without bypass, had no such run, and the check of bypass on 33 runs had not met one.
 
 Bypass now stays off from the last decision of each search until the next search's first decision, so the offset windows and the settling after DONE run without it. A channel run took 44.5 CPU-s against 35.4 with bypass through the settling and 50.8 with none (that deck, alone), and the record was run again on the fixed bench.
+
+## Runs voided when EN falls at ss_cold
+
+In the 30-sample record of this release's circuit, 9 of the 90 runs at ss_cold (samples 1, 20 and 30 at 0 and 60 mV, and sample 27 at 0, 40 and 60 mV) stopped with "time reversal in Icarus Shim VPI" about 1 ns after the first fall of EN (7.201 us). ngspice rejected an analog step after d_cosim had already run Icarus to the step's end, and d_cosim cannot take Icarus back, so signoff voids the run. The first release's bias gave none in 360 runs, and the same deck with that bias in place of the new one ran clean, so the new bias's power-down sets the step that is rejected. EN falling over 20 ns instead of 2 ns cleared the nine runs, but in CI it moved the rejection to runs at every corner, and was taken back. The samples stay in doc/mismatch.md as failed, with their reason. No run of CI meets it (the offset rows sample ss_cold at 40 mV only, on seeds 1 to 10), and it is open.
