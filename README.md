@@ -30,20 +30,20 @@ The op-amp core is drawn by layout/opamp_core.py and holds every matched device 
 
 ## Results
 
-The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/table.md in the CI run of 2026-12-26 (`.ci/run` in a fresh clone with an empty HOME, commit 78c1fc2), which ended in SIGNOFF PASS for both configurations. Every locked row runs at the four sign-off corners tt, ss_cold, ff_hot and fs_hot. The op-amp core is simulated from its extracted layout in every bench, and the other blocks from their schematics with junction areas and estimated wire loads between blocks. signoff labels every transistor row "on the schematic" because most blocks are schematics. The noise figure is an estimate from .noise in normal mode, and it includes the network, whose res_high_po units make their own thermal noise in this kit. The model rows come from the model bench, which takes its parameters from block runs at the same corner. The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow on sky130hd with the slow and fast corners timed separately. The rows after the stretch rows are the project's own: the locked rows again at the ends of the input and common-mode ranges, the gain over mismatch on the transistors and in the model, the open-loop gain, and the plan's bound on the trim step. The same run gave SIGNOFF PASS for signoff/opamp_core.toml (phase margin on the extracted core, zero DRC errors, LVS match), and every planted fault was caught.
+The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/table.md in the CI run of 2026-12-26 (`.ci/run` in a fresh clone with an empty HOME, commit 28e587e), which ended in SIGNOFF PASS for both configurations. Every locked row runs at the four sign-off corners tt, ss_cold, ff_hot and fs_hot. The op-amp core is simulated from its extracted layout in every bench, and the other blocks from their schematics with junction areas and estimated wire loads between blocks. signoff labels every transistor row "on the schematic" because most blocks are schematics. The noise figure is an estimate from .noise in normal mode, and it includes the network, whose res_high_po units make their own thermal noise in this kit. The model rows come from the model bench, which takes its parameters from block runs at the same corner. The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow on sky130hd with the slow and fast corners timed separately. The rows after the stretch rows are the project's own: the locked rows again at the ends of the input and common-mode ranges, the gain over mismatch on the transistors and in the model, the bias current over mismatch at each corner, the open-loop gain, and the plan's bound on the trim step. The same run gave SIGNOFF PASS for signoff/opamp_core.toml (phase margin on the extracted core, zero DRC errors, LVS match), and every planted fault was caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Op-amp input-referred offset after calibration | at least -0.6, at most 0.6 | -0.35395 | mV | tt sample 5 | -0.35395 | 0.11447 | met on the schematic |
-| Wake-up, enable to output within 0.2% of its final value (extracted core) | at most 6 | 5.3071 | us | ss_cold | 5.1956 | 5.3071 | met on the schematic |
-| Closed-loop gain at the input pins | at least 15.84, at most 16.16 | 15.989 | V/V | ff_hot | 15.989 | 15.994 | met on the schematic |
-| Phase margin of the gain-16 loop with 2 pF (extracted core) | at least 60 | 71.367 | deg | ff_hot | 71.367 | 75.33 | met on the schematic |
-| Active supply current | at most 550 | 136.86 | uA | tt | 136.86 | 136.86 | met on the schematic |
-| Power-down supply current, logic held in reset with CLK running, input source excluded | at most 5 | 0.84983 | uA | ff_hot | 0.84983 | 0.84983 | met on the schematic |
-| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage (typical) | at least -16.6, at most 16.6 | 0.8181 | mV | tt | 0.8181 | 0.8181 | met on the schematic |
-| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage | at least -16.6, at most 16.6 | 0.98931 | mV | ss_cold | 0.061215 | 0.98931 | met on the schematic |
-| Bias start-up from the zero-current state, enable to within 2% of the final current | at most 1 | 0.12327 | us | ss_cold | 0.069915 | 0.12327 | met on the schematic |
-| Model wake-up time against the transistors at the same corner | at least -15, at most 15 | -0.5206 | % | fs_hot | -0.5206 | -0.29129 | met on the schematic |
+| Op-amp input-referred offset after calibration | at least -0.6, at most 0.6 | 0.29936 | mV | fs_hot sample 7 | -0.1689 | 0.29936 | met on the schematic |
+| Wake-up, enable to output within 0.2% of its final value (extracted core) | at most 6 | 5.3171 | us | ss_cold | 5.195 | 5.3171 | met on the schematic |
+| Closed-loop gain at the input pins | at least 15.84, at most 16.16 | 15.988 | V/V | ff_hot | 15.988 | 15.993 | met on the schematic |
+| Phase margin of the gain-16 loop with 2 pF (extracted core) | at least 60 | 71.441 | deg | ff_hot | 71.441 | 75.128 | met on the schematic |
+| Active supply current | at most 550 | 171.29 | uA | tt | 171.29 | 171.29 | met on the schematic |
+| Power-down supply current, logic held in reset with CLK running, input source excluded | at most 5 | 0.85117 | uA | ff_hot | 0.85117 | 0.85117 | met on the schematic |
+| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage (typical) | at least -16.6, at most 16.6 | -1.2674 | mV | tt | -1.2674 | -1.2674 | met on the schematic |
+| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage | at least -16.6, at most 16.6 | -2.2566 | mV | ff_hot | -2.2566 | -1.0988 | met on the schematic |
+| Bias start-up from the zero-current state, enable to within 2% of the final current | at most 1 | 0.42239 | us | ss_cold | 0.27169 | 0.42239 | met on the schematic |
+| Model wake-up time against the transistors at the same corner | at least -15, at most 15 | -0.54013 | % | ss_cold | -0.54013 | -0.37927 | met on the schematic |
 | Failures of the self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Offset cases that the logic bench checks, one for each trim code at least | at least 64 | 105 |  | tt | 105 | 105 | met |
 | Outputs of the logic that are unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -53,20 +53,24 @@ The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/tab
 | Hold slack at the slow corner | at least 0 | 0.6973 | ns | tt | 0.6973 | 0.6973 | met |
 | Setup slack at the fast corner | at least 0 | 18.734 | ns | tt | 18.734 | 18.734 | met |
 | Hold slack at the fast corner | at least 0 | 0.2086 | ns | tt | 0.2086 | 0.2086 | met |
-| Input noise at 10 kHz with the network, estimated from .noise | at most 50 | 43.457 | nV/rtHz | tt temp=110 | 43.457 | 43.457 | met on the schematic (stretch) |
+| Input noise at 10 kHz with the network, estimated from .noise | at most 50 | 43.844 | nV/rtHz | tt temp=110 | 43.844 | 43.844 | met on the schematic (stretch) |
 | Calibration yield within 0.6 mV over 1000 model draws | at least 99 | 100 | % | tt | 100 | 100 | met on the schematic (stretch) |
-| Op-amp offset after calibration with 0 and 60 mV at the pins | at least -0.6, at most 0.6 | -0.3576 | mV | tt vdiff=0.06 sample 5 | -0.3576 | 0.12378 | met on the schematic |
-| Op-amp offset after calibration at both ends of the input and common-mode ranges | at least -0.6, at most 0.6 | 0.07074 | mV | ss_cold vcm=0.5 vdiff=0 | -0.0046439 | 0.07074 | met on the schematic |
-| Wake-up at both ends of the input and common-mode ranges (extracted core) | at most 6 | 5.3071 | us | ss_cold vcm=0.5 vdiff=0.06 | 5.1571 | 5.3071 | met on the schematic |
-| Output error after wake-up at both ends of the input and common-mode ranges | at least -16.6, at most 16.6 | 1.212 | mV | ss_cold vcm=0.5 vdiff=0 | -0.14168 | 1.212 | met on the schematic |
-| Closed-loop gain over 0 to 60 mV at the pins, common mode at both ends | at least 15.84, at most 16.16 | 15.989 | V/V | ff_hot vcm=0.3 | 15.989 | 15.994 | met on the schematic |
-| Closed-loop gain over 0 to 60 mV at the pins, over mismatch samples | at least 15.84, at most 16.16 | 15.972 | V/V | ff_hot sample 6 | 15.972 | 16.025 | met on the schematic |
+| Op-amp offset after calibration with 0 and 60 mV at the pins | at least -0.6, at most 0.6 | 0.24232 | mV | tt vdiff=0 sample 1 | -0.1139 | 0.24232 | met on the schematic |
+| Op-amp offset after calibration at both ends of the input and common-mode ranges | at least -0.6, at most 0.6 | -0.14262 | mV | ff_hot vcm=0.3 vdiff=0.06 | -0.14262 | -0.050203 | met on the schematic |
+| Wake-up at both ends of the input and common-mode ranges (extracted core) | at most 6 | 5.3171 | us | ss_cold vcm=0.5 vdiff=0.06 | 5.1571 | 5.3171 | met on the schematic |
+| Output error after wake-up at both ends of the input and common-mode ranges | at least -16.6, at most 16.6 | -2.424 | mV | ff_hot vcm=0.3 vdiff=0.06 | -2.424 | -0.85314 | met on the schematic |
+| Closed-loop gain over 0 to 60 mV at the pins, common mode at both ends | at least 15.84, at most 16.16 | 15.988 | V/V | ff_hot vcm=0.3 | 15.988 | 15.993 | met on the schematic |
+| Closed-loop gain over 0 to 60 mV at the pins, over mismatch samples | at least 15.84, at most 16.16 | 15.967 | V/V | ff_hot sample 3 | 15.967 | 16.001 | met on the schematic |
 | Gain within 1 % over 0 to 60 mV, over 1000 model draws with the network's mismatch | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
-| Phase margin with OUT at both ends of its range and the common mode at both ends (extracted core) | at least 60 | 70.839 | deg | ff_hot vcm=0.3 vdiff=0.06 | 70.839 | 81.425 | met on the schematic |
-| Open-loop gain with the network as load, OUT at both ends of its range and the common mode at both ends (extracted core) | at least 76 | 87.489 | dB | ff_hot vcm=0.3 vdiff=0 | 87.489 | 94.731 | met on the schematic |
-| Mean trim step of the op-amp offset, op-amp input-referred | at most 0.25 | 0.23423 | mV | ff_hot | 0.23423 | 0.23423 | met on the schematic |
+| Bias current (mean of eight tail units) over mismatch samples, within 10 % of its nominal 4.94 uA | at least 4.45, at most 5.43 | 5.1435 | uA | tt sample 5 | 4.8438 | 5.1435 | met on the schematic |
+| Bias current (mean of eight tail units) over mismatch samples, within 10 % of its nominal 3.658 uA | at least 3.3, at most 4.02 | 3.8426 | uA | ss_cold sample 5 | 3.5675 | 3.8426 | met on the schematic |
+| Bias current (mean of eight tail units) over mismatch samples, within 10 % of its nominal 7.294 uA | at least 6.57, at most 8.02 | 7.5218 | uA | ff_hot sample 5 | 7.1948 | 7.5218 | met on the schematic |
+| Bias current (mean of eight tail units) over mismatch samples, within 10 % of its nominal 5.889 uA | at least 5.31, at most 6.47 | 6.0881 | uA | fs_hot sample 5 | 5.7992 | 6.0881 | met on the schematic |
+| Phase margin with OUT at both ends of its range and the common mode at both ends (extracted core) | at least 60 | 70.938 | deg | ff_hot vcm=0.3 vdiff=0.06 | 70.938 | 81.508 | met on the schematic |
+| Open-loop gain with the network as load, OUT at both ends of its range and the common mode at both ends (extracted core) | at least 76 | 86.273 | dB | ff_hot vcm=0.3 vdiff=0 | 86.273 | 93.142 | met on the schematic |
+| Mean trim step of the op-amp offset, op-amp input-referred | at most 0.25 | 0.23725 | mV | ff_hot | 0.23725 | 0.23725 | met on the schematic |
 
-The CI run took 15 min 2 s of wall time and 103.3 CPU-minutes on an 8-core machine, against 20 min 31 s and 120.4 CPU-minutes for the three-corner CI of commit 9541134 run just before it on the same machine, so the four corners cost less CPU time than three did. A second pair on the same machine ran about a quarter slower, and there the two took about the same CPU time (127.4 against 128.0 CPU-minutes, with 9541134 leaving out its opamp_core run), so doc/ci_budget.md gives both. This machine is slower than the one that measured 47.4 CPU-minutes for commit 9541134, and slower still with all eight cores busy. The CI budget (doc/ci_budget.md) gives the CPU time of each bench from runs timed alone.
+The CI run took 23 min 13 s of wall time and 169.2 CPU-minutes (10021 s user and 134 s system) on an 8-core machine, of which `make test` took 1378 s. It runs more than the CI of the first release's circuit: 44 bias runs for the bias rows over mismatch, a model bench that also samples the bias, and channel runs without device bypass after each search. doc/ci_budget.md gives the earlier runs on the same machine and the CPU time of each bench.
 
 The crossings of the specification's ranges, with the skewed points sf and fs at -20 and 110 C, 1.71 and 1.89 V and both ends of the common mode, are in doc/crossings.md (make crossings, commit 3ec1a73), where every locked row held. That run predates this release's bias, the cascodes and their sources in the drawn core, the dummy on S_fb, the larger S_sh and the centring cell of half a step, and it has not been run again on this circuit. The model's 100,000-draw records are in doc/model_yield.md (make yield, commit 7c6a17c, this circuit): the calibration yield within 0.6 mV is at least 99.999 % at every corner (the record rounds it to 100, and the worst of the 100,000 draws at ss_cold trims to +0.66 mV), every draw keeps its gain within 1 % (worst gain error -0.45 %), and the trimmed mean lies within 0.040 mV of the transistors' at 0, 40 and 60 mV at every corner. doc/mismatch.md records the 30-sample run of this circuit (make mismatch, commit c467294) at the four corners with 0, 40 and 60 mV at the pins: trimmed offsets of -0.25 to +0.31 mV, a bias current within 6.2 % of its nominal, and a worst wake-up of 5.33 us. Four of its ss_cold samples are void, because ngspice rejected a step after d_cosim had run Icarus past it as EN fell (see the design failures). The datasheet (doc/datasheet.md) is generated from the CI run above.
 

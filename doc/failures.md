@@ -205,3 +205,7 @@ Bypass now stays off from the last decision of each search until the next search
 ## Runs voided when EN falls at ss_cold
 
 In the 30-sample record of this release's circuit, 9 of the 90 runs at ss_cold (samples 1, 20 and 30 at 0 and 60 mV, and sample 27 at 0, 40 and 60 mV) stopped with "time reversal in Icarus Shim VPI" about 1 ns after the first fall of EN (7.201 us). ngspice rejected an analog step after d_cosim had already run Icarus to the step's end, and d_cosim cannot take Icarus back, so signoff voids the run. The first release's bias gave none in 360 runs, and the same deck with that bias in place of the new one ran clean, so the new bias's power-down sets the step that is rejected. EN falling over 20 ns instead of 2 ns cleared the nine runs, but in CI it moved the rejection to runs at every corner, and was taken back. The samples stay in doc/mismatch.md as failed, with their reason. No run of CI meets it (the offset rows sample ss_cold at 40 mV only, on seeds 1 to 10), and it is open.
+
+## The model's channel run lost its logic in one clone
+
+In a fresh-clone CI run in /tmp/ci.30WHfn, the model bench's channel run at every corner ended without DONE, and its log read "/tmp/ci.30whfn/main/build/logic/capo_null_cal.vvp: Unable to open input file". ngspice lowers the case of the d_cosim model's path, and the model's decks carried the project's absolute path in place of $ROOT, so any clone under a folder name with capitals lost its logic. Earlier CI runs had drawn lower-case folder names. The model now links the project into each run folder under the lower-case name project and writes that relative path, as signoff does for the channel bench.
