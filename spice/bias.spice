@@ -5,9 +5,9 @@
 * enable buffer
 * minimum size, each output drives only a few small gates
 Xbuf1n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbuf1p enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbuf1p enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.1218 pd=2.26 ps=1.42
 Xbuf2n eni enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbuf2p eni enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbuf2p eni enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.1218 pd=2.26 ps=1.42
 
 * core mirror, 10 uA a branch
 * two devices a side for a common-centroid pair; l=4 puts them near gm/ID 6, so their
@@ -61,7 +61,7 @@ Xinject n1 kickb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 * minimum size, they only hold nodes at the rails
 Xcpc pc eni VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * twice as wide, it pulls up the 0.5 pF load on PB
-Xcpb PB eni VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcpb PB eni VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.1218 pd=2.26 ps=1.42
 Xcn1 n1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bias
