@@ -280,3 +280,93 @@ class Drawing:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.cell)
         library.write_gds(path)
+
+    def device_row(self, x, top, islands, body, pmos, lvt=False, centred=False, local=()):
+        # a row below top of small devices on islands (strips, gates, w, l) between taps, strips strapped up to
+        # the buses above and gates contacted below, with no contact on a strip named None (an inner stack node)
+        # a local pair (a, b) shares one track that stays in the row, a left of the centre and b right of it,
+        # and (a, a) spans the row; returns the right, the bottom and the local pieces as (net, side, ylo, yhi)
+        box, cuts, via1 = self.box, self.cuts, self.via1
+
+        # short gates widen their strips, so that neighbouring gate pads keep the poly spacing
+        strip = lambda l: max(SD, 0.48 - l)
+        width = TAP_W + sum(2 * TAP_GAP + TAP_W + len(s) * strip(l) + len(g) * l for s, g, _, l in islands)
+        if centred:
+            x -= width / 2
+        centre = x + width / 2
+        tallest = max(w for _, _, w, _ in islands)
+
+        # places of the taps, islands, strips and gates
+        taps, spans, strips_at, gates_at = [x], [], [], []
+        for strips, gates, w, l in islands:
+            sd = strip(l)
+            x0 = taps[-1] + TAP_W + TAP_GAP
+            x1 = x0 + len(strips) * sd + len(gates) * l
+            spans.append((x0, x1, w))
+            strips_at += [(x0 + i * (sd + l) + sd / 2, w, net) for i, net in enumerate(strips) if net]
+            gates_at += [(x0 + sd + j * (sd + l), l, w, net) for j, net in enumerate(gates)]
+            taps.append(x1 + TAP_GAP)
+
+        def track(xc, net):
+            side = (xc > centre + 0.001) - (xc < centre - 0.001)
+            for pair in local:
+                if pair == (net, net) or (side < 0 and pair[0] == net) or (side > 0 and pair[1] == net):
+                    return pair
+            return net
+
+        above = list(dict.fromkeys([track(xc, net) for xc, _, net in strips_at] + [body]))
+        below = list(dict.fromkeys(track(xg + l / 2, net) for xg, l, _, net in gates_at))
+
+        # buses 0.32 um tall, the least that keeps 0.085 um of metal around a via1 on two sides
+        pitch, height = 0.5, 0.32
+        base = top - tallest - 0.2 - (len(above) - 1) * pitch - height
+        upper = {key: base + tallest + 0.2 + k * pitch for k, key in enumerate(above)}
+        lower = {key: base - 0.2 - height - k * pitch for k, key in enumerate(below)}
+        implant, tap_implant = ("psdm", "nsdm") if pmos else ("nsdm", "psdm")
+
+        def column(xc, w, net):
+            y = upper[track(xc, net)]
+            box("li", xc - 0.085, base, xc + 0.085, base + w)
+            cuts("licon", 0.17, 0.34, xc - 0.085, base + 0.08, xc + 0.085, base + w - 0.08)
+            cuts("mcon", 0.17, 0.36, xc - 0.085, base + 0.06, xc + 0.085, base + w - 0.06)
+            box("met1", xc - STRAP / 2, base, xc + STRAP / 2, y + height)
+            via1(xc, y + height / 2)
+
+        for xs in taps:
+            box("tap", xs, base, xs + TAP_W, base + tallest)
+            box(tap_implant, xs - TAP_GAP / 2, base - 0.125, xs + TAP_W + TAP_GAP / 2, base + tallest + 0.125)
+            column(xs + TAP_W / 2, tallest, body)
+
+        for x0, x1, w in spans:
+            box("diff", x0, base, x1, base + w)
+            box(implant, x0 - TAP_GAP / 2, base - 0.125, x1 + TAP_GAP / 2, base + w + 0.125)
+            if lvt:
+                box("lvtn", x0, base - 0.18, x1, base + w + 0.18)
+            box("npc", x0, base - 0.635, x1, base - 0.265)
+        for xc, w, net in strips_at:
+            column(xc, w, net)
+        for xg, l, w, net in gates_at:
+            xc = xg + l / 2
+            y = lower[track(xc, net)]
+            box("poly", xg, base - 0.615, xg + l, base + w + 0.15)
+            box("poly", xc - 0.135, base - 0.615, xc + 0.135, base - 0.285)
+            box("licon", xc - 0.085, base - 0.535, xc + 0.085, base - 0.365)
+            box("li", xc - 0.115, base - 0.615, xc + 0.115, base - 0.285)
+            box("mcon", xc - 0.085, base - 0.535, xc + 0.085, base - 0.365)
+            box("met1", xc - 0.13, min(y, base - 0.6), xc + 0.13, base - 0.2)
+            via1(xc, y + height / 2)
+
+        # routed buses, and the local pieces
+        right = taps[-1] + TAP_W
+        pieces = []
+        for key, y in list(upper.items()) + list(lower.items()):
+            if key not in local:
+                self.buses.append((key, y, y + height, x - 0.2))
+            elif key[0] == key[1]:
+                box("met2", x - 0.2, y, right + 0.2, y + height)
+                pieces.append((key[0], 0, y, y + height))
+            else:
+                box("met2", x - 0.2, y, centre - 0.2, y + height)
+                box("met2", centre + 0.2, y, right + 0.2, y + height)
+                pieces += [(key[0], -1, y, y + height), (key[1], 1, y, y + height)]
+        return right, min(lower.values()), pieces
