@@ -9,7 +9,10 @@ xch VDD VSS EN INP INN REF OUT CMP TRIM5_D TRIM4_D TRIM3_D TRIM2_D TRIM1_D TRIM0
 * logic bridges
 * a single threshold keeps every edge out of the unknown state, which verilog would take as a second edge
 .model cal_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
-.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/capo_null_cal.vvp"] delay=0.1n
+* the logic's outputs follow its inputs by 1 ns, under the routed netlist's 2.3 to 3 ns at the slow corner.
+* At 0.1 ns most output events came later than the analog step that carried their input, so d_cosim cut
+* that step short, and a retry of the cut step that failed went back behind the time Icarus had reached.
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/capo_null_cal.vvp"] delay=1n
 .model cal_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-12 t_rise=2n t_fall=2n
 acal_in [EN CLK CMP] [dig_en dig_clk dig_cmp] cal_adc
 acal [dig_en dig_clk dig_cmp] [dig_done dig_half dig_cal dig_amp dig_strobe dig_trim5 dig_trim4 dig_trim3 dig_trim2 dig_trim1 dig_trim0] cal_logic

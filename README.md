@@ -24,7 +24,17 @@ The bias is a beta multiplier on res_high_po. Its pair is one nfet_01v8 of 12/3 
 
 During the search a small anti-windup clamp in the op-amp (an nfet_01v8 of 5/1 from Y to OUT) takes current away from Y once OUT falls well below REF. Without it, a trial with a large negative residual parked OUT at the floor, Y wound up, and the next settle cycle started far from balance, so the latch could misread a small positive residual. A matched device from X to REF takes the clamp's own 30 nA at OUT = REF from the other side, so the search does not null that current as offset. Both gates are held at ground whenever CAL is low, so normal mode never sees them. As S_fb opens at each amplify start, half of its channel charge would land on M and move OUT by about 9 mV before the decision, a decision offset near -0.1 mV. A half-width dummy on M, switched on the opposite edge, takes that charge back. S_sh is twelve nfet_01v8_lvt of 10/0.15 in parallel, so that its drop at 60 mV between the pins adds only about 1.5 mV to OUT's start in the settle phase. The trim DAC's units (nfet_01v8, 2/10) copy a bias diode of 50 devices of 5/0.5. The short diode lets the unit current fall against the bias current from ss_cold to the hot corners, so the trim step grows only 1.13 times over the corners (0.211 mV at ss_cold to 0.238 mV at fs_hot) and the range is 6.56 mV each way at ss_cold (trim bench inside the model bench of the CI run of commit 28e587e, extracted core). After bit 0 the centring cell adds half a trim step, which centres the residual of the search.
 
-The op-amp core is drawn by layout/opamp_core.py and holds every matched device of the first stage: the pair, the mirror devices, the cascodes and their sources, each pair of them a common-centroid array with dummies, and Cc and Rz. Every bench simulates its extracted netlist. The rest of the op-amp (tail, cascode bias, second stage and its load, power-down devices and clamps) is in the opamp schematic. The other blocks are schematics with junction areas and estimated wire loads between blocks.
+Every leaf of the channel is drawn, each by its own gdstk script in layout/ on the few primitives of layout/draw.py, and every bench simulates the leaves' extracted netlists. Magic extracts each leaf with its wiring capacitance and netgen compares it with the schematic inside signoff. No top cell is drawn yet, so the wires between the leaves stay the estimated loads of spice/channel.spice (30 fF on OUT, 50 fF on PB, 20 fF on REF, 8 fF on P, M and FB, 5 fF on X and Y).
+
+| Leaf | Layout | Matching |
+|---|---|---|
+| opamp_core | layout/opamp_core.py | every matched device of the first stage: the pair, the mirror devices, the cascodes and their sources, each pair of them a common-centroid array with dummies, and Cc and Rz |
+| opamp_output | layout/opamp_output.py | tail and load units on one island with shared sources, the second stage in three islands of ten fingers, the clamps side by side, the cascode bias resistor |
+| bias | layout/bias.py | the mirror crossed over two rows with dummies, the 1:8 pair as a 3 by 3 array with the single unit in the centre |
+| network | layout/network.py | one row of 84 identical res_high_po units in hairpins, both sides and both R1 and R2 interleaved about the centre, two dummies at each end, a tap ring, the two Cf side by side |
+| trim_dac | layout/trim_dac.py | the 64 units as one 8 by 8 common-centroid array in a border of dummies, every bit centred on the array, the bias diode beside it |
+| latch | layout/latch.py | the input pair, both cross-coupled pairs and the reset devices mirrored about one axis, with their wiring |
+| switches | layout/switches.py | S_sh as one row of twelve fingers, S_fb, its dummy and S_cm beside the risers so that M and P stay short |
 
 ![op-amp core layout](doc/opamp_core_layout.png)
 
@@ -90,17 +100,17 @@ make datasheet
 make test
 ```
 
-`make tables` writes the gm/ID tables of doc/gmid_tables.md. `make sim CORNER=tt` builds the logic and the core's layout and runs the nominal run of the channel bench at one corner. scripts/bench_runs.py holds the parameters that the rows sweep at the corner's or the deck's own values, so signoff makes that run alone. The pins carry 40 mV from 1 kOhm sources before EN rises. The channel enables, calibrates, sleeps and enables again, and settles into 2 pF. The run leaves build/sim/channel_tt.png with OUT, CAL, AMP, STROBE and the TRIM code.
+`make tables` writes the gm/ID tables of doc/gmid_tables.md. `make sim CORNER=tt` builds the logic and the leaves' layouts and runs the nominal run of the channel bench at one corner. scripts/bench_runs.py holds the parameters that the rows sweep at the corner's or the deck's own values, so signoff makes that run alone. The pins carry 40 mV from 1 kOhm sources before EN rises. The channel enables, calibrates, sleeps and enables again, and settles into 2 pF. The run leaves build/sim/channel_tt.png with OUT, CAL, AMP, STROBE and the TRIM code.
 
-`make layout` draws the core to build/layout/opamp_core.gds, has signoff extract it with Magic and compare it with netgen (build/extracted/opamp_core.spice), and redraws doc/opamp_core_layout.png.
+`make layout` draws every leaf to build/layout/LEAF.gds, has signoff extract each with Magic and compare it with netgen (build/extracted/LEAF.spice), and redraws the plots of the leaves whose matching matters (doc/opamp_core_layout.png, doc/network_layout.png, doc/trim_dac_layout.png and doc/latch_layout.png).
 
-`make model CORNER=tt` runs the model bench at one corner (`signoff sim signoff/capo_null.toml model`). It simulates the blocks at that corner through signoff's header and netlist, with the core extracted: 24 mismatch samples of the untrimmed offset and the DAC's msb transition, the trim bench, the loop bench at both ends of the output range, the settle phase's start error with 0 and 60 mV between the sources and the offset's common-mode slope, a hand-over step for slew and settling, the op-amp's noise, 100 network samples and 24 mismatch samples of the bias bench's tail current. From these the model computes the wake-up, draws 1000 calibrations, each with its own bias current, which scales the amplify gain K and the settling time constant as gm1 (I^0.6), the slew as I and the trim step as I^0.4, and prints the calibration yield, the wake-up at the lowest drawn bias current, the trimmed mean at 0, 40 and 60 mV, the trimmed op-amp offset, the channel offset with the network's mismatch, the gain error over 0 to 60 mV and the input noise. It also runs the transistor channel at the same corner, and model.wakeup_error_pct compares the two wake-ups. `make yield` runs the same bench at every corner with 100,000 draws and writes doc/model_yield.md with the run that made it.
+`make model CORNER=tt` runs the model bench at one corner (`signoff sim signoff/capo_null.toml model`). It simulates the blocks at that corner through signoff's header and netlist, with every leaf extracted: 24 mismatch samples of the untrimmed offset and the DAC's msb transition, the trim bench, the loop bench at both ends of the output range, the settle phase's start error with 0 and 60 mV between the sources and the offset's common-mode slope, a hand-over step for slew and settling, the op-amp's noise, 100 network samples and 24 mismatch samples of the bias bench's tail current. From these the model computes the wake-up, draws 1000 calibrations, each with its own bias current, which scales the amplify gain K and the settling time constant as gm1 (I^0.6), the slew as I and the trim step as I^0.4, and prints the calibration yield, the wake-up at the lowest drawn bias current, the trimmed mean at 0, 40 and 60 mV, the trimmed op-amp offset, the channel offset with the network's mismatch, the gain error over 0 to 60 mV and the input noise. It also runs the transistor channel at the same corner, and model.wakeup_error_pct compares the two wake-ups. `make yield` runs the same bench at every corner with 100,000 draws and writes doc/model_yield.md with the run that made it.
 
 `make logic` builds the d_cosim model of the logic and runs the logic bench: a self-checking SystemVerilog testbench in Icarus around behavioural models of the op-amp and latch (one case for each trim code and more), and the reset test from the unknown state on the RTL and on the Yosys netlist. `make flow` takes the logic through the stock OpenROAD flow on sky130hd (flow/run.sh) and converts the routed netlist with its buffers to SPICE for the powerdown bench. The SPICE file also holds a copy of the netlist whose flip-flops start from initial conditions, in one of two states that Icarus reads off the same routed netlist (scripts/logic_states.py): the trim held after DONE, and the settle cycle of the second trial of a search. The powerdown bench runs each state in turn, lets EN fall with CLK running, and averages the supply current over five clock periods in sleep. It prints no supply figure unless DONE (first state) or CAL (second state) was high just before EN fell and both were low in sleep.
 
 `make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ from a `signoff run` of the channel (RUN, by default build/signoff/capo_null, which it runs first if it has no report) and from doc/model_yield.md.
 
-`make test` builds everything from source (gm/ID tables, logic, the flow, the generated netlists, the core's layout), runs the project's own unit tests, and then runs `signoff run` on each configuration in signoff/. CI runs `.ci/run`, which installs what the project uses and calls `make test`. The CI budget counts the CPU time of that run, bench by bench.
+`make test` builds everything from source (gm/ID tables, logic, the flow, the generated netlists, the leaves' layouts), runs the project's own unit tests, and then runs `signoff run` on each configuration in signoff/. CI runs `.ci/run`, which installs what the project uses and calls `make test`. The CI budget counts the CPU time of that run, bench by bench.
 
 Three longer runs stay outside CI, and each writes its record with the date and commit of the run: `make yield` above, and the two below. `make crossings` runs the bias, dc, loop, powerdown, noise and channel benches at the crossings of the specification's ranges (crossings/crossings.toml) and at both ends of the common mode, and writes doc/crossings.md. `make mismatch SAMPLES=30` runs the channel bench on 30 mismatch samples at each sign-off corner with 0, 40 and 60 mV at the pins, and the bias bench on the same seeds, and writes doc/mismatch.md with the untrimmed and trimmed offsets, the shift of the trimmed offset between 0 and 60 mV, the spread of the bias and active currents, and the worst wake-up.
 
@@ -135,15 +145,15 @@ EN passes through a two-flop synchroniser on the free-running CLK. The synchroni
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a block: bias, opamp_core, opamp, trim_dac, latch, switches, network, and the parents channel and capo_null |
+| spice/ | one subcircuit a leaf: bias, opamp_core, opamp_output, trim_dac, latch, switches, network, and the parents opamp, channel and capo_null |
 | rtl/capo_null_cal.sv | calibration logic |
 | benches/ | ngspice decks of the sign-off rows, their measurement scripts in benches/measure, the channel bench's post-processor, and the logic testbench and reset test in benches/logic with their runner |
 | model/ | the Python model of errors, noise and wake-up, its block decks, its command bench and the long yield runs |
 | flow/ | the design configuration, constraints and run script of the logic through the stock OpenROAD flow |
-| layout/ | the core's layout script and its plot |
+| layout/ | one layout script a leaf, their shared drawing primitives (draw.py) and the plotter |
 | crossings/ | the configuration of the crossing corners, outside CI |
 | scripts/ | gm/ID tables, netlist generators, synthesis, the flow's figures, plotting, the crossing and mismatch runs, the datasheet, and the count and timing of a sign-off's bench runs |
-| signoff/ | the channel's configuration (kind models) and the drawn core's (kind analog), their locked limits and the pending list |
+| signoff/ | the channel's configuration (kind models), one configuration of kind analog for each drawn leaf, their locked limits and the pending list |
 | doc/ | datasheet, gm/ID tables, design review, design failures, crossing, mismatch and model-yield records, the CI budget, plots |
 | tests/ | unit tests, test decks in tests/cases, and the planted faults in tests/faults |
 

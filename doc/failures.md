@@ -202,10 +202,25 @@ The first 30-sample record of this release's circuit read a wake-up of 6.26 us a
 
 Bypass now stays off from the last decision of each search until the next search's first decision, so the offset windows and the settling after DONE run without it. A channel run took 44.5 CPU-s against 35.4 with bypass through the settling and 50.8 with none (that deck, alone), and the record was run again on the fixed bench.
 
-## Runs voided when EN falls at ss_cold
+## Runs voided when the logic answers an edge
 
 In the 30-sample record of this release's circuit, 9 of the 90 runs at ss_cold (samples 1, 20 and 30 at 0 and 60 mV, and sample 27 at 0, 40 and 60 mV) stopped with "time reversal in Icarus Shim VPI" about 1 ns after the first fall of EN (7.201 us). ngspice rejected an analog step after d_cosim had already run Icarus to the step's end, and d_cosim cannot take Icarus back, so signoff voids the run. The first release's bias gave none in 360 runs, and the same deck with that bias in place of the new one ran clean, so the new bias's power-down sets the step that is rejected. EN falling over 20 ns instead of 2 ns cleared the nine runs, but in CI it moved the rejection to runs at every corner, and was taken back. The samples stay in doc/mismatch.md as failed, with their reason. No run of CI meets it (the offset rows sample ss_cold at 40 mV only, on seeds 1 to 10), and it is open.
+
+The cause was the logic's output delay in the d_cosim model, 0.1 ns. d_cosim runs Icarus only once an analog step has converged, and an output that Icarus makes inside that step is posted at once if the step ends within the output delay of it. Otherwise d_cosim cuts the step back to just after the output and ngspice solves it again. At 0.1 ns nearly every output event that followed an input edge cut its step, and where the shorter step then failed to converge at a busy edge (EN's fall with the bias powering down, and CAL's rise once the trim DAC was drawn), ngspice retried it from before the time that Icarus had reached. The drawn trim DAC made the nominal channel run at tt fail this way at CAL's first rise (1.5 us), and the nominal run at tt with only the op-amp and the bias drawn failed at EN's fall. The output delay is now 1 ns, the d_cosim default and below the routed netlist's clock-to-output of 2.3 to 3.0 ns at the flow's slow corner, so an output lands in the step that carries its input, and the nominal run at tt and ss_cold sample 1 at 0 mV, each voided before, ran clean (`signoff sim`, 2026-12-26). A nominal channel run also takes about half the time it took, because far fewer steps are cut.
 
 ## The model's channel run lost its logic in one clone
 
 In a fresh-clone CI run in /tmp/ci.30WHfn, the model bench's channel run at every corner ended without DONE, and its log read "/tmp/ci.30whfn/main/build/logic/capo_null_cal.vvp: Unable to open input file". ngspice lowers the case of the d_cosim model's path, and the model's decks carried the project's absolute path in place of $ROOT, so any clone under a folder name with capitals lost its logic. Earlier CI runs had drawn lower-case folder names. The model now links the project into each run folder under the lower-case name project and writes that relative path, as signoff does for the channel bench.
+
+## The latch's buffered enable drove EN
+
+SPICE does not tell case apart, so the net en that the latch's second enable inverter drives was the port EN itself, and that inverter fought the channel's enable pin through the whole first release. It came to light when the drawn latch had one net fewer than the schematic in LVS. The buffered enable is now the net enl, in the schematic and in the layout.
+
+## The first latch layout decided 0.8 mV off
+
+The first drawing of the latch moved the trimmed offset to 0.80 mV at tt (code 35), because its trip point sat at +65 mV at OUT. The clock and reset buses ran from the core to the shared risers past ob more closely than past oa (clkb 2.0 fF on ob against 0.2 fF on oa, rst 1.7 fF against 0.1 fF), and each femtofarad of imbalance moves the trip point by about 15 mV. The core's own nets now run on tracks mirrored about the axis and rise on metal3 at mirrored places, and the trimmed offset is -0.074 mV at tt (channel bench, signoff/latch.toml).
+
+## First drawings of the leaves broke the kit's rules
+
+The shared row primitive placed the contacts of narrow strips 0.06 um from the ends of their local interconnect, where the kit asks for 0.08 um on two adjacent sides, and a res_high_po of 0.35 um drew its rpm and metal1 heads narrower than the kit allows. The second stage (30 fingers of 10 um) and the trim DAC's diode (50 fingers) left n-diffusion more than 15 um from a substrate tap (LU.2). The contacts now sit 0.08 um in, narrow resistors get the minimum rpm and pad, and both long devices are split into islands of ten fingers with taps between them.
+
