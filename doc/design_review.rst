@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. F1 was found while taking the logic through the OpenROAD flow, and M1 and M2 while building the model. A review of the first release, run at corners and mismatch samples beyond the sign-off set, found E1 to E4. A review of the folded first stage, run on mismatch draws that CI does not use, found H1 to H5. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
+The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. F1 was found while taking the logic through the OpenROAD flow, and M1 and M2 while building the model. A review of the first release, run at corners and mismatch samples beyond the sign-off set, found E1 to E4. A review of the folded first stage, run on mismatch draws that CI does not use, found H1 to H5. Drawing the other leaves found L1 to L5. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,29 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - minor
      - The second stage's load comes up with the bias while Y still sits at its power-down clamp, so OUT rises until the first stage lifts Y; then CAL pulls it towards REF. No change was made, because delaying the load needs a bias path of its own, and a clamp on OUT would have to stay out of normal mode. The pin table of the README and the datasheet say that OUT is valid once DONE is high and give its range before.
      - The channel bench prints out_max_before_done_v and out_min_before_done_v for every run, and the datasheet lists them at every corner. In the CI run of commit 210b8ef the nominal runs reached 1.56 to 1.61 V and fell to 0.020 to 0.048 V, and every channel run stayed between 0.019 and 1.73 V.
+   * - L1
+     - Found when the drawn latch had one net fewer than its schematic in LVS. The latch's second enable inverter drove a net en, which SPICE reads as the port EN, so through the first release that inverter fought the channel's enable pin.
+     - moderate
+     - The buffered enable is the net enl in spice/latch.spice and in layout/latch.py.
+     - LVS of signoff/latch.toml (the layout keeps enl apart from EN), and the offset row of that configuration on the channel bench at four corners.
+   * - L2
+     - Channel runs stopped with "time reversal in Icarus Shim VPI" at EN's fall (tt, schematic leaves and drawn bias) and at CAL's first rise (tt, drawn trim DAC), and at ss_cold on mismatch samples before. With a logic output delay of 0.1 ns, d_cosim cut nearly every step that carried an input edge back to the output's time, and a failed retry of that shorter step went back behind Icarus.
+     - serious
+     - The d_cosim output delay is 1 ns, the model's default and below the routed netlist's clock-to-output of 2.3 to 3.0 ns at the slow corner, so an output lands in the step that carries its input (design failures).
+     - Every channel run of CI, at four corners with mismatch samples, and 30 samples at ss_cold with 0 mV at the pins (`signoff sim signoff/capo_null.toml channel --corner ss_cold --samples 30 --at vdiff=0`, 2026-12-26).
+   * - L3
+     - The first drawing of the latch moved the trimmed offset to 0.80 mV at tt, because the clock and reset buses coupled into ob about ten times more than into oa and put the trip point 65 mV off.
+     - serious
+     - The core's own nets run on tracks mirrored about the latch's axis and rise on metal3 at mirrored places.
+     - The offset row of signoff/latch.toml at four corners on the extracted latch, and every offset row of the channel configuration.
+   * - L4
+     - The drawn bias starts in 0.21 to 0.24 us where its schematic takes 0.27 to 0.42 us. Without its wiring capacitance the extracted bias takes 0.51 us at ss_cold, so the faster start comes from the wiring's coupling of the enable edge into the core, not from the start-up branch.
+     - minor
+     - None needed: the start-up branch alone starts the bias within 1 us, and the coupling only adds to it.
+     - The start-up rows of signoff/bias.toml and of the channel configuration, and the extracted netlist rerun without its wiring capacitors (bias deck at ss_cold, 2026-12-26).
+   * - L5
+     - With the trim DAC drawn, the trimmed offset moved up by about 0.17 mV on average (30 samples at ss_cold, 0 mV, from -0.02 to +0.52 mV), because the drain buses of different bits coupled through each other into X and Y as each trial switched.
+     - serious
+     - Every bus of the DAC's unit array has a VSS line beside it, and the drain risers are spread out (design failures).
+     - The offset row of signoff/trim_dac.toml at four corners, the offset rows of the channel configuration over 10 samples at every corner, and 30 samples at ss_cold with 0 mV at the pins (2026-12-26).
+

@@ -83,7 +83,12 @@ def bus_levels(row, body):
 def reach(device, rows, body):
     # a row and its bus stack
     levels = max(len(bus_levels(row, body)[0]) for row in rows)
-    return device["w"] / device["fingers"] + 0.2 + levels * BUS_PITCH
+    return device["w"] / device["fingers"] + 0.2 + levels * bus_pitch(device)
+
+
+def bus_pitch(device):
+    # a shielded row puts a bus of its body net between every two of its own
+    return 2 * BUS_PITCH if device.get("shielded") else BUS_PITCH
 
 
 class Drawing:
@@ -136,7 +141,7 @@ class Drawing:
 
         def band(net):
             k = levels.index(net)
-            return finger + 0.2 + k * BUS_PITCH, finger + 0.2 + k * BUS_PITCH + BUS_H
+            return finger + 0.2 + k * bus_pitch(device), finger + 0.2 + k * bus_pitch(device) + BUS_H
 
         # islands side by side, with a tap at each end that the next island shares
         tap_implant = "nsdm" if device["pmos"] else "psdm"
@@ -202,6 +207,8 @@ class Drawing:
         spans = [(net, band(net)) for net in levels]
         if inner_gate:
             spans.append((inner_gate, (-0.7, -0.2)))
+        if device.get("shielded"):
+            spans += [(body, (band(net)[0] + BUS_PITCH, band(net)[1] + BUS_PITCH)) for net in levels[:-1]]
         for net, (ylo, yhi) in spans:
             ya, yb = sorted((oy + sy * ylo, oy + sy * yhi))
             self.buses.append((net, ya, yb, ox - 0.2))

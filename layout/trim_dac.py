@@ -5,7 +5,9 @@ import sys
 from draw import BUS_H, BUS_PITCH, RISER_PITCH, ROW_GAP, STRAP, Drawing, island, reach
 
 # device sizes, um, as scripts/gen_trim_dac.py writes them
-UNIT = dict(w=2.0, l=10.0, fingers=1, pmos=False, lvt=False)
+# the drain buses of the bits couple through each other into X and Y, and at 0.3 um apart that moved the
+# search's decisions by most of a step, so every bus of the array has a VSS line beside it
+UNIT = dict(w=2.0, l=10.0, fingers=1, pmos=False, lvt=False, shielded=True)
 DIODE = dict(w=5.0, l=0.5, fingers=1, pmos=False, lvt=False, sd=0.3)
 LEG = dict(w=4.0, l=1.0, fingers=2, pmos=True, lvt=False)
 DIODE_UNITS = 50
@@ -182,8 +184,9 @@ leg_y = logic_y + VSS_BAND + BUS_H + 0.3 - LEG["w"] / LEG["fingers"] - 0.2
 leg_right = leg_x + layout.mos_row((leg_x, leg_y, 1), LEG, leg_row, "VDD")
 box("nwell", leg_x - 1.0, leg_y - 1.0, leg_right + 1.0, leg_y + LEG["w"] / LEG["fingers"] + 1.0)
 
-# risers
+# risers, the drain risers spread out as their buses are shielded
 nets = ["VDD", "VSS", "PB", "NG", "D5", "D4", "D3", "D2", "D1", "D0", "DH", "X", "Y"]
-riser_x = {net: array_right + 1.5 + i * RISER_PITCH for i, net in enumerate(nets)}
+pitches = [RISER_PITCH if net in ("VDD", "VSS", "PB", "X", "Y") else 2.5 * RISER_PITCH for net in nets]
+riser_x = {net: array_right + 1.5 + sum(pitches[:i]) for i, net in enumerate(nets)}
 layout.route(riser_x, unlabelled=("NG", "D5", "D4", "D3", "D2", "D1", "D0", "DH"))
 layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/trim_dac.gds")

@@ -2,10 +2,8 @@
 """Datasheet of capo-null from the sign-off runs of the channel and its drawn leaves, and the model's record."""
 
 import argparse
-import collections
 import datetime
 import fnmatch
-import hashlib
 import json
 import os
 import pathlib
@@ -22,17 +20,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[:0] = [str(ROOT), str(ROOT / "scripts"), str(ROOT / "benches")]
 
 import channel_post  # noqa: E402
 import signoff_results as results  # noqa: E402
 from model import yield_runs  # noqa: E402
 
-NAME = "capo_null"
-TYPICAL = "tt"
-GAIN = 16
+NAME, TYPICAL, GAIN = "capo_null", "tt", 16
 PLOTTED_LEAVES = ("opamp_core", "network", "trim_dac", "latch")
 COMMAND_SOURCES = {"model": "model", "logic": "RTL and gate netlist in Icarus", "flow": "stock OpenROAD flow"}
 
@@ -41,91 +35,74 @@ class DatasheetError(Exception):
     pass
 
 
-# reading
+# readers
 
-def read_text(path):
-    try:
-        return pathlib.Path(path).read_text()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error}")
+def get(mapping, key, kind, source, what=None):
+    value = mapping.get(key) if isinstance(mapping, dict) else None
+    if not isinstance(value, kind) or value == "":
+        raise DatasheetError(f"{source} has no {what or key}")
+    return value
 
 
 def read_config(checkout, path, merged=None):
-    merged = merged or {"corner": [], "bench": [], "spec": [], "cell": [], "library": {}}
+    merged = merged or {"corner": [], "spec": [], "cell": [], "library": {}}
     try:
-        data = tomllib.loads(read_text(path))
+        config = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path} is not TOML: {error}")
-    includes = data.get("include", [])
+    includes = config.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
         read_config(checkout, checkout / include, merged)
-    for key in ("corner", "bench", "spec", "cell"):
-        merged[key] += data.get(key, [])
-    merged["library"].update(data.get("library", {}))
+    for key in ("corner", "spec", "cell"):
+        merged[key] += config.get(key, [])
+    merged["library"].update(config.get("library", {}))
     return merged
 
 
 def layouts(config):
-    """Cells with a layout, from their own [[cell]] entry or else the library's default."""
     entries = {entry["name"]: entry for entry in config["cell"]}
     default = config["library"].get("layout", "")
-    return [cell for cell in dict.fromkeys([*config["library"].get("cells", []), *entries])
-            if entries.get(cell, {}).get("layout", default)]
+    cells = dict.fromkeys([*config["library"].get("cells", []), *entries])
+    return [cell for cell in cells if entries.get(cell, {}).get("layout", default)]
 
 
 def read_columns(path, count):
-    rows = [line.split() for line in read_text(path).splitlines() if line.strip()]
-    if len(rows) < 2 or any(len(row) != count for row in rows):
-        raise DatasheetError(f"{path} is not a table of {count} columns and two lines at least")
     try:
-        table = numpy.array(rows, dtype=float)
-    except ValueError:
-        raise DatasheetError(f"{path} holds a field that is not a number")
-    if not numpy.all(numpy.isfinite(table)):
-        raise DatasheetError(f"{path} holds a value that is not finite")
+        table = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise DatasheetError(f"{path} holds a field that is not a number ({error})")
+    if table.shape[1:] != (count,) or len(table) < 2 or not numpy.isfinite(table).all():
+        raise DatasheetError(f"{path} is not a table of {count} columns of finite numbers and two lines at least")
     return table.T
 
 
 def read_pending(path):
-    entries = {}
-    lines = read_text(path).splitlines() if pathlib.Path(path).exists() else []
-    for number, line in enumerate(lines, 1):
-        if line.strip() and not line.strip().startswith("#"):
-            parts = line.split(None, 1)
-            if len(parts) != 2:
-                raise DatasheetError(f"{path} line {number} gives no reason")
-            entries[parts[0]] = parts[1].strip()
-    return entries
+    lines = [line.split(None, 1) for line in (path.read_text().splitlines() if path.exists() else [])]
+    lines = [parts for parts in lines if parts and not parts[0].startswith("#")]
+    if any(len(parts) != 2 for parts in lines):
+        raise DatasheetError(f"{path} gives no reason for {', '.join(parts[0] for parts in lines if len(parts) != 2)}")
+    return {key: reason.strip() for key, reason in lines}
 
 
 def pending_reason(pending, check, item):
-    for key, reason in pending.items():
-        parts = key.split(":")
-        if len(parts) >= 2 and fnmatch.fnmatchcase(NAME, parts[0]) and parts[1] == check and (
-                len(parts) == 2 or fnmatch.fnmatchcase(item, ":".join(parts[2:]))):
-            return reason
-    return None
+    return next((reason for key, reason in pending.items() if fnmatch.fnmatchcase(f"{NAME}:{check}", key)
+                 or fnmatch.fnmatchcase(f"{NAME}:{check}:{item}", key)), None)
 
 
 def read_model_yield(path):
-    text = read_text(path)
+    text = path.read_text()
     heading = re.match(r"Generated by model/yield_runs\.py \(`make yield`\) on (\S+) from commit (.+)\.\n", text)
     draws = re.search(r" with (\d+) draws \(`([^`]+)`\)", text)
-    if not heading or not draws:
-        raise DatasheetError(f"{path} does not start like a record of make yield")
+    table = [[cell.strip() for cell in line.strip("| ").split("|")] for line in text.splitlines()
+             if line.startswith("|") and not line.startswith("|---")]
+    if not heading or not draws or not table or table[0] != ["Figure", *yield_runs.CORNERS]:
+        raise DatasheetError(f"{path} is no record of make yield with the figures at {', '.join(yield_runs.CORNERS)}")
     names = {words: name for name, words in yield_runs.COLUMNS}
-    lines = [line for line in text.splitlines() if line.startswith("|") and not line.startswith("|---")]
-    if not lines or [cell.strip() for cell in lines[0].strip("|").split("|")] != ["Figure", *yield_runs.CORNERS]:
-        raise DatasheetError(f"{path} has no table of the figures at {', '.join(yield_runs.CORNERS)}")
     figures = {}
-    for line in lines[1:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != len(yield_runs.CORNERS) + 1 or cells[0] not in names:
-            raise DatasheetError(f"{path}: {line!r} is not a line of the model's table")
-        if "failed" in cells:
-            raise DatasheetError(f"{path} records a failed model run ({line})")
-        figures[names[cells[0]]] = {corner: results.number(cell, str(path))
-                                    for corner, cell in zip(yield_runs.CORNERS, cells[1:])}
+    for cells in table[1:]:
+        if len(cells) != len(table[0]) or cells[0] not in names or "failed" in cells:
+            raise DatasheetError(f"{path}: the line {cells[0]!r} is not one of the model's, or records a failed run")
+        figures[names[cells[0]]] = dict(zip(table[0][1:], (results.number(cell, str(path)) for cell in cells[1:])))
     missing = [words for words, name in names.items() if name not in figures]
     if missing:
         raise DatasheetError(f"{path} has no line for {', '.join(missing)}")
@@ -134,36 +111,22 @@ def read_model_yield(path):
 
 
 def git(folder, *arguments):
-    try:
-        done = subprocess.run(["git", *arguments], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise DatasheetError(f"git {' '.join(arguments)} in {folder} failed: {error}")
-    if done.returncode != 0:
+    done = subprocess.run(["git", *arguments], cwd=folder, capture_output=True, text=True)
+    if done.returncode:
         raise DatasheetError(f"git {' '.join(arguments)} in {folder} failed: {done.stderr.strip()}")
     return done.stdout.strip()
 
 
 # summaries
 
-def margin(value, low=None, high=None):
-    """Distance inside the nearer limit, negative outside."""
-    margins = [value - low] if low is not None else []
-    margins += [high - value] if high is not None else []
-    if not margins:
-        raise ValueError("a row without a limit has no worst value")
-    return min(margins)
-
-
 def worst(entries, low=None, high=None):
-    return min(entries, key=lambda entry: margin(entry[1], low, high))
-
-
-def farthest(entries):
-    return max(entries, key=lambda entry: abs(entry[1]))
+    if low is None and high is None:
+        raise ValueError("a row without a limit has no worst value")
+    return min(entries, key=lambda entry: min(float("inf") if low is None else entry[1] - low,
+                                              float("inf") if high is None else high - entry[1]))
 
 
 def typical(entries):
-    """The value at the typical corner's own point, which is not a mismatch sample."""
     found = [value for where, value in entries if where.split()[0] == TYPICAL and "sample" not in where.split()]
     return found[0] if len(found) == 1 else None
 
@@ -172,7 +135,7 @@ def distribution(entries):
     values = numpy.array([value for _, value in entries], dtype=float)
     if values.size < 2:
         raise ValueError("a spread needs two values at least")
-    return {"mean": float(values.mean()), "sigma": float(values.std(ddof=1)), "worst": farthest(entries)}
+    return {"mean": values.mean(), "sigma": values.std(ddof=1), "worst": max(entries, key=lambda entry: abs(entry[1]))}
 
 
 def text(value):
@@ -187,90 +150,69 @@ def listed(names):
 # runs
 
 class Run:
-    def __init__(self, folder, name, checkout):
-        self.folder, self.name = folder, name
-        path = folder / "report.json"
-        if not path.exists():
-            raise DatasheetError(f"there is no {path}; run `signoff run signoff/{name}.toml --out {folder}` first")
+    def __init__(self, folder, name, checkout=None):
+        self.folder, self.name, self.path = folder, name, folder / "report.json"
+        if not self.path.exists():
+            raise DatasheetError(f"there is no {self.path}; run `signoff run signoff/{name}.toml --out {folder}` first")
         try:
-            self.report = json.loads(read_text(path))
+            report = json.loads(self.path.read_text())
         except json.JSONDecodeError as error:
-            raise DatasheetError(f"{path} is not JSON: {error}")
-        if not isinstance(self.report, dict) or self.report.get("name") != name:
-            raise DatasheetError(f"{path} is no report of a run of {name}")
-        if self.report.get("verdict") not in ("PASS", "OPEN", "FAIL"):
-            raise DatasheetError(f"{path} gives the verdict {self.report.get('verdict')!r}, not that of a whole run")
-        self.checks, self.figures = self.report.get("checks"), self.report.get("figures")
-        if not isinstance(self.figures, dict) or not isinstance(self.checks, dict) or not all(
-                isinstance(check, dict) for check in self.checks.values()):
-            raise DatasheetError(f"{path} has no figures or no checks")
-        if not isinstance(self.checks.get("spec", {}).get("items"), list):
-            raise DatasheetError(f"{path} has no spec check with items")
+            raise DatasheetError(f"{self.path} is not JSON: {error}")
+        if get(report, "name", str, self.path) != name:
+            raise DatasheetError(f"{self.path} is no report of a run of {name}")
+        if report.get("verdict") not in ("PASS", "OPEN", "FAIL"):
+            raise DatasheetError(f"{self.path} gives the verdict {report.get('verdict')!r}, not that of a whole run")
+        self.verdict, self.figures = f"SIGNOFF {report['verdict']}", get(report, "figures", dict, self.path)
+        checks = get(report, "checks", dict, self.path)
+        self.checks = {check: get(checks, check, dict, self.path, f"{check} check") for check in checks}
+        self.items = get(get(checks, "spec", dict, self.path, "spec check"), "items", list, self.path, "spec items")
 
-        # the datasheet names the checkout's commit, so every committed input of the run must still be as it was
-        inputs = self.report.get("inputs")
-        if not isinstance(inputs, dict) or not inputs:
-            raise DatasheetError(f"{path} lists no inputs, so the run cannot be tied to a commit")
-        changed = [input for input, digest in inputs.items() if not input.startswith("build/") and (
-            not (checkout / input).is_file() or hashlib.sha256((checkout / input).read_bytes()).hexdigest() != digest)]
-        if changed:
-            raise DatasheetError(f"{checkout} has changed since the run in {folder} ({', '.join(changed)})")
+        # a run is named by the commit of the checkout that holds it, marked when one of its inputs differs from it
+        self.checkout = checkout or pathlib.Path(git(folder, "rev-parse", "--show-toplevel"))
+        inputs = [path for path in get(report, "inputs", dict, self.path) if not path.startswith("build/")]
+        modified = git(self.checkout, "status", "--porcelain", "--", *inputs)
+        self.commit = git(self.checkout, "log", "-1", "--format=%h", "--abbrev=12") + (
+            " with uncommitted changes" if modified else "")
+        self.date = report.get("date") or datetime.date.fromtimestamp(self.path.stat().st_mtime).isoformat()
 
-        self.verdict = f"SIGNOFF {self.report['verdict']}"
-        self.date = self.report.get("date") or datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()
-        self.commit = self.report.get("commit") or results.describe_run(folder)
-        self.config = read_config(checkout, checkout / f"signoff/{name}.toml")
-        self.rows = {row["name"]: row for row in self.config["spec"]}
+        # rows with their values and status
+        self.config = read_config(self.checkout, self.checkout / f"signoff/{name}.toml")
         self.corners = [corner["name"] for corner in self.config["corner"]]
+        values = results.read_values(folder / "spec/values.csv")
+        statuses = results.read_statuses(folder / "spec/table.md")
+        self.rows = {}
+        for spec in self.config["spec"]:
+            row, about = spec["name"], spec.get("about", spec["name"])
+            line = get(statuses, about, dict, folder / "spec/table.md", f"line for row {row} ({about})")
+            entries = [(where, value) for name, where, value, _ in values if name == row]
+            units = {unit for name, _, _, unit in values if name == row}
+            if not entries and not line["status"].startswith("not measured"):
+                raise DatasheetError(f"row {row} is {line['status']!r} in {folder}/spec/table.md, but values.csv "
+                                     "holds no value for it")
+            self.rows[row] = {**spec, **line, "about": about, "entries": entries, "bench": spec["figure"].split(".")[0],
+                              "values": [value for _, value in entries],
+                              "unit": (units.pop() if len(units) == 1 else spec.get("unit")) or "-"}
         if not self.rows or not self.corners:
             raise DatasheetError(f"signoff/{name}.toml and its includes give no corner or no row")
-        self.values = results.read_values(folder / "spec/values.csv")
-        self.statuses = results.read_statuses(folder / "spec/table.md")
 
-    def entries(self, row):
-        return [(where, value) for name, where, value, _ in self.values if name == row]
-
-    def unit(self, row):
-        units = {unit for name, _, _, unit in self.values if name == row}
-        return (units.pop() if len(units) == 1 else self.rows[row].get("unit")) or "-"
-
-    def about(self, row):
-        return self.rows[row].get("about", row)
-
-    def bench(self, row):
-        return self.rows[row]["figure"].split(".", 1)[0]
-
-    def status(self, row):
-        if self.about(row) not in self.statuses:
-            raise DatasheetError(f"{self.folder}/spec/table.md has no line for row {row} ({self.about(row)})")
-        return self.statuses[self.about(row)]
-
-    def measured(self, row):
-        status = self.status(row)["status"]
-        if not self.entries(row) and not status.startswith("not measured"):
-            raise DatasheetError(f"row {row} is {status!r} in {self.folder}/spec/table.md, but values.csv holds no "
-                                 "value for it")
-        return bool(self.entries(row))
-
-    def worst(self, row):
-        if not self.entries(row):
-            raise DatasheetError(f"{self.folder}/spec/values.csv holds no value of row {row}")
-        return worst(self.entries(row), self.rows[row].get("min"), self.rows[row].get("max"))
-
-    def limit(self, row):
-        if not isinstance(self.rows.get(row, {}).get("max"), (int, float)):
-            raise DatasheetError(f"signoff/{self.name}.toml gives row {row} no max")
-        return self.rows[row]["max"]
+    def worst(self, row, reported=False):
+        if not row["entries"]:
+            raise DatasheetError(f"{self.folder}/spec/values.csv holds no value of row {row['name']}")
+        where, value = worst(row["entries"], row.get("min"), row.get("max"))
+        figure = f"spec.{row['name']}"
+        if reported and abs(self.reported(figure) - value) > 1e-5 * abs(value):
+            raise DatasheetError(f"{self.path} gives {figure} = {self.figures[figure]}, but the worst value in "
+                                 f"values.csv is {value} at {where}")
+        return f"{text(value)} at {where}"
 
     def reported(self, figure):
-        if not isinstance(self.figures.get(figure), (int, float)):
-            raise DatasheetError(f"{self.folder}/report.json gives no figure {figure}")
-        return self.figures[figure]
+        return get(self.figures, figure, (int, float), self.path, f"figure {figure}")
 
     def check(self, name):
-        if not self.checks.get(name, {}).get("status"):
-            raise DatasheetError(f"{self.folder}/report.json has no {name} check")
-        return self.checks[name]["status"]
+        return get(self.checks.get(name), "status", str, self.path, f"{name} check")
+
+    def limit(self, row):
+        return get(self.rows.get(row), "max", (int, float), f"signoff/{self.name}.toml", f"row {row} with a max")
 
     def bench_folder(self, bench, where):
         return self.folder / "spec" / bench / re.sub(r"[ =]", "_", where)
@@ -280,92 +222,66 @@ class Run:
         logs = [folder / log for log in ("post.log", "command.log", "run.log") if (folder / log).exists()]
         if not logs:
             raise DatasheetError(f"{folder} holds no post.log, command.log or run.log")
-        figures = results.read_figures(read_text(logs[0]), str(logs[0]))
-        if name not in figures:
-            raise DatasheetError(f"{logs[0]} prints no {name}")
-        return figures[name]
-
-    def per_corner(self, bench, corner, name):
-        return self.figure(bench, corner, name) if self.bench_folder(bench, corner).exists() else "not run"
+        return get(results.read_figures(logs[0].read_text(), str(logs[0])), name, float, logs[0], f"printed {name}")
 
 
-class Sheet:
-    def __init__(self, run_folder, model_path):
-        run_folder = pathlib.Path(run_folder).resolve()
-        if not (run_folder / "report.json").exists():
-            raise DatasheetError(f"there is no {run_folder}/report.json; run `signoff run signoff/{NAME}.toml` first")
-        self.checkout = pathlib.Path(git(run_folder, "rev-parse", "--show-toplevel"))
-        self.run = run = Run(run_folder, NAME, self.checkout)
-        self.label = f"`signoff run signoff/{NAME}.toml` of {run.date} at commit {run.commit}"
+class Channel(Run):
+    def __init__(self, folder, model_path):
+        super().__init__(pathlib.Path(folder).resolve(), NAME)
+        self.label = f"`signoff run signoff/{NAME}.toml` of {self.date} at commit {self.commit}"
         self.model = read_model_yield(model_path)
         self.pending = read_pending(self.checkout / "signoff/pending")
-        self.cells = run.config["library"].get("cells", [])
-        self.extracted = [cell for cell in self.cells if cell in layouts(run.config)]
-        channel = read_text(self.checkout / "spice/channel.spice")
-        deck = re.search(r"(?im)^\.param\s.*\bvdiff=([\d.]+)", read_text(self.checkout / "benches/channel.sp"))
-        self.wires = re.findall(r"(?im)^(cw_\w+)\s+\S+\s+\S+\s+(\S+)", channel)
+        self.cells = self.config["library"].get("cells", [])
+        self.extracted = [cell for cell in self.cells if cell in layouts(self.config)]
+        self.schematic = [cell for cell in self.cells if cell not in self.extracted]
+        self.simulated = "extracted layouts and schematics" if self.extracted and self.schematic else (
+            "extracted layouts" if self.extracted else "schematics")
+        netlist = (self.checkout / "spice/channel.spice").read_text()
+        self.wires = re.findall(r"(?im)^(cw_\w+)\s+\S+\s+\S+\s+(\S+)", netlist)
+        deck = re.search(r"(?im)^\.param\s.*\bvdiff=([\d.]+)", (self.checkout / "benches/channel.sp").read_text())
         if not self.wires or not deck:
             raise DatasheetError("spice/channel.spice has no wire capacitor cw_*, or benches/channel.sp no vdiff")
-        self.vdiff = float(deck.group(1))
 
         # a leaf that the channel simulates from its layout must have a run of its own beside the channel's
-        self.leaves = {}
-        for cell in self.cells:
-            if cell in self.extracted or (run.folder.parent / cell / "report.json").exists():
-                self.leaves[cell] = Run(run.folder.parent / cell, cell, self.checkout)
+        self.leaves = {cell: Run(self.folder.parent / cell, cell, self.checkout) for cell in self.cells
+                       if cell in self.extracted or (self.folder.parent / cell / "report.json").exists()}
         self.undrawn = [cell for cell in self.cells if cell not in self.leaves]
+        self.offsets = self.read_offsets(float(deck.group(1)))
 
     def source(self, bench):
-        if bench in COMMAND_SOURCES:
-            return COMMAND_SOURCES[bench]
-        if len(self.extracted) == len(self.cells):
-            return "extracted layouts"
-        return "extracted layouts and schematics" if self.extracted else "schematics"
-
-    def rows(self, logic):
-        rows = [row for row in self.run.rows if (self.run.bench(row) in ("logic", "flow")) == logic]
-        return [row for row in rows if logic or self.run.measured(row)]
+        return COMMAND_SOURCES.get(bench, self.simulated)
 
     def typical(self, row):
-        """The row's own value at tt, else what the bench printed at tt, else none where tt is not judged."""
-        spec = self.run.rows[row]
-        bench, figure = spec["figure"].split(".", 1)
-        value = typical(self.run.entries(row))
-        judged = TYPICAL in spec.get("corners", [TYPICAL])
-        if value is None and judged and self.run.bench_folder(bench, TYPICAL).exists():
-            value = self.run.figure(bench, TYPICAL, figure)
-        return value
+        bench, figure = row["figure"].split(".", 1)
+        value = typical(row["entries"])
+        # fall back on what the bench printed at tt, unless the row is judged at other corners only
+        if value is None and TYPICAL in row.get("corners", [TYPICAL]) and self.bench_folder(bench, TYPICAL).exists():
+            return self.figure(bench, TYPICAL, figure)
+        return text(value)
 
-    def offsets(self):
-        """Untrimmed and trimmed offset of every mismatch sample of the channel bench, by corner and vdiff."""
+    def read_offsets(self, vdiff):
         groups = {}
-        for row in (row for row, spec in self.run.rows.items() if spec["figure"] == "channel.offset_mv"):
-            for where, _ in (entry for entry in self.run.entries(row) if " sample " in entry[0]):
+        for row in (row for row in self.rows.values() if row["figure"] == "channel.offset_mv"):
+            for where in (where for where, _ in row["entries"] if " sample " in where):
                 place, number = where.rsplit(" sample ", 1)
-                groups.setdefault(place, {})[int(number)] = (self.run.figure("channel", where, "offset_untrimmed_mv"),
-                                                             self.run.figure("channel", where, "offset_mv"))
-        lines = []
+                groups.setdefault(place, {})[int(number)] = tuple(
+                    self.figure("channel", where, name) for name in ("offset_untrimmed_mv", "offset_mv"))
+        lines, self.samples = [], {}
         for place, samples in groups.items():
             corner, _, point = place.partition(" ")
-            vdiff = re.fullmatch(r"vdiff=([-+.\deE]+)", point)
-            if corner not in self.run.corners or point and not vdiff:
-                raise DatasheetError(f"{self.run.folder}/spec/values.csv: cannot read the place {place!r}")
-            lines.append({"corner": corner, "vdiff": 1e3 * float(vdiff.group(1) if vdiff else self.vdiff),
-                          "base": not point, "samples": [samples[number] for number in sorted(samples)],
-                          "before": distribution([(number, pair[0]) for number, pair in samples.items()]),
-                          "after": distribution([(number, pair[1]) for number, pair in samples.items()])})
+            swept = re.fullmatch(r"vdiff=([-+.\deE]+)", point)
+            if corner not in self.corners or point and not swept:
+                raise DatasheetError(f"{self.folder}/spec/values.csv: cannot read the place {place!r}")
+            spreads = [distribution([(number, pair[side]) for number, pair in samples.items()]) for side in (0, 1)]
+            lines.append((corner, 1e3 * float(swept.group(1) if swept else vdiff), len(samples),
+                          *(spread[key] for spread in spreads for key in ("mean", "sigma")),
+                          *(f"{text(spread['worst'][1])} (sample {spread['worst'][0]})" for spread in spreads)))
+            if not point:
+                self.samples[corner] = [samples[number] for number in sorted(samples)]
         if not lines:
-            raise DatasheetError(f"{self.run.folder}/spec/values.csv holds no mismatch sample of the channel's offset")
-        return sorted(lines, key=lambda line: (self.run.corners.index(line["corner"]), line["vdiff"]))
-
-    def leaf_worst(self, leaf, row):
-        """The worst value of a leaf's row, which must be the one that the leaf's report gives."""
-        where, value = self.leaves[leaf].worst(row)
-        reported = self.leaves[leaf].reported(f"spec.{row}")
-        if abs(reported - value) > 1e-5 * abs(value):
-            raise DatasheetError(f"{self.leaves[leaf].folder}/report.json gives spec.{row} = {reported}, but the "
-                                 f"worst value in values.csv is {value} at {where}")
-        return where, value
+            raise DatasheetError(f"{self.folder}/spec/values.csv holds no mismatch sample of the channel's offset")
+        self.samples = {corner: self.samples[corner] for corner in self.corners if corner in self.samples}
+        return sorted(lines, key=lambda line: (self.corners.index(line[0]), line[1]))
 
     def leaf_plots(self, out):
         plots = []
@@ -381,195 +297,146 @@ class Sheet:
         return "\n\n".join(plots) or "No leaf whose matching matters is drawn yet."
 
     def open_items(self):
-        items = []
-        report_items = {item.get("name"): item for item in self.run.checks["spec"]["items"]}
-        for row in self.run.rows:
-            status = self.run.status(row)["status"]
-            if not status.startswith("met"):
-                reason = pending_reason(self.pending, "spec", row) or report_items.get(row, {}).get("text")
-                items.append((self.run.about(row), status, reason or "not on the pending list"))
-        for check, result in self.run.checks.items():
-            for item in result.get("items", []) if result.get("status") not in ("pass", "n/a") else []:
-                if check != "spec" and item.get("status") != "pass":
-                    reason = pending_reason(self.pending, check, item.get("name", "")) or item.get("text")
-                    items.append((f"{check}: {item.get('name')}", item.get("status"), reason))
+        texts = {item.get("name"): item.get("text") for item in self.items}
+        items = [(row["about"], row["status"], pending_reason(self.pending, "spec", name) or texts.get(name)
+                  or "not on the pending list")
+                 for name, row in self.rows.items() if not row["status"].startswith("met")]
+        for check, result in self.checks.items():
+            if check != "spec" and result.get("status") not in ("pass", "n/a"):
+                items += [(f"{check}: {item.get('name')}", item.get("status"),
+                           pending_reason(self.pending, check, item.get("name", "")) or item.get("text"))
+                          for item in result.get("items", []) if item.get("status") != "pass"]
         return items + [(key, "listed as pending", reason) for key, reason in self.pending.items() if ":" not in key]
 
 
 # tables
 
-Table = collections.namedtuple("Table", "title items columns empty", defaults=(None,))
+def model_table(*names):
+    return (("Figure (model)", *yield_runs.CORNERS), lambda channel: [
+        (words, *channel.model["figures"][name].values()) for name, words in yield_runs.COLUMNS if name in names])
 
 
-def render_table(table, sheet):
-    items = table.items(sheet)
-    if not items and table.empty:
-        return table.empty
-    if not items:
-        raise DatasheetError(f"the table of {table.title} has no line")
-    lines = ["| " + " | ".join(header for header, _ in table.columns) + " |", "|" + "---|" * len(table.columns)]
-    for item in items:
-        cells = []
-        for header, value in table.columns:
-            try:
-                value = value(sheet, item)
-            except KeyError as error:
-                raise DatasheetError(f"the table of {table.title} has no {header} for {item} ({error})")
-            if value is None or value == "":
-                raise DatasheetError(f"the table of {table.title} has no {header} for {item}")
-            cells.append(results.format_value(value) if isinstance(value, (int, float)) else str(value))
-        lines.append("| " + " | ".join(cells) + " |")
-    return "\n".join(lines)
-
-
-def at(entry, form="{value} at {where}"):
-    return form.format(where=entry[0], value=text(entry[1]))
-
-
-def model_table(title, names):
-    return Table(title, lambda sheet: [name for name, _ in yield_runs.COLUMNS if name in names], (
-        ("Figure (model)", lambda sheet, name: dict(yield_runs.COLUMNS)[name]),
-        *((corner, lambda sheet, name, corner=corner: sheet.model["figures"][name][corner])
-          for corner in yield_runs.CORNERS)))
-
-
-def corner_table(title, *columns):
-    return Table(title, lambda sheet: sheet.run.corners, (("Corner", lambda sheet, corner: corner), *(
-        (header, lambda sheet, corner, bench=bench, name=name: sheet.run.per_corner(bench, corner, name))
-        for header, bench, name in columns)))
+def corner_table(*columns):
+    return (("Corner", *(header for header, _, _ in columns)), lambda channel: [
+        (corner, *(channel.figure(bench, corner, name) if channel.bench_folder(bench, corner).exists() else "not run"
+                   for _, bench, name in columns)) for corner in channel.corners])
 
 
 TABLES = {
-    "corners": Table("sign-off corners", lambda sheet: sheet.run.config["corner"], (
-        ("Corner", lambda sheet, corner: corner["name"]),
-        ("Transistors", lambda sheet, corner: corner["process"]),
-        ("Resistors and capacitors", lambda sheet, corner: corner.get("res", "typical")),
-        ("VDD (V)", lambda sheet, corner: corner["vdd"]),
-        ("Temperature (C)", lambda sheet, corner: corner["temp"]),
-        ("Input common mode (V)", lambda sheet, corner: corner["params"]["vcm"]))),
-    "characteristics": Table("electrical characteristics", lambda sheet: sheet.rows(logic=False), (
-        ("Parameter", lambda sheet, row: sheet.run.about(row)),
-        ("Min", lambda sheet, row: min(value for _, value in sheet.run.entries(row))),
-        ("Typ", lambda sheet, row: text(sheet.typical(row))),
-        ("Max", lambda sheet, row: max(value for _, value in sheet.run.entries(row))),
-        ("Unit", lambda sheet, row: sheet.run.unit(row)),
-        ("Limit", lambda sheet, row: sheet.run.status(row)["limit"]),
-        ("Worst", lambda sheet, row: at(sheet.run.worst(row))),
-        ("Source", lambda sheet, row: sheet.source(sheet.run.bench(row))),
-        ("Status", lambda sheet, row: sheet.run.status(row)["status"]))),
-    "offsets": Table("op-amp offsets", lambda sheet: sheet.offsets(), (
-        ("Corner", lambda sheet, line: line["corner"]),
-        ("Source difference (mV)", lambda sheet, line: line["vdiff"]),
-        ("Samples", lambda sheet, line: len(line["samples"])),
-        ("Before trim, mean (mV)", lambda sheet, line: line["before"]["mean"]),
-        ("Sigma (mV)", lambda sheet, line: line["before"]["sigma"]),
-        ("After trim, mean (mV)", lambda sheet, line: line["after"]["mean"]),
-        ("Sigma (mV)", lambda sheet, line: line["after"]["sigma"]),
-        ("Worst before trim (mV)", lambda sheet, line: at(line["before"]["worst"], "{value} (sample {where})")),
-        ("Worst after trim (mV)", lambda sheet, line: at(line["after"]["worst"], "{value} (sample {where})")))),
-    "model_offset": model_table("the model's offsets", (
+    "corners": (
+        ("Corner", "Transistors", "Resistors and capacitors", "VDD (V)", "Temperature (C)", "Input common mode (V)"),
+        lambda channel: [(corner["name"], corner["process"], corner.get("res", "typical"), corner["vdd"],
+                          corner["temp"], corner["params"]["vcm"]) for corner in channel.config["corner"]]),
+    "characteristics": (
+        ("Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Worst", "Source", "Status"),
+        lambda channel: [(row["about"], min(row["values"]), channel.typical(row), max(row["values"]), row["unit"],
+                          row["limit"], channel.worst(row), channel.source(row["bench"]), row["status"])
+                         for row in channel.rows.values() if row["values"] and row["bench"] not in ("logic", "flow")]),
+    "offsets": (
+        ("Corner", "Source difference (mV)", "Samples", "Before trim, mean (mV)", "Sigma (mV)",
+         "After trim, mean (mV)", "Sigma (mV)", "Worst before trim (mV)", "Worst after trim (mV)"),
+        lambda channel: channel.offsets),
+    "model_offset": model_table(
         "untrimmed_mean_mv", "untrimmed_sigma_mv", "trimmed_mean_mv", "trimmed_sigma_mv", "trimmed_worst_mv",
-        "cal_yield_pct", "step_mv", "channel_offset_sigma_mv", "channel_offset_worst_mv")),
-    "model_gain": model_table("the model's gain", ("gain_error_worst_pct", "gain_yield_pct")),
+        "cal_yield_pct", "step_mv", "channel_offset_sigma_mv", "channel_offset_worst_mv"),
+    "model_gain": model_table("gain_error_worst_pct", "gain_yield_pct"),
     "wakeup": corner_table(
-        "wake-up", ("Enable to DONE (us)", "channel", "second_done_us"), ("Wake-up (us)", "channel", "wakeup_us"),
+        ("Enable to DONE (us)", "channel", "second_done_us"), ("Wake-up (us)", "channel", "wakeup_us"),
         ("Wake-up, model (us)", "model", "wakeup_us"), ("Model against transistors (%)", "model", "wakeup_error_pct")),
     "powerdown": corner_table(
-        "supply currents", ("Active supply current (uA)", "channel", "active_ua"),
+        ("Active supply current (uA)", "channel", "active_ua"),
         ("Power-down supply current (uA)", "powerdown", "supply_ua")),
-    "logic": Table("logic and flow rows", lambda sheet: sheet.rows(logic=True), (
-        ("Row", lambda sheet, row: sheet.run.about(row)),
-        ("Value", lambda sheet, row: ", ".join(text(value) for _, value in sheet.run.entries(row))
-         if sheet.run.measured(row) else "not measured"),
-        ("Unit", lambda sheet, row: sheet.run.unit(row)),
-        ("Limit", lambda sheet, row: sheet.run.status(row)["limit"]),
-        ("Source", lambda sheet, row: sheet.source(sheet.run.bench(row))),
-        ("Status", lambda sheet, row: sheet.run.status(row)["status"]))),
-    "leaves": Table("drawn leaves", lambda sheet: list(sheet.leaves), (
-        ("Leaf", lambda sheet, leaf: leaf),
-        ("In the channel's benches", lambda sheet, leaf: "extracted" if leaf in sheet.extracted else "schematic"),
-        ("Area (um2)", lambda sheet, leaf: sheet.leaves[leaf].reported(f"{leaf}.area_um2")),
-        ("DRC", lambda sheet, leaf: sheet.leaves[leaf].check("drc")),
-        ("LVS", lambda sheet, leaf: sheet.leaves[leaf].check("lvs")),
-        ("Verdict", lambda sheet, leaf: sheet.leaves[leaf].verdict),
-        ("Run", lambda sheet, leaf: f"{sheet.leaves[leaf].date}, commit {sheet.leaves[leaf].commit}"))),
-    "leaf_rows": Table("rows of the drawn leaves", lambda sheet: [
-            (leaf, row) for leaf, run in sheet.leaves.items() for row in run.rows], (
-        ("Leaf", lambda sheet, line: line[0]),
-        ("Row", lambda sheet, line: sheet.leaves[line[0]].about(line[1])),
-        ("Worst", lambda sheet, line: at(sheet.leaf_worst(*line))),
-        ("Unit", lambda sheet, line: sheet.leaves[line[0]].unit(line[1])),
-        ("Limit", lambda sheet, line: sheet.leaves[line[0]].status(line[1])["limit"]),
-        ("Status", lambda sheet, line: sheet.leaves[line[0]].status(line[1])["status"]))),
-    "open": Table("open items", lambda sheet: sheet.open_items(), (
-        ("Item", lambda sheet, item: item[0]),
-        ("Status", lambda sheet, item: item[1]),
-        ("Reason", lambda sheet, item: item[2])), "None."),
+    "logic": (
+        ("Row", "Value", "Unit", "Limit", "Source", "Status"),
+        lambda channel: [(row["about"], ", ".join(map(text, row["values"])) or "not measured", row["unit"],
+                          row["limit"], channel.source(row["bench"]), row["status"])
+                         for row in channel.rows.values() if row["bench"] in ("logic", "flow")]),
+    "leaves": (
+        ("Leaf", "In the channel's benches", "Area (um2)", "DRC", "LVS", "Verdict", "Run"),
+        lambda channel: [(name, "extracted" if name in channel.extracted else "schematic",
+                          leaf.reported(f"{name}.area_um2"), leaf.check("drc"), leaf.check("lvs"), leaf.verdict,
+                          f"{leaf.date}, commit {leaf.commit}") for name, leaf in channel.leaves.items()]),
+    "leaf_rows": (
+        ("Leaf", "Row", "Worst", "Unit", "Limit", "Status"),
+        lambda channel: [(name, row["about"], leaf.worst(row, reported=True), row["unit"], row["limit"], row["status"])
+                         for name, leaf in channel.leaves.items() for row in leaf.rows.values()]),
+    "open": (("Item", "Status", "Reason"), lambda channel: channel.open_items(), "None."),
 }
+
+
+def render_table(key, channel):
+    headers, rows, *empty = TABLES[key]
+    try:
+        lines = rows(channel)
+    except KeyError as error:
+        raise DatasheetError(f"the {key} table finds no {error}")
+    if not lines and empty:
+        return empty[0]
+    if not lines:
+        raise DatasheetError(f"the {key} table has no line")
+    for cells in lines:
+        missing = [header for header, cell in zip(headers, cells) if cell is None or cell == ""]
+        if missing:
+            raise DatasheetError(f"the {key} table has no {', '.join(missing)} for {cells[0]}")
+    lines = [headers] + [[results.format_value(cell) if isinstance(cell, (int, float)) else str(cell)
+                          for cell in cells] for cells in lines]
+    lines = ["| " + " | ".join(cells) + " |" for cells in lines]
+    return "\n".join([lines[0], "|" + "---|" * len(headers), *lines[1:]])
 
 
 # plots
 
-Plot = collections.namedtuple("Plot", "file title caption bench panels")
-
-
-def plots(sheet):
-    """Each plot as panels of (series, dashed levels, axis settings), read in full before any file is written."""
-    run = sheet.run
-    trim_bits = tuple(f"v(xdut.trim{bit}_d)" for bit in range(6))
-    waveform = channel_post.read_table(run.bench_folder("channel", TYPICAL) / "channel.txt",
-                                       channel_post.COLUMNS + trim_bits + ("v(xdut.strobe_d)",))
-    time, vdd = 1e6 * numpy.array(waveform["time"]), max(waveform["v(en)"])
-    code = sum(2 ** bit * (numpy.array(waveform[f"v(xdut.trim{bit}_d)"]) > vdd / 2) for bit in range(6))
-    signals = [(time, 1.5 * (3 - level) + numpy.array(waveform[f"v({name})"]) / vdd, label, {})
-               for level, (name, label) in enumerate(zip(("en", "xdut.cal_d", "xdut.amp_d", "xdut.strobe_d"),
-                                                         ("EN", "CAL", "AMP", "STROBE")))]
-    gains = {corner: read_columns(run.bench_folder("dc", corner) / "gain_sweep.txt", 2)
-             for corner in run.corners if run.bench_folder("dc", corner).exists()}
-    loops = {corner: read_columns(run.bench_folder("loop", corner) / "loop_sweep.txt", 4)
-             for corner in run.corners if run.bench_folder("loop", corner).exists()}
+def plots(channel):
+    folder, bits = channel.bench_folder, tuple(f"v(xdut.trim{bit}_d)" for bit in range(6))
+    wave = channel_post.read_table(folder("channel", TYPICAL) / "channel.txt",
+                                   channel_post.COLUMNS + bits + ("v(xdut.strobe_d)",))
+    time, vdd = 1e6 * numpy.array(wave["time"]), max(wave["v(en)"])
+    code = sum(2 ** bit * (numpy.array(wave[name]) > vdd / 2) for bit, name in enumerate(bits))
+    signals = [(time, 1.5 * (3 - level) + numpy.array(wave[f"v({name})"]) / vdd, label, {}) for level, (name, label)
+               in enumerate((("en", "EN"), ("xdut.cal_d", "CAL"), ("xdut.amp_d", "AMP"), ("xdut.strobe_d", "STROBE")))]
+    gains = {corner: read_columns(folder("dc", corner) / "gain_sweep.txt", 2)
+             for corner in channel.corners if folder("dc", corner).exists()}
+    loops = {corner: read_columns(folder("loop", corner) / "loop_sweep.txt", 4)
+             for corner in channel.corners if folder("loop", corner).exists()}
     if not gains or not loops or any(not numpy.allclose(sweep[0], sweep[2]) for sweep in loops.values()):
-        raise DatasheetError(f"{run.folder} holds no dc or no loop run at a sign-off corner, or a garbled loop sweep")
-    noise = [where for row, spec in run.rows.items() if spec["figure"] == "noise.en_nv"
-             for where, _ in run.entries(row)]
+        raise DatasheetError(f"{channel.folder} holds no dc or no loop run at a corner, or a garbled loop sweep")
+    noise = [where for row in channel.rows.values() if row["figure"] == "noise.en_nv" for where, _ in row["entries"]]
     if len(noise) != 1:
         raise DatasheetError(f"values.csv gives {len(noise)} noise figures, not one")
-    frequency, density = read_columns(run.bench_folder("noise", noise[0]) / "noise_spectrum.txt", 2)
-    offset_limit, noise_limit = run.limit("offset"), run.limit("noise")
-    gain_limit = 100 * (run.limit("gain") / GAIN - 1)
-    logarithmic = {"xscale": "log"}
+    frequency, density = read_columns(folder("noise", noise[0]) / "noise_spectrum.txt", 2)
+    offset, noise_limit = channel.limit("offset"), channel.limit("noise")
+    gain = 100 * (channel.limit("gain") / GAIN - 1)
     return {
-        "gain": Plot("gain_error.png", "Closed-loop gain error over the input range",
-                     "Incremental gain error against 16 over the voltage between the pins, op-amp trimmed at 0 mV, "
-                     f"with the limits of {text(gain_limit)} %", "dc",
-                     [([(1e3 * pins, 100 * (gain / GAIN - 1), corner, {"marker": "."})
-                        for corner, (pins, gain) in gains.items()], (-gain_limit, gain_limit),
-                       {"xlabel": "voltage between the pins (mV)", "ylabel": "gain error (%)"})]),
-        "loop": Plot("loop_gain.png", "Loop gain and phase of the gain-16 loop into 2 pF",
-                     "Loop gain and phase of the gain-16 loop into 2 pF at each corner", "loop",
-                     [([(sweep[0], sweep[1], corner, {}) for corner, sweep in loops.items()], (0,),
-                       {**logarithmic, "ylabel": "loop gain (dB)"}),
-                      ([(sweep[0], sweep[3], "_" + corner, {}) for corner, sweep in loops.items()], (-180,),
-                       {**logarithmic, "ylabel": "phase (deg)", "xlabel": "frequency (Hz)"})]),
-        "noise": Plot("input_noise.png", "Input noise spectrum",
-                      f"Input noise at the pins with the network at {noise[0]}, estimated from .noise, and the limit "
-                      f"of {text(noise_limit)} nV/rtHz at 10 kHz", "noise",
-                      [([(frequency, density, "input noise", {}), ([1e4], [noise_limit], "limit", {"marker": "x"})],
-                        (), {**logarithmic, "yscale": "log", "xlabel": "frequency (Hz)",
-                             "ylabel": "input noise (nV/rtHz)"})]),
-        "offsets": Plot("offset_trim.png", "Op-amp offset before and after trim",
-                        "Op-amp offset of each mismatch sample before and after trim, by corner, with the limits of "
-                        f"{text(-offset_limit)} and {text(offset_limit)} mV", "channel",
-                        [([(*zip(*line["samples"]), line["corner"], {"marker": marker, "linestyle": "none"})
-                           for line, marker in zip((line for line in sheet.offsets() if line["base"]), "os^v<>")],
-                          (-offset_limit, offset_limit), {"xlabel": "before trim (mV)", "ylabel": "after trim (mV)"})]),
-        "calibration": Plot("calibration_tt.png", "Calibration and wake-up at tt",
-                            "Calibration and wake-up at tt: OUT, EN, CAL, AMP, STROBE and the trim code", "channel",
-                            [([(time, waveform["v(out)"], "OUT", {}),
-                               (time, waveform["v(ref)"], "REF", {"linestyle": "--"})], (), {"ylabel": "V"}),
-                             (signals, (), {"yticks": []}),
-                             ([(time, code, "TRIM", {"drawstyle": "steps-post"})], (),
-                              {"ylabel": "TRIM", "ylim": (-2, 65), "xlabel": "time (us)"})]),
+        "gain": ("gain_error.png", "Closed-loop gain error over the input range",
+                 "Incremental gain error against 16 over the voltage between the pins, op-amp trimmed at 0 mV, with "
+                 f"the limits of {text(gain)} %", "dc",
+                 [([(1e3 * pins, 100 * (values / GAIN - 1), corner, {"marker": "."})
+                    for corner, (pins, values) in gains.items()], (-gain, gain),
+                   {"xlabel": "voltage between the pins (mV)", "ylabel": "gain error (%)"})]),
+        "loop": ("loop_gain.png", "Loop gain and phase of the gain-16 loop into 2 pF",
+                 "Loop gain and phase of the gain-16 loop into 2 pF at each corner", "loop",
+                 [([(sweep[0], sweep[1], corner, {}) for corner, sweep in loops.items()], (0,),
+                   {"xscale": "log", "ylabel": "loop gain (dB)"}),
+                  ([(sweep[0], sweep[3], "_" + corner, {}) for corner, sweep in loops.items()], (-180,),
+                   {"xscale": "log", "ylabel": "phase (deg)", "xlabel": "frequency (Hz)"})]),
+        "noise": ("input_noise.png", "Input noise spectrum",
+                  f"Input noise at the pins with the network at {noise[0]}, estimated from .noise, and the limit of "
+                  f"{text(noise_limit)} nV/rtHz at 10 kHz", "noise",
+                  [([(frequency, density, "input noise", {}), ([1e4], [noise_limit], "limit", {"marker": "x"})], (),
+                    {"xscale": "log", "yscale": "log", "xlabel": "frequency (Hz)",
+                     "ylabel": "input noise (nV/rtHz)"})]),
+        "offsets": ("offset_trim.png", "Op-amp offset before and after trim",
+                    "Op-amp offset of each mismatch sample before and after trim, by corner, with the limits of "
+                    f"{text(-offset)} and {text(offset)} mV", "channel",
+                    [([(*zip(*pairs), corner, {"marker": marker, "linestyle": "none"})
+                       for (corner, pairs), marker in zip(channel.samples.items(), "os^v<>")],
+                      (-offset, offset), {"xlabel": "before trim (mV)", "ylabel": "after trim (mV)"})]),
+        "calibration": ("calibration_tt.png", "Calibration and wake-up at tt",
+                        "Calibration and wake-up at tt: OUT, EN, CAL, AMP, STROBE and the trim code", "channel",
+                        [([(time, wave["v(out)"], "OUT", {}), (time, wave["v(ref)"], "REF", {"linestyle": "--"})], (),
+                          {"ylabel": "V"}), (signals, (), {"yticks": []}),
+                         ([(time, code, "TRIM", {"drawstyle": "steps-post"})], (),
+                          {"ylabel": "TRIM", "ylim": (-2, 65), "xlabel": "time (us)"})]),
     }
 
 
@@ -591,190 +458,29 @@ def draw(path, stamp, panels):
 
 # the document
 
-DOCUMENT = """\
-Generated by scripts/datasheet.py (`make datasheet`) from the run of `signoff run signoff/capo_null.toml` in {folder} on {date}, commit {commit}, verdict {verdict}.
-
-# capo-null
-
-capo-null is a gain-16 difference amplifier in SKY130 for the thermal-diode sense channels of a large digital die. At each enable it trims the offset of its own op-amp with a 6-bit successive-approximation search, then settles to REF + 16 (INP - INN) into 2 pF. Because it is ready again within microseconds of enable, the channel can sleep between samples.
-
-The Miller capacitor of the two-stage op-amp carries a series nulling resistor above 1/gm of the second stage, which places the zero in the left half plane. The compensation is sized for the gain-16 feedback factor rather than for unity gain, and a feed-forward capacitor across each R2 cancels the lag of the distributed R2 line at the loop crossover.
-
-```
- INP --Rs-- R1o --QP-- R1i --P----------------+--(+)\\
-                 |            \\-- R2 || Cf -- REF      opamp ----+---- OUT (2 pF)
-              S_sh (CAL)                 S_cm (AMP)   (-)/       |
-                 |                              |      |         |
- INN --Rs-- R1o --QN-- R1i --FB--S_fb (!AMP)----+------M         |
-                              \\-- R2 || Cf -----------------------+
-
- bias ----------> op-amp tail, second-stage load, trim DAC leg
- trim DAC ------> first-stage nodes X and Y (TRIM[5:0], HALF)
- latch ---------> StrongARM compares OUT with REF, SR latch holds CMP
- logic (5 MHz) -> EN, CLK, CMP in; TRIM, HALF, CAL, AMP, STROBE, DONE out
-```
-
-| Block | Leaves | Contents |
-|---|---|---|
-| Bias | bias | Beta multiplier with res_high_po, a 1:8 pair and a mirror sized against mismatch, a start-up branch and power-down clamps |
-| Op-amp | opamp_core, opamp_output | pfet_01v8_lvt input pair with its n-well on the common source, folded into nfet_01v8_lvt cascodes over an nfet_01v8_lvt mirror, nfet_01v8_lvt common-source second stage, Miller capacitor (cap_mim_m3_1) with a res_high_po nulling resistor, anti-windup clamp for the search |
-| Trim DAC | trim_dac | 6-bit binary current DAC into the first-stage nodes X and Y, and a centring cell of half a step |
-| Latch | latch | PMOS-input StrongARM with an SR latch that is reset while EN is low |
-| Switches | switches | nfet switches S_sh, S_fb and S_cm with their drivers and non-overlap, and a dummy on M against the charge of S_fb |
-| Network | network | res_high_po units of about 4 kOhm, R2/R1 of 16 in units, a feed-forward capacitor across each R2 |
-| Logic | none | Enable synchroniser, kit clock gate (sky130_fd_sc_hd__dlclkp), wait counter and SAR sequencer |
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | Single supply |
-| INP, INN | in | Channel inputs |
-| REF | in | Output reference and latch threshold |
-| OUT | out | REF + 16 (INP - INN) into 2 pF once DONE is high. Before DONE it is driven by the search and is not valid |
-| EN | in | High runs the channel. Low powers it down and clears the logic. Must be low while VDD ramps |
-| CLK | in | Logic clock |
-| DONE | out | High once the trim is applied |
-
-## Operating conditions
-
-| Parameter | Min | Typ | Max | Unit |
-|---|---|---|---|---|
-| Supply, VDD | 1.71 | 1.8 | 1.89 | V |
-| Temperature | -20 | 27 | 110 | C |
-| Input common mode | 0.3 | 0.4 | 0.5 | V |
-| Input difference, INP - INN | 0 | | 60 | mV |
-| REF | | 0.2 | | V |
-| CLK frequency | | 5 | | MHz |
-| Load on OUT | | 2 | | pF |
-| Source resistance of each input | | 1 | | kOhm |
-
-Every figure in this datasheet is simulated at the sign-off corners below, with each input driven from its own 1 kOhm source.
-
-{corners}
-
-## Electrical characteristics
-
-The figures of the channel in this and the following sections come from {label}, except where a table names the model's record or the run of a leaf. {netlists} Min and max span the corners, mismatch samples and points of each row. Typ is the value at tt, at the row's own point where it has one there and otherwise with the bench's own inputs, and n/a where the row is judged at other corners only. The input noise is an estimate from .noise, because ngspice has no periodic noise analysis.
-
-{characteristics}
-
-{plot_gain}
-
-{plot_loop}
-
-{plot_noise}
-
-## Op-amp offset
-
-The op-amp offset is V(M) - V(P) in the channel bench, referred to the op-amp input. Before trim it is read over the last 200 ns of the wait phase of the first enable, with the reset code 100000 applied, and after trim in normal mode after DONE. Each sample is a mismatch draw of every device with a fixed seed, so a rerun repeats it. The anti-windup clamp of the search is on in the wait phase and lifts OUT when it falls well below REF, so at ff_hot the reading before trim falls short of the true offset once that is below about -1 mV. The model's table below gives the untrimmed offset read in normal mode.
-
-{offsets}
-
-Sigma is the sample standard deviation, and worst is the sample farthest from zero.
-
-{plot_offsets}
-
-The model draws {draws} calibrations at each corner (`{command}`, {model_date}, commit {model_commit}). Its parameters come from block runs at the same corner, and its draws are the model's, not transistor runs. The untrimmed offset comes from 24 mismatch samples of the channel in normal mode at the reset code, and the trimmed offset from the model's draws. The search nulls the op-amp offset with the taps shorted and OUT at REF, so the mismatch of the network's units stays in the channel and is not trimmed. The channel offset includes it and is referred to the input pins, as (OUT - REF)/16 with no voltage between them.
-
-{model_offset}
-
-## Gain with the network's mismatch
-
-The gain row is judged on the nominal circuit. The model adds the ratio mismatch of the network, drawn from the spread of 100 network samples at each corner, to the open-loop gain and the common-mode slope of the offset from the block runs, and reads the incremental gain at 13 points over 0 to 60 mV at the pins. The figures come from the same record of {draws} draws.
-
-{model_gain}
-
-## Calibration
-
-EN passes through a two-flop synchroniser on the free-running CLK. The synchronised enable opens the kit clock gate for the rest of the logic and, while low, clears those flip-flops. After four wait cycles each bit takes three cycles. In the settle cycle S_sh shorts the taps and the loop closes through S_fb. In the amplify cycle S_fb opens and S_cm ties M to P, so the op-amp integrates its residual offset. In the decide cycle the latch compares OUT with REF while AMP falls at the falling clock edge, and a high CMP clears the trial bit. After bit 0 the centring cell turns on with DONE (HALF).
-
-| State | Cycles | CAL | AMP | STROBE | TRIM, HALF |
-|---|---|---|---|---|---|
-| Reset (EN low) | | 0 | 0 | 0 | 100000, 0 |
-| Wait | 4 | 1 | 0 | 0 | 100000, 0 |
-| Bit k settle | 1 | 1 | 0 | 0 | trial, 0 |
-| Bit k amplify | 1 | 1 | 1 | 0 | trial, 0 |
-| Bit k decide | 1 | 1 | 1, then 0 at the falling edge | 1 | trial, 0 |
-| Done | | 0 | 0 | 0 | result, 1 |
-
-The wake-up runs from EN to OUT within 0.2 % of its final value. Its budget is:
-
-| Step | Time (us) |
-|---|---|
-| EN synchroniser, clock gate and clock phase | 0.6 |
-| Wait for the bias, four cycles | 0.8 |
-| Six bits of three cycles | 3.6 |
-| Hand-over, slew and settling to 0.2 % | 0.4 |
-| Total | 5.4 |
-
-The channel bench enables 5 ns after a clock edge, which gives the longest wake-up. The model's wake-up comes from its bench in the same run.
-
-{wakeup}
-
-{plot_calibration}
-
-## Power-down
-
-EN low powers the channel down. The bias start-up is off and its mirror gates are clamped to the rails, the SR latch is held at CMP = 0, and the clock gate stops the clock of the sequencer while the synchroniser keeps running. The power-down bench holds the logic as its gate-level netlist of kit cells, because d_cosim draws no supply current, and leaves the input sources out of the current.
-
-{powerdown}
-
-## Logic
-
-The logic bench runs the RTL in Icarus around behavioural models of the op-amp and latch, with a case for every trim code, power-up with EN high and EN dropped in the middle of a search. The reset test runs on the RTL and on the Yosys netlist of kit cells and fails on any unknown output. The flow rows come from the stock OpenROAD flow on sky130hd.
-
-{logic}
-
-## Layout
-
-Each leaf is drawn by its script in layout/ and has a configuration of kind analog (signoff/LEAF.toml). Its run checks DRC and LVS, gives the area, and judges one locked row on a bench that holds the extracted leaf and the rest of the channel as schematics. The leaf runs are read from the folders beside the channel run. {drawn}
-
-{leaves}
-
-{total}
-
-{leaf_rows}
-
-The core holds the input pair and the mirror devices as common-centroid arrays with dummies, the Miller capacitor and the nulling resistor. The plots below are those of the leaves whose matching matters.
-
-{leaf_plots}
-
-## Not measured or unmet
-
-These rows and parts are missed, not measured or pending in the channel run, each with the reason that the pending list gives, or else what signoff printed.
-
-{open}
-"""
+DOCUMENT = (ROOT / "scripts/datasheet.md.in").read_text()
 
 
-def render(sheet, plotted, figures, out):
-    run = sheet.run
-    schematic = [cell for cell in sheet.cells if cell not in sheet.extracted]
+def render(channel, plotted, figures, out):
     netlists = []
-    if sheet.extracted:
-        netlists.append(f"{listed(sheet.extracted)} are simulated from their extracted layouts in every bench")
-    if schematic:
-        verb = "from" if sheet.extracted else "are simulated from"
-        netlists.append(f"{listed(schematic)} {verb} their schematics with junction areas")
-    wires = listed(f"{name} {value}" for name, value in sheet.wires)
-    total = sum(sheet.leaves[leaf].reported(f"{leaf}.area_um2") for leaf in sheet.leaves)
-    pieces = {key: render_table(table, sheet) for key, table in TABLES.items()}
-    pieces.update({f"plot_{key}": f"![{plot.title}]({figures.name}/{plot.file})\n\n*{plot.caption}. From the "
-                   f"{plot.bench} bench of {sheet.label}, {sheet.source(plot.bench)}.*"
-                   for key, plot in plotted.items()})
+    if channel.extracted:
+        netlists.append(f"{listed(channel.extracted)} are simulated from their extracted layouts in every bench")
+    if channel.schematic:
+        verb = "from" if channel.extracted else "are simulated from"
+        netlists.append(f"{listed(channel.schematic)} {verb} their schematics with junction areas")
+    pieces = {key: render_table(key, channel) for key in TABLES}
+    pieces.update({f"plot_{key}": f"![{title}]({figures.name}/{file})\n\n*{caption}. From the {bench} bench of "
+                   f"{channel.label}, {channel.source(bench)}.*"
+                   for key, (file, title, caption, bench, _) in plotted.items()})
+    undrawn = " Leaves with no run of their own beside the channel run are taken as not drawn"
+    inside = channel.folder.is_relative_to(channel.checkout)
     return DOCUMENT.format_map(dict(
-        pieces, date=run.date, commit=run.commit, verdict=run.verdict, label=sheet.label,
-        folder=os.path.relpath(run.folder, sheet.checkout) if run.folder.is_relative_to(sheet.checkout) else run.folder,
-        netlists=f"The leaves {', and '.join(netlists)}. The wires between leaves are not extracted, because no top "
-                 f"cell is drawn, and are estimated as capacitors to VSS in spice/channel.spice ({wires}).",
-        draws=sheet.model["draws"], command=sheet.model["command"], model_date=sheet.model["date"],
-        model_commit=sheet.model["commit"], leaf_plots=sheet.leaf_plots(out),
-        drawn=f"The drawn leaves are {listed(sheet.leaves)}." + (
-            f" Leaves with no run of their own beside the channel run are taken as not drawn ({listed(sheet.undrawn)})."
-            if sheet.undrawn else ""),
-        total=f"The drawn leaves take {text(total)} um2 in all. No top cell is drawn, so this sum of their own areas "
-              "leaves out the routing between leaves" + (" and the leaves not drawn." if sheet.undrawn else ".")))
+        pieces, channel=channel, model=channel.model, netlists=", and ".join(netlists),
+        folder=os.path.relpath(channel.folder, channel.checkout) if inside else channel.folder,
+        wires=listed(f"{name} {value}" for name, value in channel.wires), leaf_plots=channel.leaf_plots(out),
+        drawn=listed(channel.leaves), undrawn=f"{undrawn} ({listed(channel.undrawn)})." if channel.undrawn else "",
+        undrawn_area=" and the leaves not drawn" if channel.undrawn else "",
+        area=text(sum(leaf.reported(f"{name}.area_um2") for name, leaf in channel.leaves.items()))))
 
 
 def main(argv=None):
@@ -786,18 +492,19 @@ def main(argv=None):
     out = ROOT / arguments.out
     figures = out.parent / out.stem
     try:
-        sheet = Sheet(ROOT / arguments.run, ROOT / arguments.model_yield)
-        plotted = plots(sheet)
-        document = render(sheet, plotted, figures, out)
-    except (DatasheetError, results.ResultError, channel_post.BenchError, ValueError) as error:
+        channel = Channel(ROOT / arguments.run, ROOT / arguments.model_yield)
+        plotted = plots(channel)
+        document = render(channel, plotted, figures, out)
+    except (DatasheetError, results.ResultError, channel_post.BenchError, ValueError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
+
     figures.mkdir(parents=True, exist_ok=True)
-    for plot in plotted.values():
-        draw(figures / plot.file, f"{plot.bench} bench, signoff run of {sheet.run.date}, commit {sheet.run.commit}, "
-                                  f"{sheet.source(plot.bench)}", plot.panels)
+    for file, _, _, bench, panels in plotted.values():
+        stamp = f"{bench} bench, signoff run of {channel.date}, commit {channel.commit}, {channel.source(bench)}"
+        draw(figures / file, stamp, panels)
     out.write_text(document)
-    print(f"datasheet: wrote {out} from {sheet.run.folder} ({sheet.run.verdict})")
+    print(f"datasheet: wrote {out} from {channel.folder} ({channel.verdict})")
     return 0
 
 

@@ -2,7 +2,6 @@
 
 import contextlib
 import datetime
-import hashlib
 import io
 import json
 import os
@@ -178,10 +177,6 @@ LEAVES = {
 SAMPLES = {"tt": [(1.5, -0.2), (-2.5, 0.1)], "ss_cold": [(0.5, 0.3), (3.0, -0.1)], "ff_hot": [(-4.0, 0.7), (-1.0, 0.2)]}
 
 
-def digest(text):
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
 def yield_record(failed=False):
     corners = datasheet.yield_runs.CORNERS
     values = ["1.5", "2.5", "failed" if failed else "-3.5"] + ["0.5"] * (len(corners) - 3)
@@ -214,7 +209,7 @@ def leaf_files(leaf, figures):
               "figures": {f"{leaf}.area_um2": figures["area"], f"spec.{figures['row']}": value},
               "checks": {"drc": {"status": "pass", "items": []}, "lvs": {"status": "pass", "items": []},
                          "spec": {"status": "pass", "items": [{"name": figures["row"], "status": "pass"}]}},
-              "inputs": {f"spice/{leaf}.spice": digest(f".subckt {leaf}\n.ends\n"), f"build/layout/{leaf}.gds": "0"}}
+              "inputs": {f"spice/{leaf}.spice": "0", f"build/layout/{leaf}.gds": "0"}}
     return {
         f"signoff/{leaf}.toml": f'include = "signoff/{leaf}.limits.toml"\n\n[library]\ncells = ["{leaf}"]\n'
                                 'layout = "build/layout/{cell}.gds"\n',
@@ -232,7 +227,7 @@ def leaf_files(leaf, figures):
 
 def checkout_files():
     report = {"name": "capo_null", "verdict": "OPEN", "figures": {},
-              "inputs": {"benches/channel.sp": digest(CHANNEL_DECK), "build/x.gds": "0"},
+              "inputs": {"benches/channel.sp": "0", "build/x.gds": "0"},
               "checks": {"spec": {"status": "open", "items": [
                   {"name": "offset", "status": "fail", "text": "0.7 mV at ff_hot sample 1"},
                   {"name": "logic_bench", "status": "fail", "text": "there is no [[bench]] named logic yet"}]}}}
@@ -293,10 +288,9 @@ class Summaries(unittest.TestCase):
         with self.assertRaises(ValueError):
             datasheet.worst(entries)
 
-    def test_farthest_and_distribution_in_both_orders(self):
+    def test_distribution_in_both_orders(self):
         entries = [("1", 0.3), ("2", -0.7), ("3", 0.6)]
         for order in (entries, entries[::-1]):
-            self.assertEqual(datasheet.farthest(order), ("2", -0.7))
             self.assertEqual(datasheet.distribution(order)["worst"], ("2", -0.7))
         figures = datasheet.distribution([("1", 1.0), ("2", 3.0)])
         self.assertEqual(figures["mean"], 2.0)
@@ -370,7 +364,7 @@ class Document(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def generate(self, changes=None):
+    def generate(self, changes=None, modified=()):
         """Writes the checkout with some files changed (None deletes one) and runs the generator on it."""
         for name, text in {**checkout_files(), **(changes or {})}.items():
             path = self.base / name
@@ -382,15 +376,17 @@ class Document(unittest.TestCase):
             os.utime(report, (DATE.timestamp(), DATE.timestamp()))
         self.out.unlink(missing_ok=True)
 
+        # git status names those of the paths asked about that are modified
         def fake_git(folder, *arguments):
-            return {"rev-parse": str(self.base), "log": COMMIT, "status": ""}[arguments[0]]
+            if arguments[0] == "status":
+                return "\n".join(f" M {path}" for path in arguments[3:] if path in modified)
+            return {"rev-parse": str(self.base), "log": COMMIT}[arguments[0]]
 
         arguments = ["--run", str(self.base / RUN), "--model-yield", str(self.base / "doc/model_yield.md"),
                      "--out", str(self.out)]
         errors = io.StringIO()
-        with mock.patch.object(datasheet, "git", fake_git), \
-                mock.patch.object(datasheet.results, "describe_run", lambda folder: COMMIT), \
-                contextlib.redirect_stderr(errors), contextlib.redirect_stdout(io.StringIO()):
+        with mock.patch.object(datasheet, "git", fake_git), contextlib.redirect_stderr(errors), \
+                contextlib.redirect_stdout(io.StringIO()):
             code = datasheet.main(arguments)
         return code, errors.getvalue(), self.out.read_text() if self.out.exists() else None
 
@@ -479,6 +475,15 @@ class Document(unittest.TestCase):
                       "run are taken as not drawn (network and latch).", text)
         self.assertIn("The drawn leaves take 3000.8 um2 in all.", text)
 
+    def test_modified_inputs_are_named(self):
+        code, errors, text = self.generate(modified={"spice/bias.spice"})
+        self.assertEqual(code, 0, errors)
+        self.assertIn(f"commit {COMMIT}, verdict SIGNOFF OPEN", text.splitlines()[0])
+        self.assertEqual(self.line(text, "| bias |")[6], f"2026-12-25, commit {COMMIT} with uncommitted changes")
+        self.assertEqual(self.line(text, "| network |")[6], f"2026-12-25, commit {COMMIT}")
+        _, _, text = self.generate(modified={"benches/channel.sp"})
+        self.assertIn(f"commit {COMMIT} with uncommitted changes, verdict SIGNOFF OPEN", text.splitlines()[0])
+
     def test_leaf_reports_fail(self):
         bias = "build/signoff/bias/report.json"
         report = json.loads(checkout_files()[bias])
@@ -487,11 +492,10 @@ class Document(unittest.TestCase):
             "is not JSON": '{"name": "bias", "verdict": ',
             "not that of a whole run": json.dumps(dict(report, verdict="PARTIAL")),
             "has no spec check": json.dumps(dict(report, checks={"drc": {"status": "pass"}})),
-            "gives no figure bias.area_um2": json.dumps(dict(report, figures={"spec.startup": 0.5})),
+            "has no figure bias.area_um2": json.dumps(dict(report, figures={"spec.startup": 0.5})),
             "gives spec.startup = 0.4": json.dumps(dict(report, figures={"bias.area_um2": 1, "spec.startup": 0.4})),
             "has no lvs check": json.dumps(dict(report, checks={key: value for key, value in report["checks"].items()
                                                                 if key != "lvs"})),
-            "has changed since the run": json.dumps(dict(report, inputs={"spice/bias.spice": "0"})),
         }
         for words, text in cases.items():
             with self.subTest(words=words):
@@ -524,8 +528,6 @@ class Document(unittest.TestCase):
             "doc/model_yield.md": yield_record().replace("| Figure |", "| Figures |"),
             "build/signoff/opamp_core/spec/values.csv": "row,where,value\nphase_margin,tt,70\n",
             "spice/channel.spice": ".subckt channel OUT VSS\n.ends\n",
-            # an input changed after the run, so the checkout's commit would be named wrongly
-            "benches/channel.sp": CHANNEL_DECK.replace("vdiff=0.04", "vdiff=0.05"),
         }
         cases[f"{RUN}/report.json "] = json.dumps({key: value for key, value in report.items() if key != "inputs"})
         cases[f"{RUN}/report.json  "] = json.dumps(dict(report, name="bias"))

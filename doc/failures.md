@@ -224,3 +224,7 @@ The first drawing of the latch moved the trimmed offset to 0.80 mV at tt (code 3
 
 The shared row primitive placed the contacts of narrow strips 0.06 um from the ends of their local interconnect, where the kit asks for 0.08 um on two adjacent sides, and a res_high_po of 0.35 um drew its rpm and metal1 heads narrower than the kit allows. The second stage (30 fingers of 10 um) and the trim DAC's diode (50 fingers) left n-diffusion more than 15 um from a substrate tap (LU.2). The contacts now sit 0.08 um in, narrow resistors get the minimum rpm and pad, and both long devices are split into islands of ten fingers with taps between them.
 
+## The trim DAC's drain buses moved the search's decisions
+
+With every leaf drawn, the trimmed offset of 30 samples at ss_cold with 0 mV at the pins ran from -0.02 to +0.52 mV, about 0.17 mV above the same samples with the DAC as a schematic, and the nominal run at tt ended one code higher (+0.142 mV against -0.074 mV). Removing groups of the DAC's extracted capacitors from that run found the cause in the coupling between the drain buses of different bits (about 250 fF in all, 69 fF from D5 to D4 alone), which ran side by side 0.3 um apart along every row of the array. As a trial bit moves its drain node from X to Y, that coupling carries charge into the other side through the drain nodes parked there, and it shifted the decision threshold by most of a step; at half the coupling the nominal run already returned to the schematic's code. Every bus of the unit array now has a VSS line beside it and the drain risers are spread out, which brings the coupling between drain buses to 52 fF and the nominal offset back to -0.074 mV (`signoff sim signoff/trim_dac.toml channel --corner tt`). The array grew from 11,126 to 17,603 um2.
+
