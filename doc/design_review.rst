@@ -178,8 +178,8 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - None needed: the start-up branch alone starts the bias within 1 us, and the coupling only adds to it.
      - The start-up rows of signoff/bias.toml and of the channel configuration, and the extracted netlist rerun without its wiring capacitors (bias deck at ss_cold, 2026-12-26).
    * - L5
-     - With the trim DAC drawn, the trimmed offset moved up by about 0.17 mV on average (30 samples at ss_cold, 0 mV, from -0.02 to +0.52 mV), because the drain buses of different bits coupled through each other into X and Y as each trial switched.
+     - With the leaves drawn, the trimmed offset moved up by about 0.17 mV on average (30 samples at ss_cold, 0 mV, from -0.02 to +0.52 mV), because the trim DAC's drain buses of different bits coupled through each other into X and Y as each trial switched, and the switches' dummy on M took back too much charge.
      - serious
-     - Every bus of the DAC's unit array has a VSS line beside it, and the drain risers are spread out (design failures).
+     - Every bus of the DAC's unit array has a VSS line beside it, and the drain risers are spread out. A second cause, 0.28 fF from the gate drive of S_fb's dummy to M in the drawn switches, raised the mean by 0.25 mV on its own; the dummy now sits at the far end of its row (design failures).
      - The offset row of signoff/trim_dac.toml at four corners, the offset rows of the channel configuration over 10 samples at every corner, and 30 samples at ss_cold with 0 mV at the pins (2026-12-26).
 

@@ -23,8 +23,10 @@ DELAY_P = [(["df1", "VDD", "dfb"], ["gfb", "df1"], 0.84, 3.0), (["dc1", "VDD", "
 DELAY_N = [(["df1", "VSS", "dfb"], ["gfb", "df1"], 0.42, 3.0), (["dc1", "VSS", "dcm"], ["gcm", "dc1"], 0.42, 3.0)]
 
 # s_sh as one row of twelve fingers, and s_fb, s_cm and the dummy on M beside it
+# the dummy sits at the far end of its row: at the near end its gate's track ran along M and coupled 0.28 fF
+# into it, which added to the charge that the dummy takes back and moved the search's decisions by a step
 SHORT = [(["QP", "QN"] * 6 + ["QP"], ["gsh"] * 12, 10.0, 0.15)]
-LOOP = [(["M", "M"], ["gfbn"], 0.5, 0.15), (["FB", "M", "P"], ["gfb", "gcm"], 1.0, 0.15)]
+LOOP = [(["FB", "M", "P"], ["gfb", "gcm"], 1.0, 0.15), (["M", "M"], ["gfbn"], 0.5, 0.15)]
 
 ROW_SPACE = 0.6
 RISER_PITCH = 0.8

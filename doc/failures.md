@@ -228,3 +228,5 @@ The shared row primitive placed the contacts of narrow strips 0.06 um from the e
 
 With every leaf drawn, the trimmed offset of 30 samples at ss_cold with 0 mV at the pins ran from -0.02 to +0.52 mV, about 0.17 mV above the same samples with the DAC as a schematic, and the nominal run at tt ended one code higher (+0.142 mV against -0.074 mV). Removing groups of the DAC's extracted capacitors from that run found the cause in the coupling between the drain buses of different bits (about 250 fF in all, 69 fF from D5 to D4 alone), which ran side by side 0.3 um apart along every row of the array. As a trial bit moves its drain node from X to Y, that coupling carries charge into the other side through the drain nodes parked there, and it shifted the decision threshold by most of a step; at half the coupling the nominal run already returned to the schematic's code. Every bus of the unit array now has a VSS line beside it and the drain risers are spread out, which brings the coupling between drain buses to 52 fF and the nominal offset back to -0.074 mV (`signoff sim signoff/trim_dac.toml channel --corner tt`). The array grew from 11,126 to 17,603 um2.
 
+That change alone left the 30 samples at ss_cold 0.145 mV above the schematic's on average. Ten samples at ss_cold with one leaf drawn at a time (the others as schematics) put it on the switches, whose leaf alone raised the mean by 0.25 mV, and removing the extracted capacitors of the switches one group at a time found a single one: 0.28 fF from the dummy's gate drive gfbn to M. The dummy sat at the end of its row nearest the gate track, which ran along M's strap. Each amplify start then put about 0.5 fC more on M than the dummy's own channel takes back, which pushed every search one step high. With the dummy at the far end of the row the coupling is 0.024 fF, and the nominal run at ss_cold with 0 mV returns to the schematic's -0.048 mV.
+
