@@ -22,7 +22,7 @@ The op-amp is a two-stage Miller design with a folded first stage. The pfet_01v8
 
 The bias is a beta multiplier on res_high_po. Its pair is one nfet_01v8 of 12/3 against eight in parallel, its mirror two pfet_01v8 of 6/4 on each side near gm/ID 6, and it runs 10 uA a branch. The current is the pair's gate-voltage difference less its 1/(gm/ID) terms over the resistor, about 0.09 V, and the pair's unit of 36 um2 and a mirror of low gm/ID keep the threshold mismatch to a small share of it. Two copies of the pair's unit sink 20 uA into four channel units in parallel, which set PB for every current of the channel: the tail, the second stage and its load, the cascode bias, the clamp and the trim DAC's leg. The tail current's spread from mismatch alone is 1.5 to 2.5 % at one sigma over the sign-off corners (bias bench schematic, 30 samples a corner, doc/mismatch.md, commit c467294), where the first release's core of 2 and 4 um2 devices gave 9.8 to 14.9 % on the same seeds (commit 0bfe3d3). A start-up branch injects current while the loop rests at zero current, and power-down clamps hold the gates at the rails.
 
-During the search a small anti-windup clamp in the op-amp (an nfet_01v8 of 5/1 from Y to OUT) takes current away from Y once OUT falls well below REF. Without it, a trial with a large negative residual parked OUT at the floor, Y wound up, and the next settle cycle started far from balance, so the latch could misread a small positive residual. A matched device from X to REF takes the clamp's own 30 nA at OUT = REF from the other side, so the search does not null that current as offset. Both gates are held at ground whenever CAL is low, so normal mode never sees them. As S_fb opens at each amplify start, half of its channel charge would land on M and move OUT by about 9 mV before the decision, a decision offset near -0.1 mV. A half-width dummy on M, switched on the opposite edge, takes that charge back. S_sh is twelve nfet_01v8_lvt of 10/0.15 in parallel, so that its drop at 60 mV between the pins adds only about 1.5 mV to OUT's start in the settle phase. The trim DAC's units (nfet_01v8, 2/10) copy a bias diode of 50 devices of 5/0.5. The short diode lets the unit current fall against the bias current from ss_cold to the hot corners, so the trim step grows only 1.13 times over the corners (0.211 mV at ss_cold to 0.238 mV at fs_hot) and the range is 6.56 mV each way at ss_cold (trim bench inside the model bench of the CI run of commit 28e587e, extracted core). After bit 0 the centring cell adds half a trim step, which centres the residual of the search.
+During the search a small anti-windup clamp in the op-amp (an nfet_01v8 of 5/1 from Y to OUT) takes current away from Y once OUT falls well below REF. Without it, a trial with a large negative residual parked OUT at the floor, Y wound up, and the next settle cycle started far from balance, so the latch could misread a small positive residual. A matched device from X to REF takes the clamp's own 30 nA at OUT = REF from the other side, so the search does not null that current as offset. Both gates are held at ground whenever CAL is low, so normal mode never sees them. As S_fb opens at each amplify start, half of its channel charge would land on M and move OUT by about 9 mV before the decision, a decision offset near -0.1 mV. A half-width dummy on M, switched on the opposite edge, takes that charge back. S_sh is twelve nfet_01v8_lvt of 10/0.15 in parallel, so that its drop at 60 mV between the pins adds only about 1.5 mV to OUT's start in the settle phase. The trim DAC's units (nfet_01v8, 2/10) copy a bias diode of 50 devices of 5/0.5. The short diode lets the unit current fall against the bias current from ss_cold to the hot corners, so the trim step grows only 1.13 times over the corners (0.211 mV at ss_cold to 0.238 mV at fs_hot) and the range is 6.54 mV each way at ss_cold (trim bench inside the model bench of the CI run of commit b70382b, every leaf extracted). After bit 0 the centring cell adds half a trim step, which centres the residual of the search.
 
 Every leaf of the channel is drawn, each by its own gdstk script in layout/ on the few primitives of layout/draw.py, and every bench simulates the leaves' extracted netlists. Magic extracts each leaf with its wiring capacitance and netgen compares it with the schematic inside signoff. No top cell is drawn yet, so the wires between the leaves stay the estimated loads of spice/channel.spice (30 fF on OUT, 50 fF on PB, 20 fF on REF, 8 fF on P, M and FB, 5 fF on X and Y).
 
@@ -40,20 +40,20 @@ Every leaf of the channel is drawn, each by its own gdstk script in layout/ on t
 
 ## Results
 
-The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/table.md in the CI run of 2026-12-26 (`.ci/run` in a fresh clone with an empty HOME, commit 28e587e), which ended in SIGNOFF PASS for both configurations. Every locked row runs at the four sign-off corners tt, ss_cold, ff_hot and fs_hot. The op-amp core is simulated from its extracted layout in every bench, and the other blocks from their schematics with junction areas and estimated wire loads between blocks. signoff labels every transistor row "on the schematic" because most blocks are schematics. The noise figure is an estimate from .noise in normal mode, and it includes the network, whose res_high_po units make their own thermal noise in this kit. The model rows come from the model bench, which takes its parameters from block runs at the same corner. The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow on sky130hd with the slow and fast corners timed separately. The rows after the stretch rows are the project's own: the locked rows again at the ends of the input and common-mode ranges, the gain over mismatch on the transistors and in the model, the bias current over mismatch at each corner, the open-loop gain, and the plan's bound on the trim step. The same run gave SIGNOFF PASS for signoff/opamp_core.toml (phase margin on the extracted core, zero DRC errors, LVS match), and every planted fault was caught.
+The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/table.md in the CI run of 2026-12-26 (`.ci/run` in a fresh clone with an empty HOME, commit b70382b), which ended in SIGNOFF PASS for every configuration. Every locked row runs at the four sign-off corners tt, ss_cold, ff_hot and fs_hot. Every leaf (opamp_core, opamp_output, bias, network, trim_dac, latch and switches) is simulated from its extracted layout in every bench, and only the wires between the leaves are estimated loads. The power-down row says "on the schematic" because its logic is the routed netlist's kit cells, simulated from their SPICE models. The noise figure is an estimate from .noise in normal mode, and it includes the network, whose res_high_po units make their own thermal noise in this kit. The model rows come from the model bench, which takes its parameters from block runs at the same corner. The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow on sky130hd with the slow and fast corners timed separately. The rows after the stretch rows are the project's own: the locked rows again at the ends of the input and common-mode ranges, the gain over mismatch on the transistors and in the model, the bias current over mismatch at each corner, the open-loop gain, and the plan's bound on the trim step.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Op-amp input-referred offset after calibration | at least -0.6, at most 0.6 | 0.29936 | mV | fs_hot sample 7 | -0.1689 | 0.29936 | met on the schematic |
-| Wake-up, enable to output within 0.2% of its final value (extracted core) | at most 6 | 5.3171 | us | ss_cold | 5.195 | 5.3171 | met on the schematic |
-| Closed-loop gain at the input pins | at least 15.84, at most 16.16 | 15.988 | V/V | ff_hot | 15.988 | 15.993 | met on the schematic |
-| Phase margin of the gain-16 loop with 2 pF (extracted core) | at least 60 | 71.441 | deg | ff_hot | 71.441 | 75.128 | met on the schematic |
-| Active supply current | at most 550 | 171.29 | uA | tt | 171.29 | 171.29 | met on the schematic |
-| Power-down supply current, logic held in reset with CLK running, input source excluded | at most 5 | 0.85117 | uA | ff_hot | 0.85117 | 0.85117 | met on the schematic |
-| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage (typical) | at least -16.6, at most 16.6 | -1.2674 | mV | tt | -1.2674 | -1.2674 | met on the schematic |
-| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage | at least -16.6, at most 16.6 | -2.2566 | mV | ff_hot | -2.2566 | -1.0988 | met on the schematic |
-| Bias start-up from the zero-current state, enable to within 2% of the final current | at most 1 | 0.42239 | us | ss_cold | 0.27169 | 0.42239 | met on the schematic |
-| Model wake-up time against the transistors at the same corner | at least -15, at most 15 | -0.54013 | % | ss_cold | -0.54013 | -0.37927 | met on the schematic |
+| Op-amp input-referred offset after calibration | at least -0.6, at most 0.6 | 0.34218 | mV | fs_hot sample 4 | -0.25066 | 0.34218 | met |
+| Wake-up, enable to output within 0.2% of its final value (extracted core) | at most 6 | 5.2871 | us | ss_cold | 5.2071 | 5.2871 | met |
+| Closed-loop gain at the input pins | at least 15.84, at most 16.16 | 15.988 | V/V | ff_hot | 15.988 | 15.993 | met |
+| Phase margin of the gain-16 loop with 2 pF (extracted core) | at least 60 | 66.474 | deg | ff_hot | 66.474 | 70.319 | met |
+| Active supply current | at most 550 | 171.29 | uA | tt | 171.29 | 171.29 | met |
+| Power-down supply current, logic held in reset with CLK running, input source excluded | at most 5 | 0.79604 | uA | ff_hot | 0.79604 | 0.79604 | met on the schematic |
+| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage (typical) | at least -16.6, at most 16.6 | -1.2512 | mV | tt | -1.2512 | -1.2512 | met |
+| Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage | at least -16.6, at most 16.6 | -2.2591 | mV | ff_hot | -2.2591 | -1.0541 | met |
+| Bias start-up from the zero-current state, enable to within 2% of the final current | at most 1 | 0.24386 | us | tt | 0.20884 | 0.24386 | met |
+| Model wake-up time against the transistors at the same corner | at least -15, at most 15 | 0.92545 | % | tt | -0.88306 | 0.92545 | met |
 | Failures of the self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Offset cases that the logic bench checks, one for each trim code at least | at least 64 | 105 |  | tt | 105 | 105 | met |
 | Outputs of the logic that are unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -63,22 +63,37 @@ The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/tab
 | Hold slack at the slow corner | at least 0 | 0.6973 | ns | tt | 0.6973 | 0.6973 | met |
 | Setup slack at the fast corner | at least 0 | 18.734 | ns | tt | 18.734 | 18.734 | met |
 | Hold slack at the fast corner | at least 0 | 0.2086 | ns | tt | 0.2086 | 0.2086 | met |
-| Input noise at 10 kHz with the network, estimated from .noise | at most 50 | 43.844 | nV/rtHz | tt temp=110 | 43.844 | 43.844 | met on the schematic (stretch) |
-| Calibration yield within 0.6 mV over 1000 model draws | at least 99 | 100 | % | tt | 100 | 100 | met on the schematic (stretch) |
-| Op-amp offset after calibration with 0 and 60 mV at the pins | at least -0.6, at most 0.6 | 0.24232 | mV | tt vdiff=0 sample 1 | -0.1139 | 0.24232 | met on the schematic |
-| Op-amp offset after calibration at both ends of the input and common-mode ranges | at least -0.6, at most 0.6 | -0.14262 | mV | ff_hot vcm=0.3 vdiff=0.06 | -0.14262 | -0.050203 | met on the schematic |
-| Wake-up at both ends of the input and common-mode ranges (extracted core) | at most 6 | 5.3171 | us | ss_cold vcm=0.5 vdiff=0.06 | 5.1571 | 5.3171 | met on the schematic |
-| Output error after wake-up at both ends of the input and common-mode ranges | at least -16.6, at most 16.6 | -2.424 | mV | ff_hot vcm=0.3 vdiff=0.06 | -2.424 | -0.85314 | met on the schematic |
-| Closed-loop gain over 0 to 60 mV at the pins, common mode at both ends | at least 15.84, at most 16.16 | 15.988 | V/V | ff_hot vcm=0.3 | 15.988 | 15.993 | met on the schematic |
-| Closed-loop gain over 0 to 60 mV at the pins, over mismatch samples | at least 15.84, at most 16.16 | 15.967 | V/V | ff_hot sample 3 | 15.967 | 16.001 | met on the schematic |
-| Gain within 1 % over 0 to 60 mV, over 1000 model draws with the network's mismatch | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
-| Bias current (mean of eight tail units) over mismatch samples, within 10 % of its nominal 4.94 uA | at least 4.45, at most 5.43 | 5.1435 | uA | tt sample 5 | 4.8438 | 5.1435 | met on the schematic |
-| Bias current (mean of eight tail units) over mismatch samples, within 10 % of its nominal 3.658 uA | at least 3.3, at most 4.02 | 3.8426 | uA | ss_cold sample 5 | 3.5675 | 3.8426 | met on the schematic |
-| Bias current (mean of eight tail units) over mismatch samples, within 10 % of its nominal 7.294 uA | at least 6.57, at most 8.02 | 7.5218 | uA | ff_hot sample 5 | 7.1948 | 7.5218 | met on the schematic |
-| Bias current (mean of eight tail units) over mismatch samples, within 10 % of its nominal 5.889 uA | at least 5.31, at most 6.47 | 6.0881 | uA | fs_hot sample 5 | 5.7992 | 6.0881 | met on the schematic |
-| Phase margin with OUT at both ends of its range and the common mode at both ends (extracted core) | at least 60 | 70.938 | deg | ff_hot vcm=0.3 vdiff=0.06 | 70.938 | 81.508 | met on the schematic |
-| Open-loop gain with the network as load, OUT at both ends of its range and the common mode at both ends (extracted core) | at least 76 | 86.273 | dB | ff_hot vcm=0.3 vdiff=0 | 86.273 | 93.142 | met on the schematic |
-| Mean trim step of the op-amp offset, op-amp input-referred | at most 0.25 | 0.23725 | mV | ff_hot | 0.23725 | 0.23725 | met on the schematic |
+| Input noise at 10 kHz with the network, estimated from .noise | at most 50 | 43.844 | nV/rtHz | tt temp=110 | 43.844 | 43.844 | met (stretch) |
+| Calibration yield within 0.6 mV over 1000 model draws | at least 99 | 99.7 | % | ss_cold | 99.7 | 100 | met (stretch) |
+| Op-amp offset after calibration with 0 and 60 mV at the pins | at least -0.6, at most 0.6 | -0.22095 | mV | tt vdiff=0.06 sample 8 | -0.22095 | 0.15839 | met |
+| Op-amp offset after calibration at both ends of the input and common-mode ranges | at least -0.6, at most 0.6 | -0.14262 | mV | ff_hot vcm=0.3 vdiff=0.06 | -0.14262 | -0.047804 | met |
+| Wake-up at both ends of the input and common-mode ranges (extracted core) | at most 6 | 5.3071 | us | ss_cold vcm=0.3 vdiff=0.06 | 5.1964 | 5.3071 | met |
+| Output error after wake-up at both ends of the input and common-mode ranges | at least -16.6, at most 16.6 | -2.4262 | mV | ff_hot vcm=0.3 vdiff=0.06 | -2.4262 | -0.81224 | met |
+| Closed-loop gain over 0 to 60 mV at the pins, common mode at both ends | at least 15.84, at most 16.16 | 15.988 | V/V | ff_hot vcm=0.3 | 15.988 | 15.993 | met |
+| Closed-loop gain over 0 to 60 mV at the pins, over mismatch samples | at least 15.84, at most 16.16 | 15.959 | V/V | ff_hot sample 7 | 15.959 | 16.012 | met |
+| Gain within 1 % over 0 to 60 mV, over 1000 model draws with the network's mismatch | at least 99.9 | 100 | % | tt | 100 | 100 | met |
+| Bias current (mean of eight tail units) over mismatch samples, within 10 % of its nominal 4.94 uA | at least 4.45, at most 5.43 | 4.6589 | uA | tt sample 7 | 4.6589 | 5.1679 | met |
+| Bias current (mean of eight tail units) over mismatch samples, within 10 % of its nominal 3.658 uA | at least 3.3, at most 4.02 | 3.4069 | uA | ss_cold sample 7 | 3.4069 | 3.8645 | met |
+| Bias current (mean of eight tail units) over mismatch samples, within 10 % of its nominal 7.294 uA | at least 6.57, at most 8.02 | 6.9832 | uA | ff_hot sample 7 | 6.9832 | 7.5498 | met |
+| Bias current (mean of eight tail units) over mismatch samples, within 10 % of its nominal 5.889 uA | at least 5.31, at most 6.47 | 5.6175 | uA | fs_hot sample 7 | 5.6175 | 6.1086 | met |
+| Phase margin with OUT at both ends of its range and the common mode at both ends (extracted core) | at least 60 | 66.033 | deg | ff_hot vcm=0.3 vdiff=0.06 | 66.033 | 76.895 | met |
+| Open-loop gain with the network as load, OUT at both ends of its range and the common mode at both ends (extracted core) | at least 76 | 86.272 | dB | ff_hot vcm=0.3 vdiff=0 | 86.272 | 93.148 | met |
+| Mean trim step of the op-amp offset, op-amp input-referred | at most 0.25 | 0.23747 | mV | ff_hot | 0.23747 | 0.23747 | met |
+
+The same run judged each drawn leaf in its own configuration, with every other block as a schematic, and each ended in SIGNOFF PASS with zero DRC errors and an LVS match. Every planted fault was caught (pair_finger and network_slip by LVS, cc_quarter by the phase margin, startup_cut by the start-up row, sar_polarity by the logic bench).
+
+| Leaf | Area (um2) | Wiring (fF) | Its row | Worst | Where |
+|---|---|---|---|---|---|
+| opamp_core | 6,915 | 454 | phase margin | 71.7 deg | ff_hot |
+| opamp_output | 5,563 | 458 | phase margin | 77.1 deg | ff_hot |
+| bias | 4,457 | 379 | start-up | 0.244 us | tt |
+| network | 17,343 | 402 | gain | 15.988 V/V | ff_hot |
+| trim_dac | 17,603 | 1,182 | offset | -0.132 mV | ff_hot |
+| latch | 2,251 | 489 | offset | -0.132 mV | ff_hot |
+| switches | 1,670 | 322 | phase margin | 76.9 deg | ff_hot |
+| sum of the leaves | 55,802 | | | | |
+
+No top cell is drawn, so the sum leaves out the routing between the leaves.
 
 The CI run took 23 min 13 s of wall time and 169.2 CPU-minutes (10021 s user and 134 s system) on an 8-core machine, of which `make test` took 1378 s. It runs more than the CI of the first release's circuit: 44 bias runs for the bias rows over mismatch, a model bench that also samples the bias, and channel runs without device bypass after each search. doc/ci_budget.md gives the earlier runs on the same machine and the CPU time of each bench.
 

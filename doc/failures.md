@@ -206,7 +206,7 @@ Bypass now stays off from the last decision of each search until the next search
 
 In the 30-sample record of this release's circuit, 9 of the 90 runs at ss_cold (samples 1, 20 and 30 at 0 and 60 mV, and sample 27 at 0, 40 and 60 mV) stopped with "time reversal in Icarus Shim VPI" about 1 ns after the first fall of EN (7.201 us). ngspice rejected an analog step after d_cosim had already run Icarus to the step's end, and d_cosim cannot take Icarus back, so signoff voids the run. The first release's bias gave none in 360 runs, and the same deck with that bias in place of the new one ran clean, so the new bias's power-down sets the step that is rejected. EN falling over 20 ns instead of 2 ns cleared the nine runs, but in CI it moved the rejection to runs at every corner, and was taken back. The samples stay in doc/mismatch.md as failed, with their reason. No run of CI meets it (the offset rows sample ss_cold at 40 mV only, on seeds 1 to 10), and it is open.
 
-The cause was the logic's output delay in the d_cosim model, 0.1 ns. d_cosim runs Icarus only once an analog step has converged, and an output that Icarus makes inside that step is posted at once if the step ends within the output delay of it. Otherwise d_cosim cuts the step back to just after the output and ngspice solves it again. At 0.1 ns nearly every output event that followed an input edge cut its step, and where the shorter step then failed to converge at a busy edge (EN's fall with the bias powering down, and CAL's rise once the trim DAC was drawn), ngspice retried it from before the time that Icarus had reached. The drawn trim DAC made the nominal channel run at tt fail this way at CAL's first rise (1.5 us), and the nominal run at tt with only the op-amp and the bias drawn failed at EN's fall. The output delay is now 1 ns, the d_cosim default and below the routed netlist's clock-to-output of 2.3 to 3.0 ns at the flow's slow corner, so an output lands in the step that carries its input, and the nominal run at tt and ss_cold sample 1 at 0 mV, each voided before, ran clean (`signoff sim`, 2026-12-26). A nominal channel run also takes about half the time it took, because far fewer steps are cut.
+The cause was the logic's output delay in the d_cosim model, 0.1 ns. d_cosim runs Icarus only once an analog step has converged, and an output that Icarus makes inside that step is posted at once if the step ends within the output delay of it. Otherwise d_cosim cuts the step back to just after the output and ngspice solves it again. At 0.1 ns nearly every output event that followed an input edge cut its step, and where the shorter step then failed to converge at a busy edge (EN's fall with the bias powering down, and CAL's rise once the trim DAC was drawn), ngspice retried it from before the time that Icarus had reached. The drawn trim DAC made the nominal channel run at tt fail this way at CAL's first rise (1.5 us), and the nominal run at tt with only the op-amp and the bias drawn failed at EN's fall. The output delay is now 1 ns, the d_cosim default and below the routed netlist's clock-to-output of 2.3 to 3.0 ns at the flow's slow corner, so an output lands in the step that carries its input, and the nominal run at tt and ss_cold sample 1 at 0 mV, each voided before, ran clean (`signoff sim`, 2026-12-26).
 
 ## The model's channel run lost its logic in one clone
 
