@@ -5,12 +5,17 @@ import os
 import pathlib
 import sys
 
+TRIM = tuple(f"v(xdut.trim{bit}_d)" for bit in range(5, -1, -1))
 COLUMNS = ("time", "v(en)", "v(done)", "v(out)", "v(ref)", "v(inp)", "v(inn)", "v(xdut.xch.m)", "v(xdut.xch.p)", "i(vdd)",
-           "v(xdut.cal_d)", "v(xdut.amp_d)")
+           "v(xdut.cal_d)", "v(xdut.amp_d)") + TRIM
 SETTLE_BAND = 0.002
 FINAL_WINDOW = 0.5e-6
 WAIT_WINDOW = 0.2e-6
 MIN_SEARCH = 3.6e-6
+# a refresh is the wait and two decisions, 1.2 us of clock at the least
+MIN_REFRESH = 1.2e-6
+# windows before a sleep end this long before EN falls, clear of the power-down
+GUARD = 20e-9
 CYCLES_PER_BIT = 3
 
 
@@ -92,58 +97,85 @@ def wait_window(table, half, first, sleep):
     return start, stop
 
 
+def code_at(table, half, moment):
+    """Trim code on the logic's outputs at a moment."""
+    index = min(range(len(table["time"])), key=lambda i: abs(table["time"][i] - moment))
+    return sum(1 << (5 - position) for position, column in enumerate(TRIM) if table[column][index] > half)
+
+
+def settling(times, out, done, start, stop):
+    """First moment after which OUT stays within the band of its mean over the window start to stop."""
+    final = window_mean(times, out, start, stop)
+    band = SETTLE_BAND * abs(final)
+    outside = [index for index, (moment, value) in enumerate(zip(times, out))
+               if moment <= stop and abs(value - final) > band]
+    if outside and times[outside[-1]] >= start:
+        raise BenchError(f"OUT leaves the settling band in the window before {1e6 * stop:.4g} us")
+    settled = max(times[outside[-1] + 1] if outside else times[0], done)
+    if settled >= start:
+        raise BenchError(f"OUT does not settle before the window that ends at {1e6 * stop:.4g} us")
+    return settled
+
+
 def figures(table, vdd):
-    """Offsets before and after the first search; wake-up, output error and current after the second."""
+    """Offsets before and after the first search; wake-up, output error and current after the second;
+    wake-up, offset and code step of the refresh after the third enable."""
     times = table["time"]
     half = vdd / 2
     enables = crossings(times, table["v(en)"], half)
     sleeps = crossings(times, table["v(en)"], half, rising=False)
-    if len(enables) != 2 or len(sleeps) != 1 or not enables[0] < sleeps[0] < enables[1]:
-        raise BenchError("EN must rise, fall and rise again exactly once each")
-    first, sleep, second = enables[0], sleeps[0], enables[1]
+    if len(enables) != 3 or len(sleeps) != 2 or not enables[0] < sleeps[0] < enables[1] < sleeps[1] < enables[2]:
+        raise BenchError("EN must rise three times and fall twice, in turn")
+    first, second, third = enables
+    sleep, second_sleep = sleeps
     done = table["v(done)"]
     rises = crossings(times, done, half)
-    first_done = [moment for moment in rises if first < moment < sleep]
-    second_done = [moment for moment in rises if moment > second]
-    if not first_done or not second_done:
-        raise BenchError("DONE never rises after an enable, so a search did not end")
-    asleep = [value for moment, value in zip(times, done) if sleep < moment < second]
-    if not asleep or asleep[-1] >= half:
-        raise BenchError("DONE stays high through sleep")
-    if second_done[0] - second < MIN_SEARCH:
+    dones = [[moment for moment in rises if start < moment < stop]
+             for start, stop in ((first, sleep), (second, second_sleep), (third, times[-1]))]
+    if not all(dones):
+        raise BenchError("DONE never rises after an enable, so a search or the refresh did not end")
+    first_done, second_done, third_done = (moments[0] for moments in dones)
+    for start, stop in ((sleep, second), (second_sleep, third)):
+        asleep = [value for moment, value in zip(times, done) if start < moment < stop]
+        if not asleep or asleep[-1] >= half:
+            raise BenchError("DONE stays high through sleep")
+    if second_done - second < MIN_SEARCH:
         raise BenchError("DONE rises too soon after the second enable for a whole search")
+    if not MIN_REFRESH <= third_done - third < MIN_SEARCH:
+        raise BenchError(f"DONE rises {1e6 * (third_done - third):.4g} us after the third enable, "
+                         "which is no refresh")
     end = times[-1]
-    final_start = end - FINAL_WINDOW
-    if first_done[0] >= sleep - FINAL_WINDOW or second_done[0] >= final_start:
+    windows = [(sleep - GUARD - FINAL_WINDOW, sleep - GUARD), (second_sleep - GUARD - FINAL_WINDOW, second_sleep - GUARD),
+               (end - FINAL_WINDOW, end)]
+    if any(moment >= start for moment, (start, _) in zip((first_done, second_done, third_done), windows)):
         raise BenchError("DONE rises too late to leave a measurement window")
 
     offset = [m - p for m, p in zip(table["v(xdut.xch.m)"], table["v(xdut.xch.p)"])]
     wait_start, wait_stop = wait_window(table, half, first, sleep)
     out = table["v(out)"]
-    final = window_mean(times, out, final_start, end)
-    band = SETTLE_BAND * abs(final)
-    outside = [index for index, value in enumerate(out) if abs(value - final) > band]
-    if outside and outside[-1] == len(times) - 1:
-        raise BenchError("OUT ends outside the settling band")
-    settled = max(times[outside[-1] + 1] if outside else times[0], second_done[0])
-    if settled >= final_start:
-        raise BenchError("OUT does not settle before the final window")
+    settled = settling(times, out, second_done, *windows[1])
+    refreshed = settling(times, out, third_done, *windows[2])
 
     ideal = [ref + 16 * (inp - inn) for ref, inp, inn in zip(table["v(ref)"], table["v(inp)"], table["v(inn)"])]
     error = [o - i for o, i in zip(out, ideal)]
     supply = [-current for current in table["i(vdd)"]]
     searching = [value for moment, value in zip(times, out)
-                 if first <= moment < first_done[0] or second <= moment < second_done[0]]
+                 if any(start <= moment < stop for start, stop in
+                        ((first, first_done), (second, second_done), (third, third_done)))]
     return {
-        "offset_mv": 1e3 * window_mean(times, offset, sleep - FINAL_WINDOW, sleep),
+        "offset_mv": 1e3 * window_mean(times, offset, *windows[0]),
         "offset_untrimmed_mv": 1e3 * window_mean(times, offset, wait_start, wait_stop),
         "wakeup_us": 1e6 * (settled - second),
-        "vout_error_mv": 1e3 * window_mean(times, error, final_start, end),
-        "active_ua": 1e6 * window_mean(times, supply, final_start, end),
-        "first_done_us": 1e6 * (first_done[0] - first),
-        "second_done_us": 1e6 * (second_done[0] - second),
+        "vout_error_mv": 1e3 * window_mean(times, error, *windows[1]),
+        "active_ua": 1e6 * window_mean(times, supply, *windows[1]),
+        "first_done_us": 1e6 * (first_done - first),
+        "second_done_us": 1e6 * (second_done - second),
         "out_max_before_done_v": max(searching),
         "out_min_before_done_v": min(searching),
+        "refresh_wakeup_us": 1e6 * (refreshed - third),
+        "refresh_done_us": 1e6 * (third_done - third),
+        "refresh_offset_mv": 1e3 * window_mean(times, offset, *windows[2]),
+        "refresh_code_step": code_at(table, half, windows[2][0]) - code_at(table, half, windows[1][0]),
     }
 
 

@@ -6,12 +6,14 @@
 * Device bypass, which reuses a device's last evaluation while its terminal voltages move less than the
 * tolerances, is on only between the decisions of a search. Its errors move OUT by up to 0.5 mV in the
 * closed loop, against a settling band of 0.4 mV with no input, so it stays off from the last of the
-* deck's decisions (a search) until the next search's first.
+* deck's decisions (a search) until the next search's first, and for good once the deck's searches are
+* over, so that the shorter refresh that may follow runs without it.
 set xtrtol=7
 option bypass=0
 let stops = 0
-* decisions, the decisions of one search, must come from the deck
-let decided = 0 * decisions
+* decisions, the decisions of one search, and searches, the searches that use bypass, must come from the deck
+let decided = 0 * decisions + 0 * searches
+let searched = 0
 stop when $strobe > 0.1
 tran 2n $&tstop 0 10n
 let now = time[length(time) - 1]
@@ -32,9 +34,13 @@ while now < tstop
   set xtrtol=7
   let decided = decided + 1
   if decided < decisions
-    option bypass=1
+    if searched < searches
+      option bypass=1
+      echo "bypass on from $&until s"
+    end
   else
     let decided = 0
+    let searched = searched + 1
     echo "bypass off from $&until s"
   end
 

@@ -12,6 +12,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "capo_null_cal.sv"
+COSIM = ROOT / "rtl" / "capo_null_cal_cosim.sv"
 TESTBENCH = ROOT / "benches" / "logic" / "capo_null_cal_tb.sv"
 RESET_TESTBENCH = ROOT / "benches" / "logic" / "reset_tb.sv"
 SYNTH_SCRIPT = ROOT / "scripts" / "synth_logic.tcl"
@@ -143,12 +144,13 @@ def main(argv=None):
     kit_models = [kit / "primitives.v", kit / "sky130_fd_sc_hd.v"]
 
     try:
-        for path in (RTL, TESTBENCH, RESET_TESTBENCH, SYNTH_SCRIPT, *kit_models):
+        for path in (RTL, COSIM, TESTBENCH, RESET_TESTBENCH, SYNTH_SCRIPT, *kit_models):
             if not path.is_file():
                 raise BenchError(f"missing {path}")
 
+        # the testbench drives the d_cosim wrapper, the reset tests the module's own ports
         bench = parse_testbench(simulate("capo_null_cal_tb", "capo_null_cal_tb",
-                                         [TESTBENCH, RTL, *kit_models], out))
+                                         [TESTBENCH, COSIM, RTL, *kit_models], out))
         resets = {"rtl": parse_reset(simulate("reset_rtl", "reset_tb", [RESET_TESTBENCH, RTL, *kit_models],
                                               out, ["+netlist=rtl"]))}
         netlist = synthesise(out)

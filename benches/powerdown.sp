@@ -1,6 +1,6 @@
 capo-null powerdown bench: supply current in sleep, logic as kit cells with the clock running
 
-.param vdd=1.89 vcm=0.3 vref=0.2 logic_state=1
+.param vdd=1.89 vcm=0.3 vref=0.2 logic_state=1 keep_level=0
 .include spice/channel.spice
 .include build/flow/capo_null_cal_gates.spice
 
@@ -26,10 +26,15 @@ rclk clk_s clk 100
 ven en_s 0 pwl(0 {vdd} 0.25u {vdd} 0.252u 0)
 ren en_s en 100
 
+* KEEP low in the first two states and high in the third
+vkeep keep_s 0 {keep_level * vdd}
+rkeep keep_s keep 100
+
 xch vdd 0 en inp inn ref out cmp trim5 trim4 trim3 trim2 trim1 trim0 half cal amp strobe channel
 * state 1 holds the trim after DONE (code 100101), state 2 is the settle cycle of the
-* second trial (code 110000); the operating point puts the channel in that state
-xlogic vdd 0 en clk cmp trim5 trim4 trim3 trim2 trim1 trim0 half cal amp strobe done capo_null_cal_gates_preset state={logic_state} vpwr={vdd}
+* second trial (code 110000), and state 3 holds the trim after DONE with VALID set; the
+* operating point puts the channel in that state
+xlogic vdd 0 en clk cmp keep trim5 trim4 trim3 trim2 trim1 trim0 half cal amp strobe done capo_null_cal_gates_preset state={logic_state} vpwr={vdd}
 cl out 0 2p
 cdone done 0 100f
 
@@ -40,6 +45,11 @@ tran 5n 1.7u 0 10n
 alterparam logic_state=2
 reset
 save vdd vdd#branch en done cal
+tran 5n 1.7u 0 10n
+alterparam logic_state=3
+alterparam keep_level=1
+reset
+save vdd vdd#branch en done cal trim2 trim0 xlogic.valid
 tran 5n 1.7u 0 10n
 .include benches/measure/sleep_supply.inc
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. F1 was found while taking the logic through the OpenROAD flow, and M1 and M2 while building the model. A review of the first release, run at corners and mismatch samples beyond the sign-off set, found E1 to E4. A review of the folded first stage, run on mismatch draws that CI does not use, found H1 to H5. Drawing the other leaves found L1 to L5. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
+The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. F1 was found while taking the logic through the OpenROAD flow, and M1 and M2 while building the model. A review of the first release, run at corners and mismatch samples beyond the sign-off set, found E1 to E4. A review of the folded first stage, run on mismatch draws that CI does not use, found H1 to H5. Drawing the other leaves found L1 to L5. P2 and P3 come from the review of the plan for trim retention. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -182,4 +182,14 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - serious
      - Every bus of the DAC's unit array has a VSS line beside it, and the drain risers are spread out. A second cause, 0.28 fF from the gate drive of S_fb's dummy to M in the drawn switches, raised the mean by 0.25 mV on its own; the dummy now sits at the far end of its row (design failures).
      - The offset row of signoff/trim_dac.toml at four corners, the offset rows of the channel configuration over 10 samples at every corner, and 30 samples at ss_cold with 0 mV at the pins (2026-12-26).
+   * - P2
+     - A refresh made of two one-step decisions can end only on the held code or two steps away, so an offset drift of one step ends 1.7 steps high with HALF, and a refresh from code 62 wraps to 0.
+     - serious
+     - The first decision moves the held code one step up or down, and the second keeps the new code or lowers it by one, as the search's last bit does. The code saturates at 0 and 63. A refresh then matches a full search for offset drifts of -1 to +2 steps.
+     - The logic bench's refresh cases at held codes 0, 1, 62 and 63 with drifts of -2 to +1 steps of code against the reference search, and the planted fault keep_wrap (a code that wraps past 63), which the logic bench must catch; the model's refresh tests; the channel bench's third enable and the rows refresh_wakeup and refresh_offset at four corners over 10 samples.
+   * - P3
+     - With KEEP high, a search interrupted by EN kept its partial code, and the next full search started from it; a runt low on KEEP could clear TRIM but leave VALID.
+     - serious
+     - TRIM clears only while EN is low and VALID is clear, KEEP low clears VALID alone, and every search and refresh clears VALID when it starts; every full search loads 100000 in its first cycle.
+     - The logic bench's cases of KEEP edges and runt pulses in every state and a search interrupted with KEEP high, and the reset test from the unknown state with KEEP low.
 

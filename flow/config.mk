@@ -19,9 +19,12 @@ export HOLD_SLACK_MARGIN  = 0.2
 # toggles in power-down. With the default tree of clkbuf_16 and latency-balancing
 # delay buffers, signoff sim of the powerdown bench read 6.6 uA at ff_hot
 # (0.85 uA with this one), so the tree is built of clkbuf_2 without balancing
-# and hold repair covers the skew.
+# and hold repair covers the skew. Dummy loads are left out as well, because
+# the one that CTS hung on the ungated tree (a bufinv_8) drew 0.36 uA of the
+# logic's 0.98 uA in sleep (tt corner at 110 C, the gate netlist alone).
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
-                  -buf_list sky130_fd_sc_hd__clkbuf_2 -no_insertion_delay
+                  -buf_list sky130_fd_sc_hd__clkbuf_2 -no_insertion_delay \
+                  -dont_use_dummy_load
 
 # floorplan
 export CORE_UTILIZATION  = 35
@@ -30,5 +33,4 @@ export CORE_MARGIN       = 4
 export PLACE_DENSITY     = 0.6
 
 # hooks
-export POST_CTS_TCL          = $(PROJECT_ROOT)/flow/rename_clock_nets.tcl
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/write_cell_netlist.tcl

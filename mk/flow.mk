@@ -1,7 +1,7 @@
 FLOW_HOME    ?= /opt/orfs/flow
 FLOW_RESULTS := build/flow/results/sky130hd/capo_null_cal/base
 FLOW_INPUTS  := $(LOGIC_RTL) flow/run.sh flow/config.mk flow/constraint.sdc \
-                flow/rename_clock_nets.tcl flow/write_cell_netlist.tcl
+                flow/write_cell_netlist.tcl
 
 .PHONY: flow
 

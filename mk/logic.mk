@@ -7,6 +7,7 @@ LOGIC_KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LOGIC_KIT_SPICE   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC_KIT_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_RTL         := rtl/capo_null_cal.sv
+LOGIC_COSIM       := rtl/capo_null_cal_cosim.sv
 
 .PHONY: logic synth
 
@@ -15,11 +16,11 @@ logic: build/logic/capo_null_cal.vvp
 	PDK_ROOT=$(PDK_ROOT) python3 benches/logic_bench.py --out build/logic/bench
 
 # The kit's functional Verilog supplies the model of sky130_fd_sc_hd__dlclkp_1;
-# -s picks capo_null_cal as the only root, as d_cosim needs.
-build/logic/capo_null_cal.vvp: $(LOGIC_RTL) mk/logic.mk
+# -s picks the wrapper as the only root, because d_cosim takes one vector each way.
+build/logic/capo_null_cal.vvp: $(LOGIC_RTL) $(LOGIC_COSIM) mk/logic.mk
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s capo_null_cal -o $@ \
-	    $(LOGIC_RTL) $(LOGIC_KIT_VERILOG)/primitives.v $(LOGIC_KIT_VERILOG)/sky130_fd_sc_hd.v
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s capo_null_cal_cosim -o $@ \
+	    $(LOGIC_COSIM) $(LOGIC_RTL) $(LOGIC_KIT_VERILOG)/primitives.v $(LOGIC_KIT_VERILOG)/sky130_fd_sc_hd.v
 
 synth: build/synth/capo_null_cal_gates.spice
 

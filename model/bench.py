@@ -22,11 +22,12 @@ NOISE_TEMP_C = 110
 
 
 def deck_timing(path=CHANNEL_DECK):
-    """The channel deck's clock and its second enable: EN's phase after a rising CLK edge, and vdiff."""
+    """The channel deck's clock and its enables: EN's phase after a rising CLK edge at the second enable (a search)
+    and at the third (a refresh), and vdiff."""
     text = pathlib.Path(path).read_text()
     clock = re.search(r"(?im)^vclk\s.*pulse\(\s*0\s+\S+\s+([\d.]+)u\s+([\d.]+)n\s+[\d.]+n\s+[\d.]+n\s+([\d.]+)n\s*\)",
                       text)
-    enable = re.search(r"(?im)^ven\s.*pwl\(([^)]*)\)", text)
+    enable = re.search(r"(?im)^ven\s.*pwl\(([^)]*)\)", re.sub(r"\n\+", " ", text))
     vdiff = re.search(r"(?im)^\.param\s.*\bvdiff=([\d.]+)", text)
     if not (clock and enable and vdiff):
         raise spice.SimulationError(f"{path}: cannot read the clock, the enable or vdiff")
@@ -36,14 +37,14 @@ def deck_timing(path=CHANNEL_DECK):
     levels = points[1::2]
     rises = [0.5 * (times[index - 1] + times[index]) for index in range(1, len(times))
              if levels[index - 1] == "0" and levels[index] != "0"]
-    if len(rises) != 2:
-        raise spice.SimulationError(f"{path}: EN must rise twice")
+    if len(rises) != 3:
+        raise spice.SimulationError(f"{path}: EN must rise three times")
     period_us = 1e-3 * period_ns
     if abs(period_us - equations.CLOCK_PERIOD_US) > 1e-9:
         raise spice.SimulationError(f"{path}: the clock period is {period_us} us, not {equations.CLOCK_PERIOD_US}")
     edge_us = delay_us + 0.5e-3 * edge_ns
-    phase = (rises[1] - edge_us) % period_us
-    return phase, float(vdiff.group(1))
+    second, third = ((rise - edge_us) % period_us for rise in rises[1:])
+    return second, third, float(vdiff.group(1))
 
 
 def pins_voltage(vdiff, corner):
@@ -67,7 +68,7 @@ def main():
     draws = int(float(os.environ.get("SIGNOFF_DRAWS", DRAWS)))
     try:
         corner = spice.Corner.from_environment()
-        en_phase, vdiff = deck_timing()
+        en_phase, refresh_phase, vdiff = deck_timing()
         parameters, extra = blocks.corner_figures(corner)
         noise_hot = blocks.noise(corner, NOISE_TEMP_C)
         transistor = blocks.channel(corner, vdiff)
@@ -83,6 +84,7 @@ def main():
     ends = {round(1e3 * ends_vdiff): equations.draw_calibrations(at_sources(parameters, ends_vdiff), draws, SEED,
                                                                  pins_voltage(ends_vdiff, parameters))
             for ends_vdiff in (0.0, blocks.VPINS_TOP)}
+    refresh_wakeup = equations.wakeup_us(at_input, vpins, refresh_phase, decisions=equations.REFRESH_DECISIONS)
     gain_errors = equations.draw_gain_errors(parameters, draws, SEED, INPUTS)
     worst_gain = numpy.max(numpy.abs(gain_errors), axis=1)
     hot = equations.Corner(**{**parameters.__dict__, "opamp_noise_nv": noise_hot})
@@ -93,6 +95,13 @@ def main():
         "done_us": equations.enable_to_done_us(en_phase),
         "channel_done_us": transistor["second_done_us"],
         "cal_yield_pct": equations.yield_pct(drawn["opamp_mv"], OFFSET_LIMIT_MV),
+        "refresh_wakeup_us": refresh_wakeup,
+        "channel_refresh_wakeup_us": transistor["refresh_wakeup_us"],
+        "refresh_wakeup_error_pct": 100 * (refresh_wakeup - transistor["refresh_wakeup_us"])
+        / transistor["refresh_wakeup_us"],
+        "refresh_yield_pct": equations.yield_pct(drawn["refreshed_mv"], OFFSET_LIMIT_MV),
+        "refresh_offset_sigma_mv": float(numpy.std(drawn["refreshed_mv"], ddof=1)),
+        "refresh_offset_worst_mv": float(drawn["refreshed_mv"][numpy.argmax(numpy.abs(drawn["refreshed_mv"]))]),
         "draws": draws,
         "untrimmed_mean_mv": parameters.offset_mean_mv,
         "untrimmed_sigma_mv": parameters.offset_sigma_mv,

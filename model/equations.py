@@ -16,6 +16,8 @@ WAIT_CYCLES = 4
 NBITS = 6
 CYCLES_PER_BIT = 3
 RESET_CODE = 32
+REFRESH_DECISIONS = 2
+REFRESH_DRIFT_STEPS = 2
 
 # network, in unit resistances
 # R1 holds eight units in series-parallel on each side, and its value is that of two
@@ -66,12 +68,12 @@ class Corner:
 
 # wake-up
 
-def enable_to_done_us(en_phase_us, period_us=CLOCK_PERIOD_US):
-    """EN rising en_phase_us after a rising CLK edge, to DONE rising."""
+def enable_to_done_us(en_phase_us, period_us=CLOCK_PERIOD_US, decisions=NBITS):
+    """EN rising en_phase_us after a rising CLK edge, to DONE rising after a search (or a refresh of two decisions)."""
     if not 0 <= en_phase_us < period_us:
         raise ValueError("EN's phase must lie within one clock period")
     first_sample = period_us - en_phase_us
-    cycles = (SYNC_STAGES - 1) + GATE_CYCLES + WAIT_CYCLES + CYCLES_PER_BIT * NBITS
+    cycles = (SYNC_STAGES - 1) + GATE_CYCLES + WAIT_CYCLES + CYCLES_PER_BIT * decisions
     return first_sample + cycles * period_us
 
 
@@ -89,7 +91,7 @@ def settling_us(step_v, final_v, slew_v_per_us, tau_us, band=SETTLE_BAND):
     return (step - knee) / slew_v_per_us + tau_us * math.log(knee / error)
 
 
-def wakeup_us(corner, vpins, en_phase_us, settle_out_v=None, bias=1.0):
+def wakeup_us(corner, vpins, en_phase_us, settle_out_v=None, bias=1.0, decisions=NBITS):
     """Enable to OUT within 0.2 % of REF + 16 vpins, with the bias current at bias times its nominal.
 
     The slew follows the tail current, and the settling time constant follows 1/gm1.
@@ -98,7 +100,7 @@ def wakeup_us(corner, vpins, en_phase_us, settle_out_v=None, bias=1.0):
     start = corner.vref + corner.start_error_mv * 1e-3 if settle_out_v is None else settle_out_v
     slew = corner.slew_v_per_us * bias
     tau = corner.tau_us / bias ** GM_EXPONENT
-    return enable_to_done_us(en_phase_us) + settling_us(final - start, final, slew, tau)
+    return enable_to_done_us(en_phase_us, decisions=decisions) + settling_us(final - start, final, slew, tau)
 
 
 # search
@@ -159,6 +161,36 @@ def search(offset_mv, corner, rng, units_error=None, latch_offset_mv=None, latch
     return code, trimmed
 
 
+def refresh(code, offset_mv, corner, rng, units_error=None, latch_offset_mv=None, latch_noise=True, bias=1.0):
+    """Two decisions from a held code after the offset has moved to offset_mv; returns the code and the residual.
+
+    The first reads the held code and steps it down when the comparator is high and up otherwise, the second
+    reads the new code and lowers it by one when high, as the search's last bit does. The code saturates.
+    """
+    offset_mv = numpy.asarray(offset_mv, dtype=float)
+    count = offset_mv.shape
+    if units_error is None:
+        units_error = numpy.zeros(count + (NBITS + 1,))
+    if latch_offset_mv is None:
+        latch_offset_mv = numpy.zeros(count)
+    weights = dac_weights(units_error)
+    bias = numpy.asarray(bias, dtype=float)
+    gain = SETTLE_GAIN + amplify_gain(corner) * bias ** GM_EXPONENT
+    step = corner.step_mv * bias ** (1 - GM_EXPONENT)
+    top = 2 ** NBITS - 1
+
+    def high(trial):
+        m = residual_mv(trial, offset_mv, corner, weights, step)
+        noise = corner.latch_noise_mv * rng.standard_normal(count) if latch_noise else 0.0
+        return gain * m + corner.start_error_mv + latch_offset_mv + noise > 0
+
+    code = numpy.asarray(code, dtype=int)
+    code = numpy.clip(numpy.where(high(code), code - 1, code + 1), 0, top)
+    code = numpy.clip(numpy.where(high(code), code - 1, code), 0, top)
+    centring = corner.half_mv * bias ** (1 - GM_EXPONENT) * (1 + units_error[..., NBITS])
+    return code, residual_mv(code, offset_mv, corner, weights, step) + centring
+
+
 def p_share(corner):
     """How far P moves for a volt between the pins: P = (16 INP + REF)/17, and the pins' common mode follows P
     through the 1 kOhm sources, so P moves (8/17) (R1 + Rs)/(R1 + Rs/17) of it.
@@ -199,7 +231,12 @@ def draw_calibrations(corner, draws, seed, vpins):
     opamp = normal_mode_offset_mv(trimmed, corner, vpins)
     network = corner.network_offset_sigma_mv * rng.standard_normal(draws)
     channel = opamp * (GAIN + 1) / GAIN + network
-    return {"untrimmed_mv": untrimmed, "code": code, "opamp_mv": opamp, "channel_mv": channel, "bias": bias}
+
+    # the offset drifts by -2 to +2 steps in sleep, and a refresh follows from the held code
+    drift = REFRESH_DRIFT_STEPS * (2 * numpy.random.default_rng([seed, 2]).random(draws) - 1)
+    _, refreshed = refresh(code, untrimmed + drift * corner.step_mv, corner, rng, units_error, latch, bias=bias)
+    return {"untrimmed_mv": untrimmed, "code": code, "opamp_mv": opamp, "channel_mv": channel, "bias": bias,
+            "drift_steps": drift, "refreshed_mv": normal_mode_offset_mv(refreshed, corner, vpins)}
 
 
 def yield_pct(values, limit):

@@ -33,6 +33,12 @@ COLUMNS = (
     ("wakeup_lowest_bias_us", "Model wake-up at the lowest drawn bias current (us)"),
     ("channel_wakeup_us", "Transistor wake-up (us)"),
     ("wakeup_error_pct", "Wake-up error (%)"),
+    ("refresh_yield_pct", "Offset after a refresh within 0.6 mV, drift of -2 to +2 steps (%)"),
+    ("refresh_offset_sigma_mv", "Offset after a refresh, sigma (mV)"),
+    ("refresh_offset_worst_mv", "Offset after a refresh, worst (mV)"),
+    ("refresh_wakeup_us", "Model wake-up after a refresh (us)"),
+    ("channel_refresh_wakeup_us", "Transistor wake-up after a refresh (us)"),
+    ("refresh_wakeup_error_pct", "Refresh wake-up error (%)"),
 )
 
 

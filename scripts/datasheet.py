@@ -343,9 +343,17 @@ TABLES = {
     "wakeup": corner_table(
         ("Enable to DONE (us)", "channel", "second_done_us"), ("Wake-up (us)", "channel", "wakeup_us"),
         ("Wake-up, model (us)", "model", "wakeup_us"), ("Model against transistors (%)", "model", "wakeup_error_pct")),
+    "refresh": corner_table(
+        ("Enable to DONE (us)", "channel", "refresh_done_us"), ("Wake-up (us)", "channel", "refresh_wakeup_us"),
+        ("Offset after the refresh (mV)", "channel", "refresh_offset_mv"),
+        ("Code step", "channel", "refresh_code_step")),
+    "model_refresh": model_table(
+        "refresh_yield_pct", "refresh_offset_sigma_mv", "refresh_offset_worst_mv", "refresh_wakeup_us",
+        "channel_refresh_wakeup_us", "refresh_wakeup_error_pct"),
     "powerdown": corner_table(
         ("Active supply current (uA)", "channel", "active_ua"),
-        ("Power-down supply current (uA)", "powerdown", "supply_ua")),
+        ("Power-down supply current (uA)", "powerdown", "supply_ua"),
+        ("With KEEP high and the trim held (uA)", "powerdown", "supply_keep_ua")),
     "logic": (
         ("Row", "Value", "Unit", "Limit", "Source", "Status"),
         lambda channel: [(row["about"], ", ".join(map(text, row["values"])) or "not measured", row["unit"],

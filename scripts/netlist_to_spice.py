@@ -9,9 +9,14 @@ sky130_fd_sc_hd cells, from the plain synthesis or from the placed and routed
 netlist of the OpenROAD flow. KIT_CELLS.spice is the kit's sky130_fd_sc_hd.spice,
 read for the pin order of each cell subcircuit and for the cells that hold no
 device (fill and tap), which are left out. The output holds
-.subckt capo_null_cal_gates with the port list below; each kit cell gets its
-pins in the kit's order, VPB on VPWR and VNB on VGND. Constant nets (none are
-expected after hilomap) go to the rails. Node names are plain SPICE names.
+.subckt capo_null_cal_gates with the ports
+
+    VPWR VGND EN CLK CMP KEEP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF CAL AMP STROBE DONE
+
+and each kit cell gets its pins in the kit's order, VPB on VPWR and VNB on VGND.
+Constant nets (none are expected after hilomap) go to the rails. Node names are
+plain SPICE names. The Q net of the VALID flip-flop is the internal node VALID,
+which the powerdown bench reads as xlogic.valid.
 
 With --states, the output also holds .subckt capo_null_cal_gates_preset, the
 same cells with .ic lines on the storage nodes of every flip-flop. STATES.txt
@@ -27,26 +32,24 @@ import sys
 
 TOP = "capo_null_cal"
 SUBCKT = "capo_null_cal_gates"
-# Module port bit -> SPICE port name.
+# module port bit -> SPICE port name
 PORT_MAP = {
-    ("pins_in", 2): "EN",
-    ("pins_in", 1): "CLK",
-    ("pins_in", 0): "CMP",
-    ("pins_out", 10): "DONE",
-    ("pins_out", 9): "HALF",
-    ("pins_out", 8): "CAL",
-    ("pins_out", 7): "AMP",
-    ("pins_out", 6): "STROBE",
-    ("pins_out", 5): "TRIM5",
-    ("pins_out", 4): "TRIM4",
-    ("pins_out", 3): "TRIM3",
-    ("pins_out", 2): "TRIM2",
-    ("pins_out", 1): "TRIM1",
-    ("pins_out", 0): "TRIM0",
+    ("EN", 0): "EN",
+    ("CLK", 0): "CLK",
+    ("CMP", 0): "CMP",
+    ("KEEP", 0): "KEEP",
+    ("DONE", 0): "DONE",
+    ("HALF", 0): "HALF",
+    ("CAL", 0): "CAL",
+    ("AMP", 0): "AMP",
+    ("STROBE", 0): "STROBE",
+    **{("TRIM", bit): f"TRIM{bit}" for bit in range(6)},
 }
-SUBCKT_PORTS = ["VPWR", "VGND", "EN", "CLK", "CMP",
+SUBCKT_PORTS = ["VPWR", "VGND", "EN", "CLK", "CMP", "KEEP",
                 "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
                 "HALF", "CAL", "AMP", "STROBE", "DONE"]
+# internal nodes that benches read, each the Q of one register's flip-flop
+PROBES = {"valid_q": "VALID"}
 RAIL = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 
 PRESET = SUBCKT + "_preset"
@@ -58,6 +61,10 @@ STORAGE = {
     "sky130_fd_sc_hd__dfstp_1": [("a_1032_413#", 1), ("a_1182_261#", 0)],
     "sky130_fd_sc_hd__dfrtn_1": [("a_761_289#", 1), ("a_543_47#", 0),
                                  ("a_1108_47#", 1), ("a_1283_21#", 0)],
+    # synthesis builds a falling-edge flip-flop without a clear from this cell behind
+    # a clock inverter, so both of its latches are set
+    "sky130_fd_sc_hd__dfxtp_1": [("a_634_159#", 1), ("a_466_413#", 0),
+                                 ("a_891_413#", 1), ("a_1059_315#", 0)],
 }
 # the clock gate's latch is open while CLK is low, so it follows its enable
 OPEN_WHILE_CLOCK_LOW = {"sky130_fd_sc_hd__dlclkp_1"}
@@ -155,6 +162,22 @@ def preset_lines(module, labels, states, kit_nodes):
     return lines
 
 
+def probe_flops(module):
+    """Internal node name -> the flip-flop of its register in PROBES, found by the cell
+    name that the flow gives it or by the register's own net in plain synthesis."""
+    probes = {}
+    for register, node in PROBES.items():
+        net = module["netnames"].get(register, {})
+        public = [] if net.get("hide_name", 0) else net.get("bits", [])
+        flops = sorted(name for name, cell in module["cells"].items()
+                       if SEQUENTIAL.match(cell["type"]) and cell["type"] not in OPEN_WHILE_CLOCK_LOW
+                       and (name.startswith(register + "$") or cell["connections"].get("Q") == public))
+        if len(flops) != 1:
+            sys.exit(f"expected one flip-flop of {register}, found {flops}")
+        probes[node] = flops[0]
+    return probes
+
+
 def main():
     parser = argparse.ArgumentParser(usage=__doc__)
     parser.add_argument("netlist")
@@ -167,7 +190,7 @@ def main():
     orders, empty, kit_nodes = read_kit(kit_path)
     states = read_states(args.states) if args.states else None
 
-    # Net naming: port names first, then public Yosys names, then n<bit>.
+    # net naming: port names first, then probes, then public Yosys names, then n<bit>
     names = {}
     for port, info in module["ports"].items():
         for index, bit in enumerate(info["bits"]):
@@ -177,6 +200,14 @@ def main():
             if bit in names:
                 sys.exit(f"ports {names[bit]} and {PORT_MAP[key]} share one net")
             names[bit] = PORT_MAP[key]
+    missing = sorted(set(PORT_MAP.values()) - set(names.values()))
+    if missing:
+        sys.exit(f"the netlist has no port for {', '.join(missing)}")
+    for node, cname in probe_flops(module).items():
+        bit = module["cells"][cname]["connections"]["Q"][0]
+        if bit in names:
+            sys.exit(f"probe {node} is the net of {names[bit]}")
+        names[bit] = node
     used = set(names.values()) | set(RAIL.values())
     for net, info in sorted(module["netnames"].items()):
         if info.get("hide_name", 0):

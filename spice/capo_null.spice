@@ -2,7 +2,7 @@
 
 .include channel.spice
 
-.subckt capo_null VDD VSS EN CLK INP INN REF OUT DONE
+.subckt capo_null VDD VSS EN CLK KEEP INP INN REF OUT DONE
 
 xch VDD VSS EN INP INN REF OUT CMP TRIM5_D TRIM4_D TRIM3_D TRIM2_D TRIM1_D TRIM0_D HALF_D CAL_D AMP_D STROBE_D channel
 
@@ -14,8 +14,8 @@ xch VDD VSS EN INP INN REF OUT CMP TRIM5_D TRIM4_D TRIM3_D TRIM2_D TRIM1_D TRIM0
 * that step short, and a retry of the cut step that failed went back behind the time Icarus had reached.
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/capo_null_cal.vvp"] delay=1n
 .model cal_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-12 t_rise=2n t_fall=2n
-acal_in [EN CLK CMP] [dig_en dig_clk dig_cmp] cal_adc
-acal [dig_en dig_clk dig_cmp] [dig_done dig_half dig_cal dig_amp dig_strobe dig_trim5 dig_trim4 dig_trim3 dig_trim2 dig_trim1 dig_trim0] cal_logic
+acal_in [EN CLK CMP KEEP] [dig_en dig_clk dig_cmp dig_keep] cal_adc
+acal [dig_en dig_clk dig_cmp dig_keep] [dig_done dig_half dig_cal dig_amp dig_strobe dig_trim5 dig_trim4 dig_trim3 dig_trim2 dig_trim1 dig_trim0] cal_logic
 acal_out [dig_done dig_half dig_cal dig_amp dig_strobe dig_trim5 dig_trim4 dig_trim3 dig_trim2 dig_trim1 dig_trim0]
 + [DONE_D HALF_D CAL_D AMP_D STROBE_D TRIM5_D TRIM4_D TRIM3_D TRIM2_D TRIM1_D TRIM0_D] cal_dac
 

@@ -247,11 +247,13 @@ class StartUp(unittest.TestCase):
 
 
 class SleepSupply(unittest.TestCase):
-    # run 1 holds the trim after DONE and run 2 is in a search; each level is
-    # taken before EN falls and in sleep
-    right = dict(held=0.6e-6, search=1.1e-6,
+    # run 1 holds the trim after DONE and run 2 is in a search, both with KEEP low,
+    # and run 3 keeps the trim with VALID set; each level is taken before EN falls and in sleep
+    right = dict(held=0.6e-6, search=1.1e-6, kept=0.7e-6,
                  done_held=1.89, cal_held=0, done_held_sleep=0, cal_held_sleep=0,
-                 done_search=0, cal_search=1.89, done_search_sleep=0, cal_search_sleep=0)
+                 done_search=0, cal_search=1.89, done_search_sleep=0, cal_search_sleep=0,
+                 done_kept=1.89, cal_kept=0, valid_kept=1.89, done_kept_sleep=0, cal_kept_sleep=0,
+                 valid_kept_sleep=1.89, trim2_kept_sleep=1.89, trim0_kept_sleep=1.89)
 
     def measure(self, swap=None, **change):
         return run("supply_known", swap=swap, **{**self.right, **change})
@@ -259,6 +261,12 @@ class SleepSupply(unittest.TestCase):
     def assert_no_figure(self, figures, log):
         for name in ("supply_ua", "supply_after_done_ua", "supply_mid_search_ua"):
             self.assertNotIn(name, figures, log)
+
+    def assert_no_keep_figure(self, figures, log):
+        self.assertNotIn("supply_keep_ua", figures, log)
+        self.assertIn("no keep supply figure", log)
+        # the runs with KEEP low are judged on their own
+        self.assertAlmostEqual(figures["supply_ua"], 1.1, delta=0.005, msg=log)
 
     def test_worst_in_both_orders(self):
         for held, search in ((0.6e-6, 1.1e-6), (1.1e-6, 0.6e-6)):
@@ -287,20 +295,51 @@ class SleepSupply(unittest.TestCase):
                 self.assert_no_figure(figures, log)
                 self.assertIn("no supply figure", log)
 
+    def test_keep_figure(self):
+        for kept in (0.3e-6, 2.4e-6):
+            figures, log = self.measure(kept=kept)
+            self.assertAlmostEqual(figures["supply_keep_ua"], kept * 1e6, delta=0.005, msg=log)
+            self.assertAlmostEqual(figures["supply_ua"], 1.1, delta=0.005, msg=log)
+            self.assertNotIn("no keep supply figure", log)
+
+    def test_keep_state_before_sleep(self):
+        # DONE or VALID low before EN falls, or short of 90 % of the supply
+        for change in (dict(done_kept=0), dict(valid_kept=0), dict(done_kept=1.6), dict(valid_kept=1.6)):
+            with self.subTest(**change):
+                self.assert_no_keep_figure(*self.measure(**change))
+
+    def test_keep_swapped_cases(self):
+        # run 3 with the levels of run 1, whose trim clears in sleep without VALID
+        figures, log = self.measure(valid_kept=0, valid_kept_sleep=0, trim2_kept_sleep=0, trim0_kept_sleep=0)
+        self.assert_no_keep_figure(figures, log)
+
+    def test_keep_held_in_sleep(self):
+        for change in (dict(done_kept_sleep=0.3), dict(cal_kept_sleep=0.3), dict(valid_kept_sleep=1.6),
+                       dict(trim2_kept_sleep=0), dict(trim0_kept_sleep=1.6)):
+            with self.subTest(**change):
+                self.assert_no_keep_figure(*self.measure(**change))
+
     def test_missing_signal_fails(self):
+        for swap in (("bcal cal 0", "bcal calx 0"), ("btrim0 trim0 0", "btrim0 trim0x 0"),
+                     ("bvalid valid ground", "bvalid validx ground")):
+            with self.subTest(swap=swap):
+                figures, log = self.measure(swap=swap)
+                self.assertTrue(failed(log), log)
+                self.assertNotIn("supply_keep_ua", figures, log)
         figures, log = self.measure(swap=("bcal cal 0", "bcal calx 0"))
-        self.assertTrue(failed(log), log)
         self.assert_no_figure(figures, log)
 
     def test_one_run_fails(self):
         figures, log = self.measure(swap=("tran 5n 1.7u 0 10n\n.include", ".include"))
         self.assertTrue(failed(log), log)
         self.assert_no_figure(figures, log)
+        self.assertNotIn("supply_keep_ua", figures, log)
 
     def test_enable_never_falls_fails(self):
         figures, log = self.measure(swap=("0.25u 1.89 0.252u 0", "0.25u 1.89 0.252u 1.89"))
         self.assertTrue(failed(log), log)
         self.assert_no_figure(figures, log)
+        self.assertNotIn("supply_keep_ua", figures, log)
 
 
 class DecisionSteps(unittest.TestCase):
@@ -332,6 +371,22 @@ class DecisionSteps(unittest.TestCase):
             for moment, expected in zip(found, offs):
                 self.assertAlmostEqual(moment, expected, delta=3e-9)
             self.assertFalse(failed(log), log)
+
+    def test_bypass_stays_off_after_the_searches(self):
+        # five rises, two decisions a search: with one search bypass goes on after the first decision only,
+        # with nine after the first, third and fifth
+        for searches, ons in ((1, [0.15e-6]), (9, [0.15e-6, 0.55e-6, 0.95e-6])):
+            swaps = [("let decisions = 3", "let decisions = 2"), ("let searches = 9", f"let searches = {searches}")]
+            figures, log = run("decision_steps", swap=swaps, high=1.8, width=100e-9)
+            found = [float(value) for value in re.findall(r"bypass on from ([-+0-9.eE]+) s", log)]
+            self.assertEqual(len(found), len(ons), log)
+            for moment, expected in zip(found, ons):
+                self.assertAlmostEqual(moment, expected, delta=3e-9)
+            self.assertFalse(failed(log), log)
+
+    def test_no_search_count_fails(self):
+        figures, log = run("decision_steps", swap=("let searches = 9", ""), high=1.8, width=100e-9)
+        self.assertTrue(failed(log), log)
 
     def test_no_decision_count_fails(self):
         figures, log = run("decision_steps", swap=("let decisions = 3", ""), high=1.8, width=100e-9)

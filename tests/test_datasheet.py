@@ -188,7 +188,8 @@ def yield_record(failed=False):
 
 
 def channel_waveform():
-    names = list(datasheet.channel_post.COLUMNS) + ["v(xdut.strobe_d)"] + [f"v(xdut.trim{bit}_d)" for bit in range(6)]
+    names = list(datasheet.channel_post.COLUMNS) + ["v(xdut.strobe_d)"]
+    names += [f"v(xdut.trim{bit}_d)" for bit in range(6) if f"v(xdut.trim{bit}_d)" not in names]
     rows = [" ".join(names)]
     for index in range(20):
         values = [index * 1e-7] + [1.8 if index >= 5 else 0.0] + [0.5] * (len(names) - 2)
@@ -245,9 +246,9 @@ def checkout_files():
         f"{RUN}/spec/noise/tt_temp_110/run.log": "en_nv = 39\n",
         f"{RUN}/spec/noise/tt_temp_110/noise_spectrum.txt": sweep(lambda i: (10 ** (1 + i), 40 + 100 / (1 + i))),
         f"{RUN}/spec/channel/tt/channel.txt": channel_waveform(),
-        f"{RUN}/spec/powerdown/ff_hot/run.log": "supply_ua = 0.85\n",
+        f"{RUN}/spec/powerdown/ff_hot/run.log": "supply_ua = 0.85\nsupply_keep_ua = 0.95\n",
         # a run at tt that the row, judged at ff_hot only, must not take as its typical value
-        f"{RUN}/spec/powerdown/tt/run.log": "supply_ua = 0.5\n",
+        f"{RUN}/spec/powerdown/tt/run.log": "supply_ua = 0.5\nsupply_keep_ua = 0.6\n",
     }
     wakeup = {"tt": 5.1, "ss_cold": 5.3, "ff_hot": 5.0}
     gains = {"tt": 15.9, "ss_cold": 15.95, "ff_hot": 15.85}
@@ -255,7 +256,8 @@ def checkout_files():
     for corner in wakeup:
         files[f"{RUN}/spec/channel/{corner}/post.log"] = (
             f"offset_mv = -0.15\noffset_untrimmed_mv = 0.5\nwakeup_us = {wakeup[corner]}\nactive_ua = 120\n"
-            "second_done_us = 5\n")
+            f"second_done_us = 5\nrefresh_done_us = 2.4\nrefresh_wakeup_us = {wakeup[corner] - 2.5}\n"
+            "refresh_offset_mv = 0.12\nrefresh_code_step = -1\n")
         for number, (untrimmed, trimmed) in enumerate(SAMPLES[corner], 1):
             files[f"{RUN}/spec/channel/{corner}_sample_{number}/post.log"] = (
                 f"offset_mv = {trimmed}\noffset_untrimmed_mv = {untrimmed}\n")
@@ -425,9 +427,10 @@ class Document(unittest.TestCase):
         self.assertEqual(self.line(text, "| tt | 40 |")[7:9], ["-2.5 (sample 2)", "-0.2 (sample 1)"])
         self.assertEqual(self.line(text, "| Calibration yield within 0.6 mV (%) |")[1:4], ["1.5", "2.5", "-3.5"])
         self.assertEqual(self.line(text, "| ss_cold | 5 | 5.3 |")[3:5], ["not run", "not run"])
-        self.assertEqual(self.line(text, "| tt | 120 |"), ["tt", "120", "0.5"])
-        self.assertEqual(self.line(text, "| ss_cold | 120 |"), ["ss_cold", "120", "not run"])
-        self.assertEqual(self.line(text, "| ff_hot | 120 |"), ["ff_hot", "120", "0.85"])
+        self.assertEqual(self.line(text, "| tt | 120 |"), ["tt", "120", "0.5", "0.6"])
+        self.assertEqual(self.line(text, "| ss_cold | 120 |"), ["ss_cold", "120", "not run", "not run"])
+        self.assertEqual(self.line(text, "| ff_hot | 120 |"), ["ff_hot", "120", "0.85", "0.95"])
+        self.assertEqual(self.line(text, "| ss_cold | 2.4 |"), ["ss_cold", "2.4", "2.8", "0.12", "-1"])
 
         self.assertIn("The leaves opamp_core and bias are simulated from their extracted layouts in every bench, and "
                       "network and latch from their schematics with junction areas.", text)

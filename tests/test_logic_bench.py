@@ -127,6 +127,12 @@ class Runner(unittest.TestCase):
         self.assertNotIn("failures =", result.stdout)
         self.assertIn("iverilog exited", result.stderr)
 
+    def test_cosim_wrapper_that_does_not_match(self):
+        result = self.run_copy("rtl/capo_null_cal_cosim.sv", "module capo_null_cal_cosim", "module capo_null_cal_pins")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("failures =", result.stdout)
+        self.assertIn("iverilog exited", result.stderr)
+
     def test_simulation_that_stops(self):
         result = self.run_copy("benches/logic/capo_null_cal_tb.sv", "$finish;", '$fatal(1, "stopped");')
         self.assertNotEqual(result.returncode, 0)

@@ -72,6 +72,51 @@ class Search(unittest.TestCase):
         self.assertAlmostEqual(edge_plain - edge_shifted, latch / gain, delta=0.001)
 
 
+class Refresh(unittest.TestCase):
+    def refreshed(self, drift_steps, code=None):
+        offset = numpy.array([0.05])
+        held, _ = equations.search(offset, NOMINAL, numpy.random.default_rng(1), latch_noise=False)
+        held = held if code is None else numpy.array([code])
+        moved = offset + drift_steps * NOMINAL.step_mv
+        again, _ = equations.search(moved, NOMINAL, numpy.random.default_rng(1), latch_noise=False)
+        codes, residual = equations.refresh(held, moved, NOMINAL, numpy.random.default_rng(1), latch_noise=False)
+        return int(held[0]), int(codes[0]), int(again[0]), float(residual[0])
+
+    def test_matches_a_search_over_two_steps_down_to_one_up_in_code(self):
+        # a higher offset needs a lower code, so offset drifts of -1 to +2 steps move the code by +1 to -2
+        for drift in (-1, 0, 1, 2):
+            held, code, searched, _ = self.refreshed(drift)
+            self.assertEqual(code, searched, drift)
+            self.assertEqual(code - held, -drift)
+
+    def test_two_steps_of_code_up_end_one_short(self):
+        held, code, searched, _ = self.refreshed(-2)
+        self.assertEqual((code - held, searched - code), (1, 1))
+
+    def test_saturates(self):
+        offset = numpy.array([-20.0, 20.0])
+        codes, _ = equations.refresh(numpy.array([63, 0]), offset, NOMINAL, numpy.random.default_rng(1),
+                                     latch_noise=False)
+        self.assertEqual(list(codes), [63, 0])
+        codes, _ = equations.refresh(numpy.array([62, 1]), offset, NOMINAL, numpy.random.default_rng(1),
+                                     latch_noise=False)
+        self.assertEqual(list(codes), [63, 0])
+
+    def test_draws_over_the_drift(self):
+        corner = ideal(offset_sigma_mv=1.0)
+        drawn = equations.draw_calibrations(corner, 4000, 1, 0.0)
+        drift, refreshed, searched = drawn["drift_steps"], drawn["refreshed_mv"], drawn["opamp_mv"]
+        self.assertTrue(numpy.all(numpy.abs(drift) <= equations.REFRESH_DRIFT_STEPS))
+        self.assertGreater(numpy.max(drift), 1.9)
+        self.assertLess(numpy.min(drift), -1.9)
+        matched = (drift >= -1) & (drift <= 2)
+        self.assertLessEqual(numpy.max(refreshed[matched]), numpy.max(searched) + 1e-9)
+        self.assertGreaterEqual(numpy.min(refreshed[matched]), numpy.min(searched) - 1e-9)
+        # past two steps of code up, the refresh stops one step short, below the search's residuals
+        short = drift < -1.9
+        self.assertLess(numpy.mean(refreshed[short]), numpy.mean(searched) - 0.5 * corner.step_mv)
+
+
 class WakeUp(unittest.TestCase):
     def test_one_more_wait_cycle_is_one_period(self):
         before = equations.enable_to_done_us(0.005)
@@ -100,9 +145,16 @@ class WakeUp(unittest.TestCase):
         self.assertEqual(int(re.search(r"NBITS\s*=\s*(\d+)", text).group(1)), equations.NBITS)
 
     def test_deck_timing(self):
-        phase, vdiff = bench.deck_timing()
-        self.assertAlmostEqual(phase, 0.004, places=9)
+        second, third, vdiff = bench.deck_timing()
+        self.assertAlmostEqual(second, 0.004, places=9)
+        self.assertAlmostEqual(third, 0.004, places=9)
         self.assertAlmostEqual(vdiff, 0.04)
+
+    def test_refresh_takes_two_decisions(self):
+        search = equations.enable_to_done_us(0.004)
+        refresh = equations.enable_to_done_us(0.004, decisions=equations.REFRESH_DECISIONS)
+        self.assertAlmostEqual(search - refresh, 4 * equations.CYCLES_PER_BIT * equations.CLOCK_PERIOD_US, places=9)
+        self.assertAlmostEqual(refresh, 0.196 + 12 * 0.2, places=9)
 
     def test_garbled_deck_fails(self):
         with tempfile.TemporaryDirectory() as folder:

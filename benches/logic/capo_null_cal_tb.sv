@@ -14,21 +14,25 @@ module capo_null_cal_tb;
     localparam int HALF = 9;
     localparam int DONE = 10;
     localparam logic [10:0] RESET_VECTOR = 11'b00000_100000;
+    localparam logic [5:0] RESET_CODE = 6'b100000;
+    localparam int NBITS = 6;
+    localparam int REFRESH_STEPS = 2;
 
-    // positions of the search, one a clock cycle
+    // positions of a run, one a clock cycle
     localparam int IDLE = 0;
     localparam int FIRST_WAIT = 1;
     localparam int FIRST_BIT = 5;
-    localparam int FINISHED = 23;
     localparam int LOST = -1;
 
     logic        en = 1'b1;
     logic        clk = 1'b0;
     logic        cmp = 1'bx;
+    logic        keep = 1'b0;
     logic [10:0] pins_out;
 
-    capo_null_cal dut (
-        .pins_in  ({en, clk, cmp}),
+    // the d_cosim wrapper, so that the order of its vectors is tested too
+    capo_null_cal_cosim dut (
+        .pins_in  ({en, clk, cmp, keep}),
         .pins_out (pins_out)
     );
 
@@ -62,6 +66,18 @@ module capo_null_cal_tb;
         return code;
     endfunction
 
+    function automatic logic [5:0] step_down(input logic [5:0] code);
+        return code == 6'd0 ? code : code - 6'd1;
+    endfunction
+
+    function automatic logic [5:0] step_up(input logic [5:0] code);
+        return code == 6'd63 ? code : code + 6'd1;
+    endfunction
+
+    function automatic int clamp_code(input int code);
+        return code < 0 ? 0 : code > 63 ? 63 : code;
+    endfunction
+
     // case bookkeeping
     string case_name = "power_up_unknown";
     string failed_checks[$];
@@ -85,13 +101,15 @@ module capo_null_cal_tb;
         failed_checks.delete();
     endtask
 
-    // every case starts from three cycles of sleep, so that the model changes only while EN is low
+    // every case starts from three cycles of sleep with KEEP low, so that the model
+    // changes only while EN is low and no case inherits VALID
     task automatic begin_case(input string name);
         name_case(name);
         if (en !== 1'b0) begin
             @(posedge clk);
             #(60.0) en = 1'b0;
         end
+        keep = 1'b0;
         repeat (3) @(posedge clk);
     endtask
 
@@ -100,13 +118,28 @@ module capo_null_cal_tb;
         $display("case %s %s", case_name, failed_checks.size() == 0 ? "pass" : "fail");
     endtask
 
-    // clock and enable history
+    // clock, enable and keep history
     realtime last_rise = -1.0e9;
     realtime last_fall = -1.0e9;
+    realtime en_rise_time = -1.0e9;
     realtime en_fall_time = -1.0e9;
     realtime reset_deadline = -1.0e9;
+    realtime keep_rise_time = -1.0e9;
+    realtime keep_fall_time = -1.0e9;
     bit      checking = 0;
     bit      en_low_seen = 0;
+
+    // expected VALID (1 set, 0 clear, -1 either after an edge that races a clock edge),
+    // and the result of the last completed run, the only code that VALID may keep
+    int kept = 0;
+    int kept_code = -1;
+
+    // the run that the checker follows, and its position
+    int         position = LOST;
+    realtime    position_edge = -1.0e9;
+    bit         refreshing = 0;
+    logic [5:0] start_code = RESET_CODE;
+    logic [5:0] decided = 6'd0;
 
     function automatic realtime next_rise(input realtime t);
         return FIRST_RISE + PERIOD * ($floor((t - FIRST_RISE) / PERIOD) + 1.0);
@@ -114,12 +147,31 @@ module capo_null_cal_tb;
 
     always @(posedge clk) last_rise = $realtime;
     always @(negedge clk) last_fall = $realtime;
+    always @(posedge en) en_rise_time = $realtime;
+    always @(posedge keep) keep_rise_time = $realtime;
 
-    // the synchroniser may take two rising edges to act on a falling EN
+    always @(negedge keep) begin
+        keep_fall_time = $realtime;
+        kept = 0;
+    end
+
+    // The synchroniser may take two rising edges to act on a falling EN, and the trim
+    // clears at a falling edge. A fall after the first edge of a run ends a run that
+    // has already cleared VALID, even if no sample saw it start.
     always @(negedge en) begin
+        realtime start_edge;
         en_fall_time = $realtime;
         reset_deadline = next_rise($realtime) + PERIOD + EDGE_WINDOW;
         en_low_seen = 1;
+        start_edge = next_rise(en_rise_time) + 2 * PERIOD;
+        if (checking && position == IDLE && $realtime >= start_edge - EDGE_WINDOW) begin
+            if ($realtime > start_edge + EDGE_WINDOW) begin
+                kept = 0;
+                kept_code = -1;
+            end else if (kept == 1) begin
+                kept = -1;
+            end
+        end
     end
 
     // output edges, recorded for the cycle counts of one search
@@ -166,30 +218,44 @@ module capo_null_cal_tb;
         previous_out = pins_out;
     end
 
-    // outputs move only just after a clock edge, AMP also falls at the falling
-    // edge, and while EN is low only the move to the reset values is allowed
+    // Outputs move only just after a clock edge, AMP also falls at the falling edge,
+    // and while EN is low only the move to the reset values is allowed. The trim
+    // clears at the falling edge after EN falls, and at once when KEEP falls before a run.
     task automatic check_edge(input int b);
-        bit at_rise, at_fall, at_reset;
+        bit at_rise, at_fall, at_reset, to_reset, trim_clear, keep_clear;
         at_rise = ($realtime - last_rise) <= EDGE_WINDOW;
         at_fall = ($realtime - last_fall) <= EDGE_WINDOW && b == AMP && pins_out[b] === 1'b0;
         at_reset = ($realtime - en_fall_time) <= EDGE_WINDOW;
+        to_reset = pins_out[b] === RESET_VECTOR[b];
+        trim_clear = b < STROBE && to_reset && ($realtime - last_fall) <= EDGE_WINDOW &&
+                     $realtime <= reset_deadline;
+        keep_clear = b < STROBE && to_reset && ($realtime - keep_fall_time) <= EDGE_WINDOW &&
+                     (en !== 1'b1 || position == IDLE);
         if (en !== 1'b1) begin
-            if ($realtime > reset_deadline)
+            if ($realtime > reset_deadline && !keep_clear)
                 fail("sleep_quiet", $sformatf("%s moved at %0t ns with EN low since %0t ns",
                                               bit_name(b), $realtime, en_fall_time));
-            else if (pins_out[b] !== RESET_VECTOR[b])
+            else if (!to_reset)
                 fail("sleep_quiet", $sformatf("%s went to %b at %0t ns with EN low",
                                               bit_name(b), pins_out[b], $realtime));
-        end else if (!(at_rise || at_fall || at_reset)) begin
+        end else if (!(at_rise || at_fall || at_reset || trim_clear || keep_clear)) begin
             fail("timing", $sformatf("%s moved at %0t ns, %0t ns after a rising clock edge",
                                      bit_name(b), $realtime, $realtime - last_rise));
         end
     endtask
 
-    always @(posedge dut.gclk)
+    always @(posedge dut.u_cal.gclk)
         if (checking && en !== 1'b1 && $realtime > reset_deadline)
             fail("gated_clock", $sformatf("gated clock rose at %0t ns with EN low since %0t ns",
                                           $realtime, en_fall_time));
+
+    // outputs outside a run: the reset code, the kept code, or any code until the
+    // trim has cleared after EN fell
+    function automatic bit at_rest(input logic [10:0] v);
+        if ($isunknown(v) || v[10:6] !== 5'b0) return 0;
+        return v[5:0] === RESET_CODE || (kept_code >= 0 && v[5:0] === 6'(kept_code)) ||
+               $realtime <= reset_deadline;
+    endfunction
 
     // legal output states
     function automatic string illegal(input logic [10:0] v);
@@ -199,8 +265,8 @@ module capo_null_cal_tb;
         if (v[DONE] && v[5:0] != 6'(case_expected))
             return $sformatf("DONE with code %0d, the result is %0d", v[5:0], case_expected);
         if (!v[DONE] && v[HALF]) return "HALF without DONE";
-        if (!v[CAL] && !v[DONE] && v !== RESET_VECTOR)
-            return $sformatf("outputs %b outside the search, reset is %b", v, RESET_VECTOR);
+        if (!v[CAL] && !v[DONE] && !at_rest(v))
+            return $sformatf("outputs %b outside a run, reset is %b", v, RESET_VECTOR);
         if (!v[CAL] && (v[AMP] || v[STROBE])) return "AMP or STROBE without CAL";
         return "";
     endfunction
@@ -212,24 +278,30 @@ module capo_null_cal_tb;
     end
 
     // cycle-by-cycle sequence against the calibration table
-    int position = LOST;
-    logic [5:0] decided = 6'd0;
+    function automatic int steps_of_run();
+        return refreshing ? REFRESH_STEPS : NBITS;
+    endfunction
+
+    function automatic int finished();
+        return FIRST_BIT + 3 * steps_of_run();
+    endfunction
 
     function automatic logic [10:0] expected_vector(input int at, input bit second_half);
         logic [10:0] v;
-        int index, k, phase;
+        int index, step, phase;
         v = RESET_VECTOR;
         if (at >= FIRST_WAIT && at < FIRST_BIT) begin
             v[CAL] = 1'b1;
-        end else if (at >= FIRST_BIT && at < FINISHED) begin
+            v[5:0] = start_code;
+        end else if (at >= FIRST_BIT && at < finished()) begin
             index = at - FIRST_BIT;
-            k = 5 - index / 3;
+            step = index / 3;
             phase = index % 3;
             v[CAL] = 1'b1;
-            v[5:0] = decided | (6'd1 << k);
+            v[5:0] = refreshing ? decided : decided | (6'd1 << (5 - step));
             v[AMP] = (phase == 1) || (phase == 2 && !second_half);
             v[STROBE] = (phase == 2);
-        end else if (at == FINISHED) begin
+        end else if (at == finished()) begin
             v[DONE] = 1'b1;
             v[HALF] = 1'b1;
             v[5:0] = decided;
@@ -238,61 +310,122 @@ module capo_null_cal_tb;
     endfunction
 
     function automatic string position_name(input int at);
+        string phase;
         if (at == IDLE) return "reset";
         if (at < FIRST_BIT) return $sformatf("wait cycle %0d", at);
-        if (at < FINISHED)
-            return $sformatf("bit %0d %s", 5 - (at - FIRST_BIT) / 3,
-                             (at - FIRST_BIT) % 3 == 0 ? "settle" : (at - FIRST_BIT) % 3 == 1 ? "amplify" : "decide");
-        return "done";
+        if (at >= finished()) return "done";
+        phase = (at - FIRST_BIT) % 3 == 0 ? "settle" : (at - FIRST_BIT) % 3 == 1 ? "amplify" : "decide";
+        if (refreshing) return $sformatf("step %0d %s", 1 + (at - FIRST_BIT) / 3, phase);
+        return $sformatf("bit %0d %s", 5 - (at - FIRST_BIT) / 3, phase);
     endfunction
+
+    // the decision at a decide position, as the behavioural latch takes it
+    task automatic decide(input int at);
+        int step;
+        logic [5:0] trial;
+        bit high;
+        step = (at - FIRST_BIT) / 3;
+        if (refreshing) begin
+            high = residual_uv(decided, 1'b0) > latch_uv;
+            if (step == 0) decided = high ? step_down(decided) : step_up(decided);
+            else if (high) decided = step_down(decided);
+        end else begin
+            trial = decided | (6'd1 << (5 - step));
+            if (!(residual_uv(trial, 1'b0) > latch_uv)) decided = trial;
+        end
+    endtask
+
+    // A run refreshes the kept code if VALID is set at its first edge, and clears VALID there.
+    function automatic bit start_run(input logic [10:0] out);
+        refreshing = kept == 1 || (kept == -1 && out[5:0] !== RESET_CODE);
+        start_code = refreshing ? 6'(kept_code) : RESET_CODE;
+        decided = refreshing ? start_code : 6'd0;
+        if (out !== expected_vector(FIRST_WAIT, 0)) return 0;
+        kept = 0;
+        kept_code = -1;
+        return 1;
+    endfunction
+
+    // VALID is set at the last edge of a run if KEEP has been high over the two edges
+    // before it, and a later KEEP fall clears it again
+    task automatic finish_run(input realtime last_edge, input bit raced);
+        if (keep !== 1'b1 || keep_fall_time > last_edge - EDGE_WINDOW) kept = 0;
+        else if (keep_rise_time < last_edge - 2 * PERIOD - EDGE_WINDOW) kept = 1;
+        else if (keep_rise_time > last_edge - 2 * PERIOD + EDGE_WINDOW) kept = 0;
+        else kept = -1;
+        if (raced && kept == 1) kept = -1;
+        kept_code = decided;
+    endtask
+
+    // with EN low, the outputs must show what VALID keeps
+    task automatic check_rest(input logic [10:0] out);
+        logic [10:0] held;
+        held = {5'b0, 6'(kept_code)};
+        if (kept == 1 && out !== held) begin
+            fail("held", $sformatf("outputs %b at %0t ns in sleep with VALID set, expected %b", out, $realtime, held));
+        end else if (kept == 0 && out !== RESET_VECTOR) begin
+            fail("reset", $sformatf("outputs %b at %0t ns with EN low since %0t ns", out, $realtime, en_fall_time));
+        end else if (kept == -1) begin
+            if (out === RESET_VECTOR && kept_code != 32) kept = 0;
+            else if (out === held && kept_code != 32) kept = 1;
+            else if (out !== RESET_VECTOR && out !== held)
+                fail("reset", $sformatf("outputs %b at %0t ns with EN low, neither reset nor the kept code", out, $realtime));
+        end
+    endtask
 
     task automatic early_sample();
         logic [10:0] out;
-        logic [5:0] trial;
-        int next, k;
+        int next;
         out = pins_out;
         if (checking) begin
-            if (out === RESET_VECTOR) begin
+            if (at_rest(out)) begin
                 if (position > IDLE && !en_low_seen)
                     fail("sequence", $sformatf("outputs reset with EN high after %s at %0t ns",
                                                position_name(position), $realtime));
+                // EN fell at or after the last edge of the run, before this sample
+                if (position == finished() - 1 && en_fall_time >= position_edge + PERIOD - EDGE_WINDOW) begin
+                    decide(position);
+                    finish_run(position_edge + PERIOD, en_fall_time <= position_edge + PERIOD + EDGE_WINDOW);
+                end
                 position = IDLE;
-                decided = 6'd0;
             end else if (position == IDLE) begin
-                if (out === expected_vector(FIRST_WAIT, 0) && en === 1'b1 && !en_low_seen) begin
+                if (en === 1'b1 && !en_low_seen && start_run(out)) begin
                     position = FIRST_WAIT;
+                    position_edge = last_rise;
                 end else begin
                     fail("sequence", $sformatf("left reset as %b at %0t ns, expected %b with EN high",
                                                out, $realtime, expected_vector(FIRST_WAIT, 0)));
                     position = LOST;
                 end
             end else if (position != LOST) begin
-                if (position >= FIRST_BIT && position < FINISHED && (position - FIRST_BIT) % 3 == 2) begin
-                    k = 5 - (position - FIRST_BIT) / 3;
-                    trial = decided | (6'd1 << k);
-                    if (!(residual_uv(trial, 1'b0) > latch_uv)) decided = trial;
-                end
-                next = position == FINISHED ? FINISHED : position + 1;
+                if (position >= FIRST_BIT && position < finished() && (position - FIRST_BIT) % 3 == 2)
+                    decide(position);
+                next = position == finished() ? position : position + 1;
                 if (out !== expected_vector(next, 0)) begin
                     fail("sequence", $sformatf("outputs %b at %0t ns in %s, expected %b",
                                                out, $realtime, position_name(next), expected_vector(next, 0)));
                     position = LOST;
                 end else begin
+                    if (next != position) begin
+                        if (next == finished()) finish_run(last_rise, 0);
+                        position_edge = last_rise;
+                    end
                     position = next;
                 end
             end
             if (illegal(out) != "")
                 fail("mixed_state", $sformatf("%s at %0t ns", illegal(out), $realtime));
-            if (en !== 1'b1 && $realtime > reset_deadline && out !== RESET_VECTOR)
-                fail("reset", $sformatf("outputs %b at %0t ns with EN low since %0t ns",
-                                        out, $realtime, en_fall_time));
+            if (en !== 1'b1 && $realtime > reset_deadline) check_rest(out);
         end
         en_low_seen = en !== 1'b1;
     endtask
 
     task automatic late_sample();
-        if (checking && position != LOST && !en_low_seen && en === 1'b1 &&
-            pins_out !== expected_vector(position, 1))
+        if (checking && position == IDLE && !en_low_seen && en === 1'b1 && !at_rest(pins_out))
+            fail("sequence", $sformatf("outputs %b at %0t ns in the second half of reset, expected %b or the kept code",
+                                       pins_out, $realtime, RESET_VECTOR));
+        else if (checking && position > IDLE && !en_low_seen && en === 1'b1 &&
+                 pins_out !== expected_vector(position, 1))
             fail("sequence", $sformatf("outputs %b at %0t ns in the second half of %s, expected %b",
                                        pins_out, $realtime, position_name(position),
                                        expected_vector(position, 1)));
@@ -308,7 +441,7 @@ module capo_null_cal_tb;
         late_sample();
     end
 
-    // cycle counts of one search from its first rising edge after EN
+    // cycle counts of one run from its first rising edge after EN
     string   cycle_problem;
     realtime search_start;
 
@@ -335,22 +468,24 @@ module capo_null_cal_tb;
         return 1;
     endfunction
 
-    function automatic bit cycles_match(input realtime e0);
+    function automatic bit cycles_match(input realtime e0, input int steps);
+        realtime last;
         search_start = e0;
+        last = e0 + (6 + 3 * steps) * PERIOD;
         return edges_match(CAL, 1, e0 + 2 * PERIOD, 0, 1) &&
-               edges_match(CAL, 0, e0 + 24 * PERIOD, 0, 1) &&
-               edges_match(AMP, 1, e0 + 7 * PERIOD, 3 * PERIOD, 6) &&
-               edges_match(AMP, 0, e0 + 8.5 * PERIOD, 3 * PERIOD, 6) &&
-               edges_match(STROBE, 1, e0 + 8 * PERIOD, 3 * PERIOD, 6) &&
-               edges_match(STROBE, 0, e0 + 9 * PERIOD, 3 * PERIOD, 6) &&
-               edges_match(DONE, 1, e0 + 24 * PERIOD, 0, 1) &&
-               edges_match(HALF, 1, e0 + 24 * PERIOD, 0, 1) &&
+               edges_match(CAL, 0, last, 0, 1) &&
+               edges_match(AMP, 1, e0 + 7 * PERIOD, 3 * PERIOD, steps) &&
+               edges_match(AMP, 0, e0 + 8.5 * PERIOD, 3 * PERIOD, steps) &&
+               edges_match(STROBE, 1, e0 + 8 * PERIOD, 3 * PERIOD, steps) &&
+               edges_match(STROBE, 0, e0 + 9 * PERIOD, 3 * PERIOD, steps) &&
+               edges_match(DONE, 1, last, 0, 1) &&
+               edges_match(HALF, 1, last, 0, 1) &&
                edges_match(DONE, 0, 0, 0, 0) &&
                edges_match(HALF, 0, 0, 0, 0);
     endfunction
 
-    task automatic check_cycles(input realtime e0);
-        if (!cycles_match(e0)) fail("cycles", cycle_problem);
+    task automatic check_cycles(input realtime e0, input int steps);
+        if (!cycles_match(e0, steps)) fail("cycles", cycle_problem);
     endtask
 
     // stimulus helpers
@@ -388,7 +523,7 @@ module capo_null_cal_tb;
         enable(phase);
         wait_until(e0 + 26 * PERIOD);
         check_result(expected);
-        check_cycles(e0);
+        check_cycles(e0, NBITS);
     endtask
 
     function automatic real step_of(input int i);
@@ -422,19 +557,24 @@ module capo_null_cal_tb;
         en = 1'b1;
         if (seed != 0) begin
             value = $random(seed);
-            dut.en_meta = value[0];
-            dut.en_sync = value[1];
-            dut.count_q = value[4:2];
-            dut.trim_q = value[10:5];
-            dut.cal_q = value[11];
-            dut.strobe_q = value[12];
-            dut.amp_rise_q = value[13];
-            dut.amp_cut_q = value[14];
-            dut.half_q = value[15];
-            dut.done_q = value[16];
-            dut.state_q = dut.state_q.first();
-            repeat (value[19:17] % 6) dut.state_q = dut.state_q.next();
+            dut.u_cal.en_meta = value[0];
+            dut.u_cal.en_sync = value[1];
+            dut.u_cal.count_q = value[4:2];
+            dut.u_cal.trim_q = value[10:5];
+            dut.u_cal.cal_q = value[11];
+            dut.u_cal.strobe_q = value[12];
+            dut.u_cal.amp_rise_q = value[13];
+            dut.u_cal.amp_cut_q = value[14];
+            dut.u_cal.half_q = value[15];
+            dut.u_cal.done_q = value[16];
+            dut.u_cal.state_q = dut.u_cal.state_q.first();
+            repeat (value[19:17] % 6) dut.u_cal.state_q = dut.u_cal.state_q.next();
             cmp = value[20];
+            dut.u_cal.en_late = value[21];
+            dut.u_cal.keep_meta = value[22];
+            dut.u_cal.keep_sync = value[23];
+            dut.u_cal.refresh_q = value[24];
+            dut.u_cal.valid_q = value[25];
         end
         repeat (12) @(posedge clk);
         @(posedge clk);
@@ -446,7 +586,7 @@ module capo_null_cal_tb;
         enable(110.0);
         wait_until(e0 + 26 * PERIOD);
         check_result(reference_code(offset, 40.0, 182.0));
-        check_cycles(e0);
+        check_cycles(e0, NBITS);
         end_case();
     endtask
 
@@ -467,7 +607,7 @@ module capo_null_cal_tb;
         enable(150.0);
         wait_until(e0 + 26 * PERIOD);
         check_result(code);
-        check_cycles(e0);
+        check_cycles(e0, NBITS);
         end_case();
     endtask
 
@@ -491,12 +631,12 @@ module capo_null_cal_tb;
             clear_records();
             wait_until(e0 + 26 * PERIOD);
             check_result(43);
-            check_cycles(e0);
+            check_cycles(e0, NBITS);
         end else begin
             // a runt inside the synchroniser can restart the search with no output moving
             wait_until(next_rise(runt_end) + 26 * PERIOD);
             check_result(43);
-            if (!cycles_match(original_e0) && !cycles_match(next_rise(runt_end)))
+            if (!cycles_match(original_e0, NBITS) && !cycles_match(next_rise(runt_end), NBITS))
                 fail("cycles", {"neither the first search nor a restart: ", cycle_problem});
         end
         end_case();
@@ -531,7 +671,7 @@ module capo_null_cal_tb;
         wait_until(e0 + cycle * PERIOD + 70.0);
         if (cycle >= 25) begin
             check_result(first_code);
-            check_cycles(e0);
+            check_cycles(e0, NBITS);
         end
         en = 1'b0;
         wait_until(next_rise($realtime) + PERIOD + EDGE_WINDOW);
@@ -541,7 +681,7 @@ module capo_null_cal_tb;
         gated_edges = 0;
         fork
             repeat (sleep_cycles) @(posedge clk);
-            forever @(posedge dut.gclk) gated_edges++;
+            forever @(posedge dut.u_cal.gclk) gated_edges++;
         join_any
         disable fork;
         if (changes != changes_before)
@@ -552,7 +692,199 @@ module capo_null_cal_tb;
         enable(175.0);
         wait_until(e0 + 26 * PERIOD);
         check_result(code);
-        check_cycles(e0);
+        check_cycles(e0, NBITS);
+        end_case();
+    endtask
+
+
+    // kept trim: stimulus helpers
+
+    // offset half a step inside the window of code, which may lie beyond the trim range
+    task automatic set_code(input int code, input int i);
+        set_offset(latch_of(i) - step_of(i) * (code - 31), latch_of(i), step_of(i));
+    endtask
+
+    // a run from sleep, a whole search or a refresh as the checker saw it start
+    task automatic run(input realtime phase, input int expected);
+        enable(phase);
+        wait_until(e0 + 26 * PERIOD);
+        check_result(expected);
+        check_cycles(e0, steps_of_run());
+    endtask
+
+    task automatic sleep_now();
+        @(posedge clk);
+        #(60.0) en = 1'b0;
+        wait_until(next_rise($realtime) + PERIOD + EDGE_WINDOW + 1.0);
+    endtask
+
+    task automatic expect_valid(input bit valid, input int code);
+        logic [10:0] want;
+        want = valid ? {5'b0, 6'(code)} : RESET_VECTOR;
+        if (pins_out !== want && valid)
+            fail("valid", $sformatf("outputs %b in sleep at %0t ns, expected %b with VALID set", pins_out, $realtime, want));
+        else if (pins_out !== want)
+            fail("valid", $sformatf("outputs %b in sleep at %0t ns, expected %b with VALID clear", pins_out, $realtime, want));
+    endtask
+
+    task automatic expect_refresh(input bit expected);
+        if (refreshing && !expected) fail("refresh", "a refresh ran where a whole search was due");
+        if (!refreshing && expected) fail("refresh", "a whole search ran where a refresh was due");
+    endtask
+
+    // a whole search with KEEP high, then sleep with VALID set
+    task automatic keep_code(input int code, input int i);
+        keep = 1'b1;
+        set_code(code, i);
+        run(phase_of(i), code);
+        expect_refresh(0);
+        sleep_now();
+        expect_valid(1, code);
+    endtask
+
+    // a refresh from a kept code after the offset drifted by drift steps of the code
+    task automatic refresh_case(input int held, input int drift);
+        int i;
+        begin_case($sformatf("refresh_%02d_drift_%s%0d", held, drift < 0 ? "m" : "p", drift < 0 ? -drift : drift));
+        i = held + 3 * drift + 7;
+        keep_code(held, i);
+        set_code(held + drift, i);
+        run(phase_of(i + 1), clamp_code(held + drift));
+        expect_refresh(1);
+        sleep_now();
+        expect_valid(1, clamp_code(held + drift));
+        end_case();
+    endtask
+
+    // KEEP moves in sleep after a run that left VALID set or clear; only a fall with
+    // VALID set may move an output, and then only the trim to its reset code
+    task automatic keep_sleep_case(input string name, input bit valid, input bit level,
+                                   input realtime phase, input realtime width, input int code);
+        int changes_before;
+        int gated_edges;
+        bit clears;
+        begin_case(name);
+        keep = valid;
+        set_code(code, code);
+        run(phase_of(code), code);
+        sleep_now();
+        keep = ~level;
+        repeat (2) @(posedge clk);
+        expect_valid(valid, code);
+        changes_before = changes;
+        gated_edges = 0;
+        fork
+            begin
+                #(phase) keep = level;
+                if (width > 0.0) #(width) keep = ~level;
+                repeat (4) @(posedge clk);
+            end
+            forever @(posedge dut.u_cal.gclk) gated_edges++;
+        join_any
+        disable fork;
+        clears = valid && !level;
+        if ((changes != changes_before) != clears)
+            fail("sleep_quiet", $sformatf("%0d output changes after KEEP moved in sleep, VALID %s",
+                                          changes - changes_before, valid ? "set" : "clear"));
+        if (gated_edges != 0)
+            fail("gated_clock", $sformatf("%0d gated clock edges after KEEP moved in sleep", gated_edges));
+        expect_valid(valid && !clears, code);
+        set_code(code + 1, code);
+        run(phase_of(code + 1), code + 1);
+        expect_refresh(valid && !clears);
+        sleep_now();
+        expect_valid(keep, code + 1);
+        end_case();
+    endtask
+
+    // a high runt on EN in sleep keeps VALID, and the next run is a refresh
+    task automatic keep_en_runt_case(input string name, input realtime phase, input realtime width, input int code);
+        int changes_before;
+        begin_case(name);
+        keep_code(code, code);
+        changes_before = changes;
+        wait_until(last_rise + PERIOD + phase);
+        en = 1'b1;
+        #(width) en = 1'b0;
+        repeat (4) @(posedge clk);
+        if (changes != changes_before)
+            fail("runt", $sformatf("outputs moved after a %0.0f ns high pulse in sleep, now %b", width, pins_out));
+        expect_valid(1, code);
+        set_code(code - 1, code);
+        run(phase_of(code), code - 1);
+        expect_refresh(1);
+        end_case();
+    endtask
+
+    // KEEP moves once (width 0) or as a runt at a point of a whole search (held 0) or
+    // of a refresh (held 1); the sleep after it and the next run show whether VALID was set
+    task automatic keep_run_case(input string name, input bit held, input bit level, input int cycle,
+                                 input realtime phase, input realtime width, input bit valid_after, input int code);
+        int result;
+        begin_case(name);
+        if (held) keep_code(code, code + 5);
+        keep = ~level;
+        result = held ? code + 1 : code;
+        set_code(result, code + 5);
+        enable(phase_of(code));
+        wait_until(e0 + cycle * PERIOD + phase);
+        keep = level;
+        if (width > 0.0) #(width) keep = ~level;
+        wait_until(e0 + 26 * PERIOD);
+        check_result(result);
+        check_cycles(e0, steps_of_run());
+        sleep_now();
+        expect_valid(valid_after, result);
+        set_code(result - 1, code + 5);
+        run(phase_of(code + 1), result - 1);
+        expect_refresh(valid_after);
+        end_case();
+    endtask
+
+    // EN falls inside a run with KEEP high; a fall before the run's first edge keeps VALID
+    task automatic keep_drop_case(input string name, input bit held, input int cycle, input realtime phase,
+                                  input bit valid_after, input int code);
+        int result;
+        int last;
+        begin_case(name);
+        if (held) keep_code(code, code);
+        keep = 1'b1;
+        result = held ? code + 1 : code;
+        last = held && cycle < 2 ? code : result;
+        set_code(result, code);
+        enable(45.0);
+        wait_until(e0 + cycle * PERIOD + phase);
+        en = 1'b0;
+        wait_until(next_rise($realtime) + PERIOD + EDGE_WINDOW + 1.0);
+        expect_valid(valid_after, last);
+        repeat (3) @(posedge clk);
+        set_code(last + 1, code);
+        run(phase_of(code), last + 1);
+        expect_refresh(valid_after);
+        end_case();
+    endtask
+
+    // a low runt on EN inside a refresh restarts with a whole search, and after the
+    // refresh's DONE with another refresh
+    task automatic keep_en_runt_low_case(input string name, input int cycle, input realtime phase,
+                                         input realtime width, input int code);
+        realtime runt_end;
+        begin_case(name);
+        keep_code(code, code);
+        set_code(code + 1, code);
+        enable(phase_of(code));
+        wait_until(e0 + cycle * PERIOD + phase);
+        en = 1'b0;
+        #(width) en = 1'b1;
+        runt_end = $realtime;
+        e0 = next_rise(runt_end);
+        clear_records();
+        wait_until(e0 + 26 * PERIOD);
+        check_result(code + 1);
+        check_cycles(e0, steps_of_run());
+        expect_refresh(cycle >= 12);
+        sleep_now();
+        expect_valid(1, code + 1);
         end_case();
     endtask
 
@@ -663,6 +995,73 @@ module capo_null_cal_tb;
         runt_high_case("runt_high_before_rise", 1.0, 198.0, 26);
         runt_high_case("runt_high_short_across_rise", 199.0, 2.0, 37);
         runt_high_case("runt_high_across_fall", 60.0, 190.0, 63);
+
+        // kept trim: refresh at both ends of the range, for every drift it covers
+        for (int held = 0; held < 64; held++)
+            if (held < 2 || held > 61)
+                for (int drift = -2; drift <= 1; drift++) refresh_case(held, drift);
+
+        // KEEP in sleep
+        keep_sleep_case("keep_fall_sleep_valid", 1, 0, 70.0, 0.0, 45);
+        keep_sleep_case("keep_runt_low_sleep_valid", 1, 0, 40.0, 1.0, 12);
+        keep_sleep_case("keep_runt_low_sleep_valid_across_rise", 1, 0, 198.0, 4.0, 27);
+        keep_sleep_case("keep_runt_low_sleep_valid_long", 1, 0, 150.0, 450.0, 58);
+        keep_sleep_case("keep_rise_sleep", 0, 1, 20.0, 0.0, 38);
+        keep_sleep_case("keep_runt_high_sleep", 0, 1, 100.0, 100.0, 9);
+        keep_sleep_case("keep_runt_high_sleep_long", 0, 1, 190.0, 500.0, 51);
+        keep_sleep_case("keep_fall_sleep_no_valid", 0, 0, 120.0, 0.0, 20);
+        keep_en_runt_case("en_runt_high_sleep_valid", 60.0, 150.0, 40);
+        keep_en_runt_case("en_runt_high_sleep_valid_across_rise", 199.0, 2.0, 17);
+
+        // KEEP inside a whole search, which sets VALID only if KEEP was high over its last two edges
+        keep_run_case("keep_fall_wait", 0, 0, 3, 70.0, 0.0, 0, 44);
+        keep_run_case("keep_runt_low_wait", 0, 0, 3, 150.0, 20.0, 1, 13);
+        keep_run_case("keep_runt_low_settle", 0, 0, 9, 10.0, 1.0, 1, 50);
+        keep_run_case("keep_runt_low_amplify", 0, 0, 13, 95.0, 10.0, 1, 29);
+        keep_run_case("keep_runt_low_decide", 0, 0, 17, 199.0, 2.0, 1, 6);
+        keep_run_case("keep_runt_low_bit0_settle", 0, 0, 21, 50.0, 20.0, 1, 35);
+        keep_run_case("keep_runt_low_bit0_decide", 0, 0, 23, 120.0, 30.0, 0, 60);
+        keep_run_case("keep_fall_bit0_decide", 0, 0, 23, 100.0, 0.0, 0, 23);
+        keep_run_case("keep_fall_done", 0, 0, 25, 80.0, 0.0, 0, 47);
+        keep_run_case("keep_runt_low_done", 0, 0, 26, 30.0, 40.0, 0, 3);
+        keep_run_case("keep_rise_wait", 0, 1, 2, 50.0, 0.0, 1, 55);
+        keep_run_case("keep_rise_bit3_settle", 0, 1, 12, 130.0, 0.0, 1, 19);
+        keep_run_case("keep_rise_bit1_decide", 0, 1, 20, 150.0, 0.0, 1, 41);
+        keep_run_case("keep_rise_bit0_amplify", 0, 1, 22, 30.0, 0.0, 0, 10);
+        keep_run_case("keep_rise_bit0_decide", 0, 1, 23, 60.0, 0.0, 0, 36);
+        keep_run_case("keep_runt_high_wait", 0, 1, 4, 20.0, 100.0, 0, 25);
+        keep_run_case("keep_runt_high_decide", 0, 1, 14, 190.0, 30.0, 0, 52);
+        keep_run_case("keep_runt_high_bit0_decide", 0, 1, 23, 150.0, 100.0, 0, 15);
+        keep_run_case("keep_rise_done", 0, 1, 25, 10.0, 0.0, 0, 49);
+        keep_run_case("keep_runt_high_done", 0, 1, 26, 170.0, 50.0, 0, 7);
+
+        // KEEP inside a refresh, from its synchroniser cycles to its DONE
+        keep_run_case("keep_fall_refresh_synchroniser", 1, 0, 0, 50.0, 0.0, 0, 30);
+        keep_run_case("keep_runt_low_refresh_synchroniser", 1, 0, 1, 150.0, 20.0, 1, 42);
+        keep_run_case("keep_fall_refresh_wait", 1, 0, 3, 110.0, 0.0, 0, 18);
+        keep_run_case("keep_runt_low_refresh_wait", 1, 0, 4, 60.0, 10.0, 1, 57);
+        keep_run_case("keep_runt_low_refresh_settle", 1, 0, 6, 5.0, 1.0, 1, 4);
+        keep_run_case("keep_runt_low_refresh_amplify", 1, 0, 7, 95.0, 10.0, 1, 33);
+        keep_run_case("keep_runt_low_refresh_decide", 1, 0, 8, 199.0, 3.0, 1, 26);
+        keep_run_case("keep_runt_low_refresh_step2_settle", 1, 0, 9, 100.0, 20.0, 1, 48);
+        keep_run_case("keep_runt_low_refresh_step2_decide", 1, 0, 11, 50.0, 20.0, 0, 11);
+        keep_run_case("keep_fall_refresh_step2_decide", 1, 0, 11, 140.0, 0.0, 0, 37);
+        keep_run_case("keep_fall_refresh_done", 1, 0, 13, 90.0, 0.0, 0, 22);
+        keep_run_case("keep_runt_low_refresh_done", 1, 0, 14, 20.0, 30.0, 0, 54);
+
+        // EN inside a run with KEEP high
+        keep_drop_case("keep_drop_search_synchroniser", 0, 1, 20.0, 0, 14);
+        keep_drop_case("keep_drop_search_wait", 0, 4, 30.0, 0, 46);
+        keep_drop_case("keep_drop_search_bit3_amplify", 0, 13, 40.0, 0, 24);
+        keep_drop_case("keep_drop_search_bit0_decide", 0, 23, 150.0, 0, 39);
+        keep_drop_case("keep_drop_search_done", 0, 24, 30.0, 1, 53);
+        keep_drop_case("keep_drop_refresh_synchroniser", 1, 1, 50.0, 1, 21);
+        keep_drop_case("keep_drop_refresh_wait", 1, 3, 90.0, 0, 43);
+        keep_drop_case("keep_drop_refresh_decide", 1, 8, 120.0, 0, 8);
+        keep_drop_case("keep_drop_refresh_step2_decide", 1, 11, 170.0, 0, 59);
+        keep_drop_case("keep_drop_refresh_done", 1, 12, 20.0, 1, 28);
+        keep_en_runt_low_case("en_runt_low_refresh", 9, 5.0, 1.0, 16);
+        keep_en_runt_low_case("en_runt_low_after_refresh", 15, 60.0, 30.0, 34);
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

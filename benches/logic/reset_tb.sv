@@ -9,11 +9,21 @@ module reset_tb;
     logic        en = 1'b1;
     logic        clk = 1'b0;
     logic        cmp = 1'bx;
-    logic [10:0] pins_out;
+    logic        keep = 1'b0;
+    wire  [10:0] pins_out;
 
+    // KEEP is low from power-up, as the channel requires
     capo_null_cal dut (
-        .pins_in  ({en, clk, cmp}),
-        .pins_out (pins_out)
+        .EN     (en),
+        .CLK    (clk),
+        .CMP    (cmp),
+        .KEEP   (keep),
+        .DONE   (pins_out[10]),
+        .HALF   (pins_out[9]),
+        .CAL    (pins_out[8]),
+        .AMP    (pins_out[7]),
+        .STROBE (pins_out[6]),
+        .TRIM   (pins_out[5:0])
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -78,6 +88,13 @@ module reset_tb;
         if (pins_out[8] !== 1'b1) begin
             failures++;
             $display("FAIL reset_%s: release: CAL is %b three cycles after EN rose", netlist, pins_out[8]);
+        end
+
+        // with VALID cleared by KEEP, the first run is a whole search from the reset code
+        if (pins_out[5:0] !== RESET_VECTOR[5:0]) begin
+            failures++;
+            $display("FAIL reset_%s: release: TRIM is %b in the wait cycles, expected %b",
+                     netlist, pins_out[5:0], RESET_VECTOR[5:0]);
         end
 
         unknowns = 0;

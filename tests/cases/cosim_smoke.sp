@@ -35,11 +35,12 @@ Ccmp CMP_D 0 2p
 .model cal_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=0.1n fall_delay=0.1n
 .model cal_logic d_cosim simulation="ivlng"
-+ sim_args=["build/logic/capo_null_cal.vvp"] delay=0.1n
++ sim_args=["build/logic/capo_null_cal.vvp"] delay=1n
 .model cal_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1e-12 t_rise=2n t_fall=2n
-acal_in [EN CLK CMP_D] [cal_en_d cal_clk_d cal_cmp_d] cal_adc
-acal [cal_en_d cal_clk_d cal_cmp_d]
+acal_in [EN CLK CMP_D KEEP] [cal_en_d cal_clk_d cal_cmp_d cal_keep_d] cal_adc
+Vkeep KEEP 0 0
+acal [cal_en_d cal_clk_d cal_cmp_d cal_keep_d]
 + [cal_done_d cal_half_d cal_cal_d cal_amp_d cal_strobe_d
 +  cal_trim5_d cal_trim4_d cal_trim3_d cal_trim2_d cal_trim1_d cal_trim0_d] cal_logic
 acal_out [cal_done_d cal_half_d cal_cal_d cal_amp_d cal_strobe_d

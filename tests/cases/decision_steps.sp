@@ -1,7 +1,7 @@
 * decision_steps: the channel bench's step control on a stand-in strobe, made by the same bridges
 * A 200 ns clock with pulses of width passes through an adc_bridge and a dac_bridge with 2 ns edges, as the
 * logic's STROBE does, and drives an RC load. The tests set the pulse height and width, tstop, the strobe's name
-* and the decisions in a search.
+* the decisions in a search and the searches that use bypass.
 
 .param vdd=1.8
 
@@ -19,6 +19,7 @@ save strobe_d load
 let tstop = 1.05e-6
 let decision_s = 50e-9
 let decisions = 3
+let searches = 9
 set strobe = strobe_d
 .include benches/decision_steps.inc
 echo "stops = $&stops"

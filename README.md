@@ -115,13 +115,13 @@ make datasheet
 make test
 ```
 
-`make tables` writes the gm/ID tables of doc/gmid_tables.md. `make sim CORNER=tt` builds the logic and the leaves' layouts and runs the nominal run of the channel bench at one corner. scripts/bench_runs.py holds the parameters that the rows sweep at the corner's or the deck's own values, so signoff makes that run alone. The pins carry 40 mV from 1 kOhm sources before EN rises. The channel enables, calibrates, sleeps and enables again, and settles into 2 pF. The run leaves build/sim/channel_tt.png with OUT, CAL, AMP, STROBE and the TRIM code.
+`make tables` writes the gm/ID tables of doc/gmid_tables.md. `make sim CORNER=tt` builds the logic and the leaves' layouts and runs the nominal run of the channel bench at one corner. scripts/bench_runs.py holds the parameters that the rows sweep at the corner's or the deck's own values, so signoff makes that run alone. The pins carry 40 mV from 1 kOhm sources before EN rises. The channel enables, calibrates, sleeps and enables again, and settles into 2 pF. KEEP rises in the first sleep, so the second search sets VALID, and after a second sleep, in which the bench draws 40 nA more from Y, the third enable runs a refresh. The run leaves build/sim/channel_tt.png with OUT, CAL, AMP, STROBE and the TRIM code.
 
 `make layout` draws every leaf to build/layout/LEAF.gds, has signoff extract each with Magic and compare it with netgen (build/extracted/LEAF.spice), and redraws the plots of the leaves whose matching matters (doc/opamp_core_layout.png, doc/network_layout.png, doc/trim_dac_layout.png and doc/latch_layout.png).
 
 `make model CORNER=tt` runs the model bench at one corner (`signoff sim signoff/capo_null.toml model`). It simulates the blocks at that corner through signoff's header and netlist, with every leaf extracted: 24 mismatch samples of the untrimmed offset and the DAC's msb transition, the trim bench, the loop bench at both ends of the output range, the settle phase's start error with 0 and 60 mV between the sources and the offset's common-mode slope, a hand-over step for slew and settling, the op-amp's noise, 100 network samples and 24 mismatch samples of the bias bench's tail current. From these the model computes the wake-up, draws 1000 calibrations, each with its own bias current, which scales the amplify gain K and the settling time constant as gm1 (I^0.6), the slew as I and the trim step as I^0.4, and prints the calibration yield, the wake-up at the lowest drawn bias current, the trimmed mean at 0, 40 and 60 mV, the trimmed op-amp offset, the channel offset with the network's mismatch, the gain error over 0 to 60 mV and the input noise. It also runs the transistor channel at the same corner, and model.wakeup_error_pct compares the two wake-ups. `make yield` runs the same bench at every corner with 100,000 draws and writes doc/model_yield.md with the run that made it.
 
-`make logic` builds the d_cosim model of the logic and runs the logic bench: a self-checking SystemVerilog testbench in Icarus around behavioural models of the op-amp and latch (one case for each trim code and more), and the reset test from the unknown state on the RTL and on the Yosys netlist. `make flow` takes the logic through the stock OpenROAD flow on sky130hd (flow/run.sh) and converts the routed netlist with its buffers to SPICE for the powerdown bench. The SPICE file also holds a copy of the netlist whose flip-flops start from initial conditions, in one of two states that Icarus reads off the same routed netlist (scripts/logic_states.py): the trim held after DONE, and the settle cycle of the second trial of a search. The powerdown bench runs each state in turn, lets EN fall with CLK running, and averages the supply current over five clock periods in sleep. It prints no supply figure unless DONE (first state) or CAL (second state) was high just before EN fell and both were low in sleep.
+`make logic` builds the d_cosim model of the logic and runs the logic bench: a self-checking SystemVerilog testbench in Icarus around behavioural models of the op-amp and latch (one case for each trim code, and the KEEP cases: edges and runt pulses of KEEP and EN in every state, a search interrupted with KEEP high, refreshes at held codes 0, 1, 62 and 63 with drifts of -2 to +1 steps of code, power-up with KEEP low), and the reset test from the unknown state on the RTL and on the Yosys netlist. `make flow` takes the logic through the stock OpenROAD flow on sky130hd (flow/run.sh) and converts the routed netlist with its buffers to SPICE for the powerdown bench. The SPICE file also holds a copy of the netlist whose flip-flops start from initial conditions, in one of three states that Icarus reads off the same routed netlist (scripts/logic_states.py): the trim held after DONE, the settle cycle of the second trial of a search, and the trim held after DONE with KEEP high and VALID set. The powerdown bench runs each state in turn, lets EN fall with CLK running, and averages the supply current over five clock periods in sleep. It prints no supply figure unless DONE (first and third states) or CAL (second state) was high just before EN fell and both were low in sleep, and in the third state VALID must stay set through sleep; that state's current is supply_keep_ua.
 
 `make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ from a `signoff run` of the channel (RUN, by default build/signoff/capo_null, which it runs first if it has no report) and from doc/model_yield.md.
 
@@ -139,7 +139,8 @@ The project needs the `signoff` command, which is installed on the design machin
 | INP, INN | in | channel inputs, 0.3 to 0.5 V common mode |
 | REF | in | output reference and latch threshold, 0.2 V |
 | OUT | out | REF + 16 (INP - INN) into 2 pF once DONE is high; between EN and DONE it swings between about 0.02 and 1.75 V |
-| EN | in | high runs the channel, low powers it down and clears the logic; must be low while VDD ramps |
+| EN | in | high runs the channel, low powers it down and clears the logic or, with KEEP, keeps the trim; must be low while VDD ramps |
+| KEEP | in | high keeps the trim of a completed search through sleep, and the next enable refreshes it in two decisions; must be low while VDD ramps |
 | CLK | in | 5 MHz logic clock |
 | DONE | out | high once the trim is applied |
 
@@ -155,6 +156,18 @@ EN passes through a two-flop synchroniser on the free-running CLK. The synchroni
 | Bit k amplify | 1 | 1 | 1 | 0 | trial, 0 |
 | Bit k decide | 1 | 1 | 1, then 0 at the falling edge | 1 | trial, 0 |
 | Done | | 0 | 0 | 0 | result, 1 |
+
+## Trim retention
+
+KEEP high keeps the trim through sleep. A flag, VALID, is set when a full search completes with KEEP high, and a refresh, which clears it while it runs, sets it back when it completes. While EN is low with KEEP high and VALID set, the analog blocks are off, the clock gate stays closed, and the trim code and VALID are held. The next enable then runs a refresh: the four wait cycles for the bias, then two decisions of three cycles each. The first decision reads the held code and moves it one step down when CMP is high, or one step up. The second reads the new code and lowers it by one when CMP is high, as the search's last bit does. The code saturates at 0 and 63, and HALF and DONE follow as after a search. The trim clears only while EN is low and VALID is clear, KEEP low clears VALID alone, and each search and each refresh clears VALID when it starts, so an interrupted one leaves no VALID and the next enable runs a full search.
+
+| KEEP while EN is low | Sleep | Next enable |
+|---|---|---|
+| low | analog off, logic cleared | full search |
+| high, VALID clear | analog off, logic cleared | full search |
+| high, VALID set | analog off, TRIM and VALID held, clock gated | refresh |
+
+A refresh ends on the code that a full search would find when the offset has drifted by -1 to +2 steps since the last enable, which moves the code by +1 to -2. Its wake-up is about 0.6 + 0.8 + 1.2 + 0.4 = 3.0 us, against 5.4 us for a search. The channel bench's third enable runs a refresh after 40 nA more is drawn from Y in sleep (about what one step of the code moves from X to Y at tt), and the powerdown bench measures the sleep current with the trim held.
 
 ## Files
 

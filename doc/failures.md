@@ -230,3 +230,7 @@ With every leaf drawn, the trimmed offset of 30 samples at ss_cold with 0 mV at 
 
 That change alone left the 30 samples at ss_cold 0.145 mV above the schematic's on average. Ten samples at ss_cold with one leaf drawn at a time (the others as schematics) put it on the switches, whose leaf alone raised the mean by 0.25 mV, and removing the extracted capacitors of the switches one group at a time found a single one: 0.28 fF from the dummy's gate drive gfbn to M. The dummy sat at the end of its row nearest the gate track, which ran along M's strap. Each amplify start then put about 0.5 fC more on M than the dummy's own channel takes back, which pushed every search one step high. With the dummy at the far end of the row the coupling is 0.024 fF, and the nominal run at ss_cold with 0 mV returns to the schematic's -0.048 mV.
 
+
+## The channel bench's drift moved the offset by half a step
+
+The channel bench's third enable refreshes the code after a current drawn from Y in sleep moves the op-amp's offset. The first source drew 20 nA, taken as one unit of the trim DAC, and the refresh at tt kept its code: the offset after it read +0.036 mV against -0.074 mV after the search, half a step higher. One step of the code moves one unit from X to Y, and the first stage's mirror carries the unit taken from X over to Y as well, so a step is about two units at Y. The source now draws 40 nA, and the refresh at tt lowers the code by one and ends at -0.073 mV (`signoff sim signoff/capo_null.toml channel --corner tt`, 2026-12-26).
