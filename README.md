@@ -40,33 +40,33 @@ Every leaf of the channel is drawn, each by its own gdstk script in layout/ on t
 
 ## Results
 
-The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/table.md in the CI run of 2026-12-26 (`.ci/run` in a fresh clone with an empty HOME, commit b70382b), which ended in SIGNOFF PASS for every configuration. Every locked row runs at the four sign-off corners tt, ss_cold, ff_hot and fs_hot. Every leaf (opamp_core, opamp_output, bias, network, trim_dac, latch and switches) is simulated from its extracted layout in every bench, and only the wires between the leaves are estimated loads. The power-down row says "on the schematic" because its logic is the routed netlist's kit cells, simulated from their SPICE models. The noise figure is an estimate from .noise in normal mode, and it includes the network, whose res_high_po units make their own thermal noise in this kit. The model rows come from the model bench, which takes its parameters from block runs at the same corner. The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow on sky130hd with the slow and fast corners timed separately. The rows after the stretch rows are the project's own: the locked rows again at the ends of the input and common-mode ranges, the gain over mismatch on the transistors and in the model, the bias current over mismatch at each corner, the open-loop gain, and the plan's bound on the trim step.
+The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/table.md in the CI run of 2026-12-26 (`.ci/run` in a fresh clone with an empty HOME, commit 85211dc), which ended in SIGNOFF PASS for every configuration. Every locked row runs at the four sign-off corners tt, ss_cold, ff_hot and fs_hot. Every leaf (opamp_core, opamp_output, bias, network, trim_dac, latch and switches) is simulated from its extracted layout in every bench, and only the wires between the leaves are estimated loads. The power-down row says "on the schematic" because its logic is the routed netlist's kit cells, simulated from their SPICE models. The noise figure is an estimate from .noise in normal mode, and it includes the network, whose res_high_po units make their own thermal noise in this kit. The model rows come from the model bench, which takes its parameters from block runs at the same corner. The logic rows come from Icarus, and the flow rows from the stock OpenROAD flow on sky130hd with the slow and fast corners timed separately. The rows after the stretch rows are the project's own: the locked rows again at the ends of the input and common-mode ranges, the gain over mismatch on the transistors and in the model, the bias current over mismatch at each corner, the open-loop gain, the plan's bound on the trim step, and the refresh's wake-up, its offset over the mismatch samples and the power-down current with the trim held.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Op-amp input-referred offset after calibration | at least -0.6, at most 0.6 | 0.34218 | mV | fs_hot sample 4 | -0.25066 | 0.34218 | met |
+| Op-amp input-referred offset after calibration | at least -0.6, at most 0.6 | 0.34219 | mV | fs_hot sample 4 | -0.25065 | 0.34219 | met |
 | Wake-up, enable to output within 0.2% of its final value (extracted core) | at most 6 | 5.2871 | us | ss_cold | 5.2071 | 5.2871 | met |
 | Closed-loop gain at the input pins | at least 15.84, at most 16.16 | 15.988 | V/V | ff_hot | 15.988 | 15.993 | met |
 | Phase margin of the gain-16 loop with 2 pF (extracted core) | at least 60 | 66.474 | deg | ff_hot | 66.474 | 70.319 | met |
 | Active supply current | at most 550 | 171.29 | uA | tt | 171.29 | 171.29 | met |
-| Power-down supply current, logic held in reset with CLK running, input source excluded | at most 5 | 0.79604 | uA | ff_hot | 0.79604 | 0.79604 | met on the schematic |
+| Power-down supply current, logic held in reset with CLK running, input source excluded | at most 5 | 0.87764 | uA | ff_hot | 0.87764 | 0.87764 | met on the schematic |
 | Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage (typical) | at least -16.6, at most 16.6 | -1.2512 | mV | tt | -1.2512 | -1.2512 | met |
 | Output error after wake-up with 40 mV applied, against REF + 16 x the pin voltage | at least -16.6, at most 16.6 | -2.2591 | mV | ff_hot | -2.2591 | -1.0541 | met |
 | Bias start-up from the zero-current state, enable to within 2% of the final current | at most 1 | 0.24386 | us | tt | 0.20884 | 0.24386 | met |
 | Model wake-up time against the transistors at the same corner | at least -15, at most 15 | 0.92545 | % | tt | -0.88306 | 0.92545 | met |
 | Failures of the self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Offset cases that the logic bench checks, one for each trim code at least | at least 64 | 105 |  | tt | 105 | 105 | met |
+| Offset cases that the logic bench checks, one for each trim code at least | at least 64 | 175 |  | tt | 175 | 175 | met |
 | Outputs of the logic that are unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | DRC and routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | On-chip variation derate applied in the flow's timing | at least 5 | 5 | % | tt | 5 | 5 | met |
-| Setup slack at the slow corner | at least 0 | 16.351 | ns | tt | 16.351 | 16.351 | met |
-| Hold slack at the slow corner | at least 0 | 0.6973 | ns | tt | 0.6973 | 0.6973 | met |
-| Setup slack at the fast corner | at least 0 | 18.734 | ns | tt | 18.734 | 18.734 | met |
-| Hold slack at the fast corner | at least 0 | 0.2086 | ns | tt | 0.2086 | 0.2086 | met |
+| Setup slack at the slow corner | at least 0 | 16.034 | ns | tt | 16.034 | 16.034 | met |
+| Hold slack at the slow corner | at least 0 | 0.6918 | ns | tt | 0.6918 | 0.6918 | met |
+| Setup slack at the fast corner | at least 0 | 18.643 | ns | tt | 18.643 | 18.643 | met |
+| Hold slack at the fast corner | at least 0 | 0.2064 | ns | tt | 0.2064 | 0.2064 | met |
 | Input noise at 10 kHz with the network, estimated from .noise | at most 50 | 43.844 | nV/rtHz | tt temp=110 | 43.844 | 43.844 | met (stretch) |
 | Calibration yield within 0.6 mV over 1000 model draws | at least 99 | 99.7 | % | ss_cold | 99.7 | 100 | met (stretch) |
-| Op-amp offset after calibration with 0 and 60 mV at the pins | at least -0.6, at most 0.6 | -0.22095 | mV | tt vdiff=0.06 sample 8 | -0.22095 | 0.15839 | met |
-| Op-amp offset after calibration at both ends of the input and common-mode ranges | at least -0.6, at most 0.6 | -0.14262 | mV | ff_hot vcm=0.3 vdiff=0.06 | -0.14262 | -0.047804 | met |
+| Op-amp offset after calibration with 0 and 60 mV at the pins | at least -0.6, at most 0.6 | -0.22094 | mV | tt vdiff=0.06 sample 8 | -0.22094 | 0.1584 | met |
+| Op-amp offset after calibration at both ends of the input and common-mode ranges | at least -0.6, at most 0.6 | -0.14261 | mV | ff_hot vcm=0.3 vdiff=0.06 | -0.14261 | -0.047798 | met |
 | Wake-up at both ends of the input and common-mode ranges (extracted core) | at most 6 | 5.3071 | us | ss_cold vcm=0.3 vdiff=0.06 | 5.1964 | 5.3071 | met |
 | Output error after wake-up at both ends of the input and common-mode ranges | at least -16.6, at most 16.6 | -2.4262 | mV | ff_hot vcm=0.3 vdiff=0.06 | -2.4262 | -0.81224 | met |
 | Closed-loop gain over 0 to 60 mV at the pins, common mode at both ends | at least 15.84, at most 16.16 | 15.988 | V/V | ff_hot vcm=0.3 | 15.988 | 15.993 | met |
@@ -79,8 +79,11 @@ The table is the one that `signoff run signoff/capo_null.toml` wrote to spec/tab
 | Phase margin with OUT at both ends of its range and the common mode at both ends (extracted core) | at least 60 | 66.033 | deg | ff_hot vcm=0.3 vdiff=0.06 | 66.033 | 76.895 | met |
 | Open-loop gain with the network as load, OUT at both ends of its range and the common mode at both ends (extracted core) | at least 76 | 86.272 | dB | ff_hot vcm=0.3 vdiff=0 | 86.272 | 93.148 | met |
 | Mean trim step of the op-amp offset, op-amp input-referred | at most 0.25 | 0.23747 | mV | ff_hot | 0.23747 | 0.23747 | met |
+| Wake-up after a refresh with KEEP high, enable to output within 0.2% of its final value | at most 3.2 | 2.8871 | us | ss_cold | 2.8071 | 2.8871 | met |
+| Op-amp offset after a refresh, the offset moved by about a step in sleep | at least -0.6, at most 0.6 | -0.28649 | mV | ss_cold sample 2 | -0.28649 | 0.152 | met |
+| Power-down supply current with KEEP high and the trim held, CLK running, input source excluded | at most 5 | 0.86057 | uA | ff_hot | 0.86057 | 0.86057 | met on the schematic |
 
-The same run judged each drawn leaf in its own configuration, with every other block as a schematic, and each ended in SIGNOFF PASS with zero DRC errors and an LVS match. Every planted fault was caught (pair_finger and network_slip by LVS, cc_quarter by the phase margin, startup_cut by the start-up row, sar_polarity by the logic bench).
+The same run judged each drawn leaf in its own configuration, with every other block as a schematic, and each ended in SIGNOFF PASS with zero DRC errors and an LVS match. Every planted fault was caught (pair_finger and network_slip by LVS, cc_quarter by the phase margin, startup_cut by the start-up row, sar_polarity and keep_wrap by the logic bench).
 
 | Leaf | Area (um2) | Wiring (fF) | Its row | Worst | Where |
 |---|---|---|---|---|---|

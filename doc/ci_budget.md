@@ -19,10 +19,13 @@ The last two runs were made on one 8-core machine on 2026-12-26, one after the o
 | 2026-12-26 | 210b8ef (EN falling over 2 ns again) | tt, ss_cold, ff_hot, fs_hot | 18 min 45 s | 135.2 min (8003 s user, 107 s system) | | capo_null SIGNOFF FAIL on the model bench alone, whose channel run lost its logic to the clone's upper-case folder name; opamp_core not run |
 | 2026-12-26 | 28e587e (the model's lower-case link to the project) | tt, ss_cold, ff_hot, fs_hot | 23 min 13 s | 169.2 min (10021 s user, 134 s system) | 1378 s | SIGNOFF PASS on both configurations |
 | 2026-12-26 | b70382b (every leaf drawn, eight configurations, logic output delay of 1 ns in d_cosim) | tt, ss_cold, ff_hot, fs_hot | 15 min 15 s | 99.7 min (5822 s user, 159 s system) | 901 s | SIGNOFF PASS on all eight configurations |
+| 2026-12-26 | 85211dc (trim retention: channel runs of 20.5 us with a refresh, a third powerdown case, the KEEP cases of the logic bench) | tt, ss_cold, ff_hot, fs_hot | 16 min 49 s | 109.4 min (6401 s user, 164 s system) | 996 s | SIGNOFF PASS on all eight configurations |
 
 The four-corner run of 78c1fc2 takes 17.1 CPU-minutes (14 %) less than the three-corner run of 9541134 on the same machine, and 5 min 29 s less wall time. The later run of c65eedd, started after both, came within 2 % of it. A second pair, fe2423f and then 9541134, ran about a quarter slower on the same machine, and there the four-corner run took 0.6 CPU-minutes less than the three-corner one, with 4 min 5 s less wall time. In that pair the run of 9541134 left out opamp_core (about 0.5 CPU-minutes), because make test stopped at its failed capo_null, so the two take about the same CPU time. The aim is met in both pairs, but by a margin that this machine's own variation from run to run can exceed. The longest single run in CI is the powerdown bench at ff_hot, 267 s of wall time packed (127.6 CPU-s alone), followed by the model bench at each corner (187 to 246 s). The opamp_core configuration of 9541134 failed only the lock check, because the locked limits now hold fs_hot, which that commit predates; its other checks passed. At 9541134 the powerdown bench at ff_hot, which then searched at gate level, set the critical path.
 
 The run of b70382b simulates every leaf from its extracted layout and adds six configurations of kind analog, one for each newly drawn leaf: 8 more channel runs (the offset rows of trim_dac and latch at four corners), 12 more loop runs, 4 dc runs, 4 bias runs and their DRC, LVS and extraction, and the network's planted slip. It took 69.5 CPU-minutes less than the run of 28e587e, but that run was made in an earlier session on a machine that ran the same work more slowly, so the two are not compared. On this machine the nominal channel run at tt alone took 38 s with the logic's output delay of 0.1 ns and 39 s with 1 ns (2026-12-26), so the delay's change does not set the CPU time. The run stays within the 30-minute aim with 14 minutes to spare.
+
+The run of 85211dc adds trim retention inside the existing runs: every channel run takes a third enable and runs to 20.5 us instead of 16 us, the powerdown bench runs a third preset state, and the logic bench 70 more cases. It took 9.7 CPU-minutes (10 %) and 1 min 34 s of wall time more than b70382b on the same machine, with no new run.
 
 The runs of 7def78e, 210b8ef and 28e587e carry this release's circuit and benches: 44 bias runs for the bias rows over mismatch, a model bench that also runs 24 bias samples and three settle points, and channel runs without device bypass from each search's last decision (about 26 % more CPU time a run, design failures). The bench table below was timed on the circuit of commit 781ff09 and has not been timed again on this circuit.
 

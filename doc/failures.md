@@ -234,3 +234,7 @@ That change alone left the 30 samples at ss_cold 0.145 mV above the schematic's 
 ## The channel bench's drift moved the offset by half a step
 
 The channel bench's third enable refreshes the code after a current drawn from Y in sleep moves the op-amp's offset. The first source drew 20 nA, taken as one unit of the trim DAC, and the refresh at tt kept its code: the offset after it read +0.036 mV against -0.074 mV after the search, half a step higher. One step of the code moves one unit from X to Y, and the first stage's mirror carries the unit taken from X over to Y as well, so a step is about two units at Y. The source now draws 40 nA, and the refresh at tt lowers the code by one and ends at -0.073 mV (`signoff sim signoff/capo_null.toml channel --corner tt`, 2026-12-26).
+
+## CTS hung a dummy load on the free-running clock
+
+With the named ports and KEEP, the rerun flow's netlist drew 1.26 uA in the powerdown bench at ff_hot, against 0.80 uA before (`signoff sim` of the powerdown bench, 2026-12-26). CTS had hung a dummy bufinv_8 on the part of the clock tree ahead of the clock gate, which toggles in sleep, and it drew 0.36 uA of the logic's 0.98 uA in a deck of the gate netlist alone at tt and 110 C. The flow now builds the tree with `-dont_use_dummy_load`, and the bench reads 0.878 uA with the logic cleared and 0.861 uA with the trim held at ff_hot.
