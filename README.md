@@ -13,7 +13,7 @@ capo-null is a gain-16 difference amplifier in SKY130 for the thermal-diode sens
  bias ----------> op-amp tail, second-stage load, trim DAC leg
  trim DAC ------> first-stage nodes X and Y (TRIM[5:0], HALF)
  latch ---------> StrongARM compares OUT with REF, SR latch holds CMP
- logic (5 MHz) -> EN, CLK, CMP in; TRIM, HALF, CAL, AMP, STROBE, DONE out
+ logic (5 MHz) -> EN, CLK, CMP, KEEP in; TRIM, HALF, CAL, AMP, STROBE, DONE out
 ```
 
 The network is built from res_high_po units of 2.85/34 (about 4 kOhm). R2 is 32 units in series. Each half of R1 (R1o and R1i) is two strings of two units in parallel, which keeps the value of one unit and spreads R1's mismatch over eight units on each side. R2/R1 is therefore exactly 16 in units. A feed-forward capacitor of about 250 fF (11 x 11 um) across each R2 cancels the lag of the distributed R2 line and of the pair's gate at the loop crossover.
@@ -32,7 +32,7 @@ Every leaf of the channel is drawn, each by its own gdstk script in layout/ on t
 | opamp_output | layout/opamp_output.py | tail and load units on one island with shared sources, the second stage in three islands of ten fingers, the clamps side by side, the cascode bias resistor |
 | bias | layout/bias.py | the mirror crossed over two rows with dummies, the 1:8 pair as a 3 by 3 array with the single unit in the centre |
 | network | layout/network.py | one row of 84 identical res_high_po units in hairpins, both sides and both R1 and R2 interleaved about the centre, two dummies at each end, a tap ring, the two Cf side by side |
-| trim_dac | layout/trim_dac.py | the 64 units as one 8 by 8 common-centroid array in a border of dummies, every bit centred on the array, the bias diode beside it |
+| trim_dac | layout/trim_dac.py | the 64 units as one 8 by 8 common-centroid array in a border of dummies, every bit centred on the array, a VSS line beside every bus of the array, the bias diode beside it |
 | latch | layout/latch.py | the input pair, both cross-coupled pairs and the reset devices mirrored about one axis, with their wiring |
 | switches | layout/switches.py | S_sh as one row of twelve fingers, S_fb, its dummy and S_cm beside the risers so that M and P stay short |
 

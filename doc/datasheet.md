@@ -17,7 +17,7 @@ The Miller capacitor of the two-stage op-amp carries a series nulling resistor a
  bias ----------> op-amp tail, second-stage load, trim DAC leg
  trim DAC ------> first-stage nodes X and Y (TRIM[5:0], HALF)
  latch ---------> StrongARM compares OUT with REF, SR latch holds CMP
- logic (5 MHz) -> EN, CLK, CMP in; TRIM, HALF, CAL, AMP, STROBE, DONE out
+ logic (5 MHz) -> EN, CLK, CMP, KEEP in; TRIM, HALF, CAL, AMP, STROBE, DONE out
 ```
 
 | Block | Leaves | Contents |
@@ -28,7 +28,7 @@ The Miller capacitor of the two-stage op-amp carries a series nulling resistor a
 | Latch | latch | PMOS-input StrongARM with an SR latch that is reset while EN is low |
 | Switches | switches | nfet switches S_sh, S_fb and S_cm with their drivers and non-overlap, and a dummy on M against the charge of S_fb |
 | Network | network | res_high_po units of about 4 kOhm, R2/R1 of 16 in units, a feed-forward capacitor across each R2 |
-| Logic | none | Enable synchroniser, kit clock gate (sky130_fd_sc_hd__dlclkp), wait counter and SAR sequencer |
+| Logic | none | Enable and KEEP synchronisers, kit clock gate (sky130_fd_sc_hd__dlclkp), wait counter, SAR sequencer, VALID and the two-decision refresh |
 
 ## Pins
 
