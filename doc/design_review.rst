@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. F1 was found while taking the logic through the OpenROAD flow, and M1 and M2 while building the model. A review of the first release, run at corners and mismatch samples beyond the sign-off set, found E1 to E4. A review of the folded first stage, run on mismatch draws that CI does not use, found H1 to H5. Drawing the other leaves found L1 to L5. P2 and P3 come from the review of the plan for trim retention. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
+The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. F1 was found while taking the logic through the OpenROAD flow, and M1 and M2 while building the model. A review of the first release, run at corners and mismatch samples beyond the sign-off set, found E1 to E4. A review of the folded first stage, run on mismatch draws that CI does not use, found H1 to H5. Drawing the other leaves found L1 to L5. P2 and P3 come from the review of the plan for trim retention, and L6 and L7 from the 30-sample record of the drawn channel. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -192,4 +192,14 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - serious
      - TRIM clears only while EN is low and VALID is clear, KEEP low clears VALID alone, and every search and refresh clears VALID when it starts; every full search loads 100000 in its first cycle.
      - The logic bench's cases of KEEP edges and runt pulses in every state and a search interrupted with KEEP high, and the reset test from the unknown state with KEEP low.
+   * - L6
+     - In the 30-sample record of the drawn channel with the refresh (doc/mismatch.md, commit 19a1cd0), the two fs_hot samples with the most negative untrimmed offsets (-2.09 and -1.95 mV) trim to -0.541 and -0.467 mV at 40 mV, and to -0.548 mV at 60 mV, about two steps below the other samples and 0.05 mV inside the row. No other corner comes within 0.2 mV of it. The model, which leaves out the second stage's wind-up at the output floor, puts the calibration yield at fs_hot at 99.97 %.
+     - moderate
+     - Open: the cause has not been isolated. The anti-windup clamp, which is strongest hot, acts on trials whose residual drives OUT towards ground, as these offsets do, and is the first suspect.
+     - The offset rows at every corner in CI (seeds 1 to 10 hold at most 0.342 mV at fs_hot), and the 30-sample record.
+   * - L7
+     - In the same record the bias current's spread from mismatch is 2.3 to 3.8 % at one sigma over the corners (30 samples a corner, bias extracted), against 1.5 to 2.5 % on the schematic in the record of commit c467294. The extracted bias holds the schematic's devices and sizes, its shorted dummies carry no current, and its resistor is the same kit model.
+     - minor
+     - Open: the cause has not been isolated. Every sample stays within the 10 % rows (-6.9 to +5.6 % at ss_cold).
+     - The rows bias_spread_tt, bias_spread_ss_cold, bias_spread_ff_hot and bias_spread_fs_hot in CI (10 samples a corner), and the 30-sample record.
 

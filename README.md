@@ -20,7 +20,7 @@ The network is built from res_high_po units of 2.85/34 (about 4 kOhm). R2 is 32 
 
 The op-amp is a two-stage Miller design with a folded first stage. The pfet_01v8_lvt input pair (50/2, n-well on its common source) drains into the folding nodes FX and FY, which are the sources of two nfet_01v8_lvt cascodes (10/1) and the drains of the nfet_01v8_lvt mirror devices (80/4). The cascodes' drains are X, the mirror's gate, and Y, the second stage's gate, and two pfet_01v8 sources of 16/4 (about 6 uA) feed them. The cascodes' gate sits one res_high_po drop of 40 kOhm, carried by one bias unit, above a replica of the cascodes, so FX and FY stay near 0.14 V cold and 0.2 to 0.25 V hot. The pair's drain therefore no longer sits at the mirror's gate voltage, which left it no headroom at fs (fast PMOS, slow NMOS) and 110 C, where its threshold falls to 0.15 V. It keeps about 0.45 V there. The cascodes also give both mirror devices the same drain voltage, so the first stage has no systematic offset, and the open-loop gain is 87 to 95 dB over the output and common-mode ranges at every corner. The second stage is an nfet_01v8_lvt common source (300/1.5 at 60 uA) that stays saturated with OUT at REF. The Miller capacitor (cap_mim_m3_1, 13 x 13 um, bottom plate on OUT) carries a res_high_po nulling resistor of 3.5 kOhm (1.41 x 14 um) above 1/gm2, which places the zero in the left half plane and the loop crossover at 3 to 5.5 MHz, below the poles of the folding nodes.
 
-The bias is a beta multiplier on res_high_po. Its pair is one nfet_01v8 of 12/3 against eight in parallel, its mirror two pfet_01v8 of 6/4 on each side near gm/ID 6, and it runs 10 uA a branch. The current is the pair's gate-voltage difference less its 1/(gm/ID) terms over the resistor, about 0.09 V, and the pair's unit of 36 um2 and a mirror of low gm/ID keep the threshold mismatch to a small share of it. Two copies of the pair's unit sink 20 uA into four channel units in parallel, which set PB for every current of the channel: the tail, the second stage and its load, the cascode bias, the clamp and the trim DAC's leg. The tail current's spread from mismatch alone is 1.5 to 2.5 % at one sigma over the sign-off corners (bias bench schematic, 30 samples a corner, doc/mismatch.md, commit c467294), where the first release's core of 2 and 4 um2 devices gave 9.8 to 14.9 % on the same seeds (commit 0bfe3d3). A start-up branch injects current while the loop rests at zero current, and power-down clamps hold the gates at the rails.
+The bias is a beta multiplier on res_high_po. Its pair is one nfet_01v8 of 12/3 against eight in parallel, its mirror two pfet_01v8 of 6/4 on each side near gm/ID 6, and it runs 10 uA a branch. The current is the pair's gate-voltage difference less its 1/(gm/ID) terms over the resistor, about 0.09 V, and the pair's unit of 36 um2 and a mirror of low gm/ID keep the threshold mismatch to a small share of it. Two copies of the pair's unit sink 20 uA into four channel units in parallel, which set PB for every current of the channel: the tail, the second stage and its load, the cascode bias, the clamp and the trim DAC's leg. The tail current's spread from mismatch alone is 2.3 to 3.8 % at one sigma over the sign-off corners (bias bench with the bias extracted, 30 samples a corner, doc/mismatch.md, commit 19a1cd0), where the first release's core of 2 and 4 um2 devices gave 9.8 to 14.9 % on the same seeds (commit 0bfe3d3). A start-up branch injects current while the loop rests at zero current, and power-down clamps hold the gates at the rails.
 
 During the search a small anti-windup clamp in the op-amp (an nfet_01v8 of 5/1 from Y to OUT) takes current away from Y once OUT falls well below REF. Without it, a trial with a large negative residual parked OUT at the floor, Y wound up, and the next settle cycle started far from balance, so the latch could misread a small positive residual. A matched device from X to REF takes the clamp's own 30 nA at OUT = REF from the other side, so the search does not null that current as offset. Both gates are held at ground whenever CAL is low, so normal mode never sees them. As S_fb opens at each amplify start, half of its channel charge would land on M and move OUT by about 9 mV before the decision, a decision offset near -0.1 mV. A half-width dummy on M, switched on the opposite edge, takes that charge back. S_sh is twelve nfet_01v8_lvt of 10/0.15 in parallel, so that its drop at 60 mV between the pins adds only about 1.5 mV to OUT's start in the settle phase. The trim DAC's units (nfet_01v8, 2/10) copy a bias diode of 50 devices of 5/0.5. The short diode lets the unit current fall against the bias current from ss_cold to the hot corners, so the trim step grows only 1.13 times over the corners (0.211 mV at ss_cold to 0.238 mV at fs_hot) and the range is 6.54 mV each way at ss_cold (trim bench inside the model bench of the CI run of commit b70382b, every leaf extracted). After bit 0 the centring cell adds half a trim step, which centres the residual of the search.
 
