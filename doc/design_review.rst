@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. F1 was found while taking the logic through the OpenROAD flow, and M1 and M2 while building the model. A review of the first release, run at corners and mismatch samples beyond the sign-off set, found E1 to E4. A review of the folded first stage, run on mismatch draws that CI does not use, found H1 to H5. Drawing the other leaves found L1 to L5. P2 and P3 come from the review of the plan for trim retention, and L6 and L7 from the 30-sample record of the drawn channel. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
+The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. F1 was found while taking the logic through the OpenROAD flow, and M1 and M2 while building the model. A review of the first release, run at corners and mismatch samples beyond the sign-off set, found E1 to E4. A review of the folded first stage, run on mismatch draws that CI does not use, found H1 to H5. Drawing the other leaves found L1 to L5. P2 and P3 come from the review of the plan for trim retention, L6 and L7 from the 30-sample record of the drawn channel, and L8 from its crossings record. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -202,4 +202,9 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - minor
      - Open: the cause has not been isolated. Every sample stays within the 10 % rows (-6.9 to +5.6 % at ss_cold).
      - The rows bias_spread_tt, bias_spread_ss_cold, bias_spread_ff_hot and bias_spread_fs_hot in CI (10 samples a corner), and the 30-sample record.
+   * - L8
+     - At the crossing slow_cold_rc_low (ss, resistors and capacitors low, 1.71 V, -20 C) the phase margin with every leaf extracted is 60.07 deg at the nominal output and 59.39 deg with OUT at the top of its range, below the project's row phase_margin_ranges.
+     - moderate
+     - Open and in signoff/pending (design failures). No change tried yet; a larger Cc or Rz is the first candidate, checked against the search's amplify gain and the wake-up.
+     - The crossings record (make crossings, doc/crossings.md); CI's loop rows at the four sign-off corners (66.0 deg at the least).
 

@@ -100,7 +100,7 @@ No top cell is drawn, so the sum leaves out the routing between the leaves.
 
 The CI run took 23 min 13 s of wall time and 169.2 CPU-minutes (10021 s user and 134 s system) on an 8-core machine, of which `make test` took 1378 s. It runs more than the CI of the first release's circuit: 44 bias runs for the bias rows over mismatch, a model bench that also samples the bias, and channel runs without device bypass after each search. doc/ci_budget.md gives the earlier runs on the same machine and the CPU time of each bench.
 
-The crossings of the specification's ranges, with the skewed points sf and fs at -20 and 110 C, 1.71 and 1.89 V and both ends of the common mode, are in doc/crossings.md (make crossings, commit 3ec1a73), where every locked row held. That run predates this release's bias, the cascodes and their sources in the drawn core, the dummy on S_fb, the larger S_sh and the centring cell of half a step, and it has not been run again on this circuit. The model's 100,000-draw records are in doc/model_yield.md (make yield, commit 7c6a17c, this circuit): the calibration yield within 0.6 mV is at least 99.999 % at every corner (the record rounds it to 100, and the worst of the 100,000 draws at ss_cold trims to +0.66 mV), every draw keeps its gain within 1 % (worst gain error -0.45 %), and the trimmed mean lies within 0.040 mV of the transistors' at 0, 40 and 60 mV at every corner. doc/mismatch.md records the 30-sample run of this circuit (make mismatch, commit c467294) at the four corners with 0, 40 and 60 mV at the pins: trimmed offsets of -0.25 to +0.31 mV, a bias current within 6.2 % of its nominal, and a worst wake-up of 5.33 us. Four of its ss_cold samples are void, because ngspice rejected a step after d_cosim had run Icarus past it as EN fell (see the design failures). The datasheet (doc/datasheet.md) is generated from the CI run above.
+The crossings of the specification's ranges, with the skewed points sf and fs at -20 and 110 C, 1.71 and 1.89 V and both ends of the common mode, are in doc/crossings.md (make crossings, commit d9c2d97, every leaf extracted). Every locked row held there, but the project's row phase_margin_ranges did not: at slow_cold_rc_low (ss, resistors and capacitors low, 1.71 V, -20 C) the phase margin is 60.07 deg at the nominal output and 59.39 deg with OUT at the top of its range, and that item stands in signoff/pending. The model's 100,000-draw records are in doc/model_yield.md (make yield, commit 85211dc, this circuit): the calibration yield within 0.6 mV is 99.87 to 99.97 %, the offset after a refresh with a drift of -2 to +2 steps within 0.6 mV 99.86 to 99.97 %, and every draw keeps its gain within 1 %. doc/mismatch.md records the 30-sample run of this circuit (make mismatch, commit 19a1cd0) at the four corners with 0, 40 and 60 mV at the pins: trimmed offsets of -0.548 to +0.368 mV, no void run, a bias current within 6.9 % of its nominal, and a worst wake-up of 5.33 us. The two fs_hot samples with the most negative untrimmed offsets trim to -0.54 and -0.47 mV, and the cause of that is open (design review L6). The datasheet (doc/datasheet.md) is generated from the CI run above.
 
 ## Use
 

@@ -238,3 +238,7 @@ The channel bench's third enable refreshes the code after a current drawn from Y
 ## CTS hung a dummy load on the free-running clock
 
 With the named ports and KEEP, the rerun flow's netlist drew 1.26 uA in the powerdown bench at ff_hot, against 0.80 uA before (`signoff sim` of the powerdown bench, 2026-12-26). CTS had hung a dummy bufinv_8 on the part of the clock tree ahead of the clock gate, which toggles in sleep, and it drew 0.36 uA of the logic's 0.98 uA in a deck of the gate netlist alone at tt and 110 C. The flow now builds the tree with `-dont_use_dummy_load`, and the bench reads 0.878 uA with the logic cleared and 0.861 uA with the trim held at ff_hot.
+
+## The phase margin at a cold crossing with low passives
+
+With every leaf extracted, the crossings record puts the phase margin at the crossing slow_cold_rc_low (ss, resistors and capacitors low, 1.71 V, -20 C) at 60.07 deg with OUT at REF + 0.64 V, and at 59.39 deg with 60 mV at the pins and the common mode at 0.3 V (59.85 deg at 0.5 V), against 60 deg for the project's row phase_margin_ranges (make crossings, 2026-12-26). The extracted leaves cost about 10 degrees against the schematic leaves at every corner, half of it the core and half the wiring of the other leaves on P, M, FB and OUT, and low passives at the slow, cold corner leave the least margin. It stands in signoff/pending; no change has been tried yet. A larger Cc or Rz would restore the margin at the cost of crossover frequency, which the search's amplify gain and the wake-up depend on.
