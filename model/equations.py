@@ -132,33 +132,45 @@ def amplify_gain(corner, amplify_us=CLOCK_PERIOD_US):
     return 2 * math.pi * corner.gbw_hz * amplify_us * 1e-6
 
 
-def search(offset_mv, corner, rng, units_error=None, latch_offset_mv=None, latch_noise=True, bias=1.0):
-    """Successive approximation over draws of offset_mv; returns the final code and the trimmed residual.
+class Comparator:
+    """The decisions of one draw set: the residual at a trial code, and whether the latch reads it high.
 
     Each decision reads (33 + K) m + D + the latch offset and noise against zero, so a residual is misread
     only when it is smaller than (D + Vlatch) / (33 + K). With the bias current at bias times its nominal,
     K follows gm1 and the step, 2 Iu / gm1, follows Iu / gm1.
     """
-    offset_mv = numpy.asarray(offset_mv, dtype=float)
-    count = offset_mv.shape
-    if units_error is None:
-        units_error = numpy.zeros(count + (NBITS + 1,))
-    if latch_offset_mv is None:
-        latch_offset_mv = numpy.zeros(count)
-    weights = dac_weights(units_error)
-    bias = numpy.asarray(bias, dtype=float)
-    gain = SETTLE_GAIN + amplify_gain(corner) * bias ** GM_EXPONENT
-    step = corner.step_mv * bias ** (1 - GM_EXPONENT)
-    code = numpy.zeros(count, dtype=int)
+
+    def __init__(self, offset_mv, corner, rng, units_error=None, latch_offset_mv=None, latch_noise=True, bias=1.0):
+        self.offset_mv = numpy.asarray(offset_mv, dtype=float)
+        self.count = self.offset_mv.shape
+        self.units_error = numpy.zeros(self.count + (NBITS + 1,)) if units_error is None else units_error
+        self.latch_offset_mv = numpy.zeros(self.count) if latch_offset_mv is None else latch_offset_mv
+        self.corner, self.rng, self.latch_noise = corner, rng, latch_noise
+        self.weights = dac_weights(self.units_error)
+        bias = numpy.asarray(bias, dtype=float)
+        self.gain = SETTLE_GAIN + amplify_gain(corner) * bias ** GM_EXPONENT
+        self.step = corner.step_mv * bias ** (1 - GM_EXPONENT)
+        self.centring = corner.half_mv * bias ** (1 - GM_EXPONENT) * (1 + self.units_error[..., NBITS])
+
+    def residual(self, code):
+        return residual_mv(code, self.offset_mv, self.corner, self.weights, self.step)
+
+    def high(self, code):
+        noise = self.corner.latch_noise_mv * self.rng.standard_normal(self.count) if self.latch_noise else 0.0
+        return self.gain * self.residual(code) + self.corner.start_error_mv + self.latch_offset_mv + noise > 0
+
+    def trimmed(self, code):
+        return self.residual(code) + self.centring
+
+
+def search(offset_mv, corner, rng, units_error=None, latch_offset_mv=None, latch_noise=True, bias=1.0):
+    """Successive approximation over draws of offset_mv; returns the final code and the trimmed residual."""
+    comparator = Comparator(offset_mv, corner, rng, units_error, latch_offset_mv, latch_noise, bias)
+    code = numpy.zeros(comparator.count, dtype=int)
     for bit in reversed(range(NBITS)):
         trial = code | (1 << bit)
-        m = residual_mv(trial, offset_mv, corner, weights, step)
-        noise = corner.latch_noise_mv * rng.standard_normal(count) if latch_noise else 0.0
-        comparator_high = gain * m + corner.start_error_mv + latch_offset_mv + noise > 0
-        code = numpy.where(comparator_high, code, trial)
-    centring = corner.half_mv * bias ** (1 - GM_EXPONENT) * (1 + units_error[..., NBITS])
-    trimmed = residual_mv(code, offset_mv, corner, weights, step) + centring
-    return code, trimmed
+        code = numpy.where(comparator.high(trial), code, trial)
+    return code, comparator.trimmed(code)
 
 
 def refresh(code, offset_mv, corner, rng, units_error=None, latch_offset_mv=None, latch_noise=True, bias=1.0):
@@ -167,28 +179,12 @@ def refresh(code, offset_mv, corner, rng, units_error=None, latch_offset_mv=None
     The first reads the held code and steps it down when the comparator is high and up otherwise, the second
     reads the new code and lowers it by one when high, as the search's last bit does. The code saturates.
     """
-    offset_mv = numpy.asarray(offset_mv, dtype=float)
-    count = offset_mv.shape
-    if units_error is None:
-        units_error = numpy.zeros(count + (NBITS + 1,))
-    if latch_offset_mv is None:
-        latch_offset_mv = numpy.zeros(count)
-    weights = dac_weights(units_error)
-    bias = numpy.asarray(bias, dtype=float)
-    gain = SETTLE_GAIN + amplify_gain(corner) * bias ** GM_EXPONENT
-    step = corner.step_mv * bias ** (1 - GM_EXPONENT)
+    comparator = Comparator(offset_mv, corner, rng, units_error, latch_offset_mv, latch_noise, bias)
     top = 2 ** NBITS - 1
-
-    def high(trial):
-        m = residual_mv(trial, offset_mv, corner, weights, step)
-        noise = corner.latch_noise_mv * rng.standard_normal(count) if latch_noise else 0.0
-        return gain * m + corner.start_error_mv + latch_offset_mv + noise > 0
-
     code = numpy.asarray(code, dtype=int)
-    code = numpy.clip(numpy.where(high(code), code - 1, code + 1), 0, top)
-    code = numpy.clip(numpy.where(high(code), code - 1, code), 0, top)
-    centring = corner.half_mv * bias ** (1 - GM_EXPONENT) * (1 + units_error[..., NBITS])
-    return code, residual_mv(code, offset_mv, corner, weights, step) + centring
+    code = numpy.clip(numpy.where(comparator.high(code), code - 1, code + 1), 0, top)
+    code = numpy.clip(numpy.where(comparator.high(code), code - 1, code), 0, top)
+    return code, comparator.trimmed(code)
 
 
 def p_share(corner):
