@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. F1 was found while taking the logic through the OpenROAD flow, and M1 and M2 while building the model. A review of the first release, run at corners and mismatch samples beyond the sign-off set, found E1 to E4. A review of the folded first stage, run on mismatch draws that CI does not use, found H1 to H5. Drawing the other leaves found L1 to L5. P2 and P3 come from the review of the plan for trim retention, L6 and L7 from the 30-sample record of the drawn channel, and L8 from its crossings record. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
+The plan of capo-null was reviewed before any circuit was designed, and a second review of the plan followed. A review of the first channel's schematic found the cases D1 to D5, and S1 was found while closing them. F1 was found while taking the logic through the OpenROAD flow, and M1 and M2 while building the model. A review of the first release, run at corners and mismatch samples beyond the sign-off set, found E1 to E4. A review of the folded first stage, run on mismatch draws that CI does not use, found H1 to H5. Drawing the other leaves found L1 to L5. P2 and P3 come from the review of the plan for trim retention, L6 and L7 from the 30-sample record of the drawn channel, L8 from its crossings record, and L9 from a review of the documents. The table keeps each failing case that held, its severity, the fix and the run that covers it. Figures are from ``signoff sim`` runs of the benches in benches/ on 2026-12-25, with the op-amp core extracted from its layout and the other blocks as schematics with junction areas and estimated wire loads, unless a row names the schematic of the first cut. Runs that do not exist yet are named as later work, and the part that they need stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
    * - H5
      - Found in the review of the folded first stage. At each enable OUT swings to about 1.5 V and down to near ground before the search, and nothing said so.
      - minor
-     - The second stage's load comes up with the bias while Y still sits at its power-down clamp, so OUT rises until the first stage lifts Y; then CAL pulls it towards REF. No change was made, because delaying the load needs a bias path of its own, and a clamp on OUT would have to stay out of normal mode. The pin table of the README and the datasheet say that OUT is valid once DONE is high and give its range before.
+     - The second stage's load comes up with the bias while Y still sits at its power-down clamp, so OUT rises until the first stage lifts Y; then CAL pulls it towards REF. No change was made, because delaying the load needs a bias path of its own, and a clamp on OUT would have to stay out of normal mode. The pin tables of the README and the datasheet say that OUT is still settling when DONE rises, and the README's gives its range before DONE.
      - The channel bench prints out_max_before_done_v and out_min_before_done_v for every run, and the datasheet lists them at every corner. In the CI run of commit 210b8ef the nominal runs reached 1.56 to 1.61 V and fell to 0.020 to 0.048 V, and every channel run stayed between 0.019 and 1.73 V.
    * - L1
      - Found when the drawn latch had one net fewer than its schematic in LVS. The latch's second enable inverter drove a net en, which SPICE reads as the port EN, so through the first release that inverter fought the channel's enable pin.
@@ -207,4 +207,8 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - moderate
      - Open and in signoff/pending (design failures). No change tried yet; a larger Cc or Rz is the first candidate, checked against the search's amplify gain and the wake-up.
      - The crossings record (make crossings, doc/crossings.md); CI's loop rows at the four sign-off corners (66.0 deg at the least).
-
+   * - L9
+     - OUT was called valid once DONE is high, yet settles 0.21 to 0.31 us later; the datasheet's ten-sample untrimmed sigma under-read the spread.
+     - minor
+     - Pin tables and Calibration corrected; 30-sample sigma cited.
+     - Channel bench, CI of 85211dc; doc/mismatch.md.

@@ -141,15 +141,15 @@ The project needs the `signoff` command, which is installed on the design machin
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | in | channel inputs, 0.3 to 0.5 V common mode |
 | REF | in | output reference and latch threshold, 0.2 V |
-| OUT | out | REF + 16 (INP - INN) into 2 pF once DONE is high; between EN and DONE it swings between about 0.02 and 1.75 V |
+| OUT | out | REF + 16 (INP - INN) into 2 pF from the end of the wake-up time; when DONE rises it is still settling, and between EN and DONE it swings between about 0.02 and 1.75 V |
 | EN | in | high runs the channel, low powers it down and clears the logic or, with KEEP, keeps the trim; must be low while VDD ramps |
 | KEEP | in | high keeps the trim of a completed search through sleep, and the next enable refreshes it in two decisions; must be low while VDD ramps |
 | CLK | in | 5 MHz logic clock |
-| DONE | out | high once the trim is applied |
+| DONE | out | high once the trim is applied; OUT settles about 0.3 us later |
 
 ## Calibration
 
-EN passes through a two-flop synchroniser on the free-running CLK. The synchronised enable opens the kit clock gate (sky130_fd_sc_hd__dlclkp) for the rest of the logic and, while low, clears those flip-flops asynchronously, so sleep always returns them to reset. After four wait cycles each bit takes three cycles. In the settle cycle S_sh shorts the taps and the loop closes through S_fb. In the amplify cycle S_fb opens and S_cm ties M to P, so the op-amp integrates its residual offset. In the decide cycle the latch compares OUT with REF while AMP falls at the falling clock edge. A high CMP clears the trial bit. After bit 0 the centring cell turns on with DONE (HALF). It adds half a trim step in the direction of a higher code, which centres the residual of the search. OUT is valid once DONE is high.
+EN passes through a two-flop synchroniser on the free-running CLK. The synchronised enable opens the kit clock gate (sky130_fd_sc_hd__dlclkp) for the rest of the logic and, while low, clears those flip-flops asynchronously, so sleep always returns them to reset. After four wait cycles each bit takes three cycles. In the settle cycle S_sh shorts the taps and the loop closes through S_fb. In the amplify cycle S_fb opens and S_cm ties M to P, so the op-amp integrates its residual offset. In the decide cycle the latch compares OUT with REF while AMP falls at the falling clock edge. A high CMP clears the trial bit. After bit 0 the centring cell turns on with DONE (HALF). It adds half a trim step in the direction of a higher code, which centres the residual of the search. DONE rises as CAL falls. OUT then settles, and it is within 0.2 % of its final value 0.21 to 0.31 us later, inside the wake-up time (channel bench with 40 and 60 mV between the pins at the sign-off corners and both ends of the common mode, CI run of commit 85211dc, every leaf extracted).
 
 | State | Cycles | CAL | AMP | STROBE | TRIM, HALF |
 |---|---|---|---|---|---|

@@ -37,11 +37,11 @@ The Miller capacitor of the two-stage op-amp carries a series nulling resistor a
 | VDD, VSS | supply | Single supply |
 | INP, INN | in | Channel inputs |
 | REF | in | Output reference and latch threshold |
-| OUT | out | REF + 16 (INP - INN) into 2 pF once DONE is high. Before DONE it is driven by the search and is not valid |
+| OUT | out | REF + 16 (INP - INN) into 2 pF from the end of the wake-up time. When DONE rises it is still settling. Before DONE it is driven by the search |
 | EN | in | High runs the channel. Low powers it down and clears the logic, or keeps the trim (KEEP). Must be low while VDD ramps |
 | KEEP | in | High keeps the trim of a completed search through sleep, so that the next enable refreshes it. Must be low while VDD ramps |
 | CLK | in | Logic clock |
-| DONE | out | High once the trim is applied |
+| DONE | out | High once the trim is applied. OUT settles about 0.3 us later |
 
 ## Operating conditions
 
@@ -126,7 +126,7 @@ The op-amp offset is V(M) - V(P) in the channel bench, referred to the op-amp in
 | ff_hot | 40 | 10 | 0.051502 | 0.66133 | -0.019483 | 0.10838 | -1.2822 (sample 8) | -0.25065 (sample 2) |
 | fs_hot | 40 | 10 | 0.08466 | 0.6803 | 0.037471 | 0.1562 | -1.2695 (sample 8) | 0.34219 (sample 4) |
 
-Sigma is the sample standard deviation, and worst is the sample farthest from zero.
+Sigma is the sample standard deviation, and worst is the sample farthest from zero. Ten samples read in the wait phase under-read the spread. The 30-sample record gives an untrimmed sigma of 1.23 to 1.37 mV (`make mismatch SAMPLES=30`, seeds 1 to 30 at the four sign-off corners with 40 mV at the pins, read the same way, commit 19a1cd0, every leaf extracted).
 
 ![Op-amp offset before and after trim](datasheet/offset_trim.png)
 
