@@ -208,7 +208,7 @@ The plan of capo-null was reviewed before any circuit was designed, and a second
      - Open and in signoff/pending (design failures). No change tried yet; a larger Cc or Rz is the first candidate, checked against the search's amplify gain and the wake-up.
      - The crossings record (make crossings, doc/crossings.md); CI's loop rows at the four sign-off corners (66.0 deg at the least).
    * - L9
-     - OUT was called valid once DONE is high, yet settles 0.21 to 0.31 us later; the datasheet's ten-sample untrimmed sigma under-read the spread.
+     - OUT was called valid once DONE is high, yet settles 0.21 to 0.31 us later; the datasheet's ten-sample untrimmed sigma read low.
      - minor
-     - Pin tables and Calibration corrected; 30-sample sigma cited.
+     - Pin tables and README's Calibration corrected; 30-sample sigma cited.
      - Channel bench, CI of 85211dc; doc/mismatch.md.
